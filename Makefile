@@ -19,3 +19,10 @@ $(BUILD)/spice/%.spice: cells/%.sch xschemrc
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc -o $(@D) $< >$(BUILD)/spice/$*.xschem.out 2>&1 \
 	  || { cat $(BUILD)/spice/$*.xschem.out; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+# Block fragments add their build products to EXTRA_BUILD
+EXTRA_BUILD :=
+-include mk/*.mk
+
+.PHONY: build
+build: netlist $(EXTRA_BUILD)
