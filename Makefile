@@ -1,28 +1,64 @@
 # rolling-ratio daily commands
 
 SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
 BUILD := build
+CONFIG := signoff/rolling_ratio.toml
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix $(BUILD)/spice/,$(addsuffix .spice,$(CELLS)))
 XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: netlist
+CORNER ?= typ
+VIN ?= 1.8
+ILOAD ?= 200u
+TEMP ?=
+
+# Block fragments add their build products to EXTRA_BUILD
+EXTRA_BUILD :=
+-include mk/*.mk
+
+.PHONY: all build netlist sim wake test check-args
+all: build
+
+build: netlist $(EXTRA_BUILD)
+
 netlist: $(NETLISTS)
 
 $(BUILD)/spice/%.spice: cells/%.sch xschemrc
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
 	@echo "netlist $*"
 	@HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc -o $(@D) $< >$(BUILD)/spice/$*.xschem.out 2>&1 \
-	  || { cat $(BUILD)/spice/$*.xschem.out; exit 1; }
+	  || { cat $(BUILD)/spice/$*.xschem.out; rm -f $@; exit 1; }
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
-# Block fragments add their build products to EXTRA_BUILD
-EXTRA_BUILD :=
--include mk/*.mk
+# Check the arguments before anything is written
+check-args:
+	@scripts/check_args.sh "$(CORNER)" "$(VIN)" "$(ILOAD)" "$(TEMP)"
 
-.PHONY: build
-build: netlist $(EXTRA_BUILD)
+sim: check-args
+	@$(MAKE) --no-print-directory build
+	@echo "converter at $(CORNER), VIN $(VIN) V, ILOAD $(ILOAD)A"
+	@signoff sim $(CONFIG) converter -j 1 --out $(BUILD)/sim \
+	  $$(scripts/check_args.sh --signoff "$(CORNER)" "$(VIN)" "$(ILOAD)" "$(TEMP)") \
+	  | scripts/report_line.sh converter vout ratio efficiency_pct
+
+wake: check-args
+	@$(MAKE) --no-print-directory build
+	@echo "wake-up at $(CORNER)$(if $(TEMP), $(TEMP) C)"
+	@signoff sim $(CONFIG) wake -j 2 --out $(BUILD)/wake \
+	  $$(scripts/check_args.sh --signoff "$(CORNER)" "" "" "$(TEMP)") \
+	  | scripts/report_line.sh wake wake_us ref_settle_us
+
+test: build
+	@echo "== unit tests of the project's measurements"
+	@python3 tests/run_unit.py
+	@echo "== signoff run on every configuration"
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "-- $$config"; signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -1,0 +1,39 @@
+* Input current in power-down, enable low
+
+.include $ROOT/spice/rolling_ratio.spice
+.include $ROOT/spice/sense_bank.spice
+.include $ROOT/spice/logic_bank.spice
+.include $ROOT/spice/drive_bank.spice
+
+* always-on rail
+vvdd vdd 0 {vdd}
+
+* rectifier at its open-circuit voltage, 10 nF at the pin
+vrect voc 0 {vin}
+rrect voc vin 1k
+cpin vin 0 10n
+vsense vin vin_ip 0
+
+* clock running, enable held low
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clks clk 100
+ren 0 en 100
+vref refs 0 0.6
+rref refs vref 10k
+
+* output held by its 100 nF near the LDO's input level
+cout vout 0 100n
+
+xdut vin_ip vout vdd 0 en clk vref rolling_ratio
+
+.ic v(vout)=1.65
+
+.control
+set num_threads=1
+save i(vsense)
+tran 10n 30u
+meas tran iin avg i(vsense) from=10u to=30u
+let iin_na = 1e9*iin
+print iin_na
+.endc
+.end
