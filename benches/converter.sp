@@ -36,14 +36,15 @@ iload vload 0 {iload}
 
 xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
-.ic v(vout)={vout0} v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+.ic v(vin)={vin} v(xdut.vhi)={vin} v(vout)={vout0} v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+
 
 .control
 set num_threads=1
 save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(xdut.b1)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8)
 + v(xdut.g9) v(xdut.g10) v(xdut.g11)
-tran 2n 26u uic
+tran 20n 26.2u uic
 meas tran vout_avg avg v(vout) from=6u to=26u
 meas tran vin_pin avg v(vin) from=6u to=26u
 let pin = v(vin)*i(vsense)

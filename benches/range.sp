@@ -44,7 +44,8 @@ iload vload 0 {iload}
 
 xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
-.ic v(vout)={ratio_start*vstart - iload*300} v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+.ic v(vin)={vstart} v(xdut.vhi)={vstart} v(vout)={ratio_start*vstart - iload*300} v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+
 
 .control
 set num_threads=1
@@ -74,7 +75,7 @@ while index lt 8
   alterparam ratio_end = $&rends[$&index]
   alterparam vcap0 = $&caps[$&index]
   reset
-  tran 2n 34u uic
+  tran 20n 34u uic
   meas tran low min v(vout) from=14u to=20u
   meas tran high max v(vout) from=14u to=20u
   meas tran vin_top max v(vin) from=20u to=34u

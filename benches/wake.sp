@@ -37,7 +37,8 @@ iload vout 0 200u
 
 xdut vin vout vdd 0 en clk vref rolling_ratio
 
-.ic v(vout)={vout0} v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+.ic v(vin)={vin} v(xdut.vhi)={vin} v(vout)={vout0} v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+
 
 .control
 set num_threads=1
@@ -49,7 +50,7 @@ let settle = 0
 foreach tenable 2.005e-6 1.995e-6
   alterparam ten = $tenable
   reset
-  tran 2n 9u uic
+  tran 20n 9u uic
   meas tran t_en when v(en)=0.6 rise=1
   meas tran vdd_now find v(vdd) at=8u
   let b0 = v(xdut.r0) gt vdd_now/2

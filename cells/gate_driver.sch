@@ -1,0 +1,43 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Gate driver} 0 -420 0 0 0.5 0.5 {}
+C {ipin.sym} -200 -340 0 0 {name=p1 lab=IN}
+C {iopin.sym} -100 -310 0 0 {name=p2 lab=VHI}
+C {iopin.sym} -100 -280 0 0 {name=p3 lab=VLO}
+C {opin.sym} -100 -250 0 0 {name=p4 lab=OUT}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -200 0 0 {name=M1 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -200 0 0 {name=l1 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 -170 2 0 {name=l2 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 20 -230 2 0 {name=l3 sig_type=std_logic lab=VHI}
+C {lab_pin.sym} 20 -200 2 0 {name=l4 sig_type=std_logic lab=VHI}
+T {first stage, taper about 8} -60 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M2 l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l5 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 20 -30 2 0 {name=l6 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 20 30 2 0 {name=l7 sig_type=std_logic lab=VLO}
+C {lab_pin.sym} 20 0 2 0 {name=l8 sig_type=std_logic lab=VLO}
+T {first stage, taper about 8} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -200 0 0 {name=M3 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 -200 0 0 {name=l9 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 320 -170 2 0 {name=l10 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 320 -230 2 0 {name=l11 sig_type=std_logic lab=VHI}
+C {lab_pin.sym} 320 -200 2 0 {name=l12 sig_type=std_logic lab=VHI}
+T {0.8 pF gate rises in under 5 ns at VHI 1.15 V, ss} 240 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=M4 l=0.45u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 0 0 0 {name=l13 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 320 -30 2 0 {name=l14 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 320 30 2 0 {name=l15 sig_type=std_logic lab=VLO}
+C {lab_pin.sym} 320 0 2 0 {name=l16 sig_type=std_logic lab=VLO}
+T {0.8 pF gate falls in under 5 ns at VHI 1.15 V, ss} 240 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 100 200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 100 170 2 0 {name=l17 sig_type=std_logic lab=MID}
+C {lab_pin.sym} 100 230 2 0 {name=l18 sig_type=std_logic lab=VLO}
+T {estimated wire} 40 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 400 170 2 0 {name=l19 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 400 230 2 0 {name=l20 sig_type=std_logic lab=VLO}
+T {estimated wire to the switch gate} 340 250 0 0 0.2 0.2 {}

@@ -1,0 +1,182 @@
+// Ratio selection state machine
+
+`timescale 1ns / 1ps
+
+module ratio_fsm (
+  input  logic        clk,
+  input  logic        en,
+  input  logic        pha,
+  input  logic        phb,
+  input  logic [3:1]  cmp,
+  output logic [11:1] sw,
+  output logic        vhisel,
+  output logic [1:0]  ratio
+);
+
+  localparam logic [1:0] RATIO_3_2 = 2'b00;
+  localparam logic [1:0] RATIO_1   = 2'b01;
+  localparam logic [1:0] RATIO_2_3 = 2'b10;
+  localparam logic [1:0] RATIO_1_2 = 2'b11;
+
+  // Switch sets, S11 on the left
+  localparam logic [11:1] SET_A_3_2 = 11'b0_0_1_0_0_0_1_0_0_0_1;
+  localparam logic [11:1] SET_B_3_2 = 11'b1_1_0_0_0_0_0_1_1_0_0;
+  localparam logic [11:1] SET_1     = 11'b0_0_1_1_0_0_0_1_1_1_1;
+  localparam logic [11:1] SET_A_2_3 = 11'b0_0_0_0_1_1_0_0_0_1_1;
+  localparam logic [11:1] SET_B_2_3 = 11'b0_0_1_0_0_0_1_0_1_0_0;
+  localparam logic [11:1] SET_A_1_2 = 11'b0_0_0_0_1_1_0_0_0_1_1;
+  localparam logic [11:1] SET_B_1_2 = 11'b0_0_1_1_0_0_0_1_1_0_0;
+
+  function automatic logic [11:1] phase_a_set(input logic [1:0] code);
+    case (code)
+      RATIO_3_2: phase_a_set = SET_A_3_2;
+      RATIO_1:   phase_a_set = SET_1;
+      RATIO_2_3: phase_a_set = SET_A_2_3;
+      default:   phase_a_set = SET_A_1_2;
+    endcase
+  endfunction
+
+  function automatic logic [11:1] phase_b_set(input logic [1:0] code);
+    case (code)
+      RATIO_3_2: phase_b_set = SET_B_3_2;
+      RATIO_1:   phase_b_set = SET_1;
+      RATIO_2_3: phase_b_set = SET_B_2_3;
+      default:   phase_b_set = SET_B_1_2;
+    endcase
+  endfunction
+
+  // Synchronise enable
+  logic [1:0] en_sync;
+  logic       live;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) en_sync <= '0;
+    else     en_sync <= {en_sync[0], 1'b1};
+
+  assign live = en_sync[1];
+
+  // Decode the thermometer code
+  logic       sample_valid;
+  logic [1:0] sample_ratio;
+
+  always_comb begin
+    sample_valid = 1'b1;
+    case (cmp)
+      3'b000:  sample_ratio = RATIO_3_2;
+      3'b001:  sample_ratio = RATIO_1;
+      3'b011:  sample_ratio = RATIO_2_3;
+      3'b111:  sample_ratio = RATIO_1_2;
+      default: begin
+        sample_ratio = RATIO_3_2;
+        sample_valid = 1'b0;
+      end
+    endcase
+  end
+
+  // Choose the ratio
+  // An invalid first sample is not taken. The machine samples again at the
+  // next edge, which costs one period of wake-up time.
+  logic       running;
+  logic       swap;
+  logic [1:0] ratio_q;
+  logic       last_valid;
+  logic [1:0] last_ratio;
+  logic       confirmed;
+
+  assign confirmed = sample_valid && last_valid && sample_ratio == last_ratio
+                     && sample_ratio != ratio_q;
+
+  always_ff @(posedge clk or negedge live)
+    if (!live) begin
+      running    <= 1'b0;
+      swap       <= 1'b0;
+      ratio_q    <= RATIO_3_2;
+      last_valid <= 1'b0;
+      last_ratio <= RATIO_3_2;
+    end else begin
+      last_valid <= sample_valid;
+      last_ratio <= sample_ratio;
+      if (!running) begin
+        if (sample_valid) begin
+          running <= 1'b1;
+          ratio_q <= sample_ratio;
+        end
+      end else if (confirmed) begin
+        ratio_q <= sample_ratio;
+        swap    <= 1'b1;
+      end
+    end
+
+  // Map phases to clock halves
+  // After a ratio change the PHA half carries phase B, so the new ratio
+  // starts in the phase that returns the old charge to VOUT.
+  logic [11:1] half_a_set;
+  logic [11:1] half_b_set;
+
+  always_comb begin
+    half_a_set = '0;
+    half_b_set = '0;
+    if (running) begin
+      half_a_set = swap ? phase_b_set(ratio_q) : phase_a_set(ratio_q);
+      half_b_set = swap ? phase_a_set(ratio_q) : phase_b_set(ratio_q);
+    end
+  end
+
+  // Hold each half's set while its phase is high
+  // The registers change on the CLK edge while PHB may still be high, so
+  // each latch passes a new set only while its own phase is low. The
+  // clock generator holds both phases low while EN is low, which clears
+  // the latches through the reset value of the state.
+  logic [11:1] held_a;
+  logic [11:1] held_b;
+
+  always_latch
+    if (!pha) held_a <= half_a_set;
+
+  always_latch
+    if (!phb) held_b <= half_b_set;
+
+  // Gate the outputs
+  // EN gates every output directly, so the switches open at once and no
+  // output is unknown while EN is low.
+  assign sw     = {11{en}} & ((held_a & {11{pha}}) | (held_b & {11{phb}}));
+  assign vhisel = en & running & (ratio_q == RATIO_3_2);
+  assign ratio  = {2{en}} & ratio_q;
+
+endmodule
+
+`ifdef COSIM
+
+// Co-simulation top
+// Silicon clears the flops whenever EN is low, but Verilog clears them only
+// on an EN edge. EN is held high for the first picosecond so that an EN low
+// from the start of a run reaches the flops as an edge.
+module ratio_fsm_cosim (
+  input  logic        clk,
+  input  logic        en,
+  input  logic        pha,
+  input  logic        phb,
+  input  logic [3:1]  cmp,
+  output logic [11:1] sw,
+  output logic        vhisel,
+  output logic [1:0]  ratio
+);
+
+  logic started = 1'b0;
+
+  initial #0.001 started = 1'b1;
+
+  ratio_fsm core (
+    .clk    (clk),
+    .en     (started ? en : 1'b1),
+    .pha    (pha),
+    .phb    (phb),
+    .cmp    (cmp),
+    .sw     (sw),
+    .vhisel (vhisel),
+    .ratio  (ratio)
+  );
+
+endmodule
+
+`endif

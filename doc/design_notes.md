@@ -1,0 +1,31 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulations in ngspice; the run that made them is named in each entry.
+
+## Power stage and S5
+
+**S5's gate lost its off level when B1 moved.** A first plan coupled a VDD-high edge onto G5 and its complement, with a cross-coupled NMOS pair to B1 holding the low side. Working through the phases by hand showed the problem: in ratio 1/2, B1 swings between 0 and VOUT every phase while S5 stays open, and a floating node on a 0.9 V kick cannot follow a 1.5 V step of its reference. The pair then lets G5 drift above B1 by about a threshold. The fix keeps the coupled pair but drives the coupling capacitors from a full VHI swing, taken from a level shifter and driver of the same kind as the other switches. The larger kick (about half of VHI) keeps the holding NMOS on through the B1 steps, and the S5 path gets the same delay as the other gates. The s5_switch bench gives 1.45 V of drive and 11.7 ohm at slow_cold and a 1.2 V input (`signoff sim signoff/rolling_ratio.toml s5_switch --corner slow_cold`, schematic).
+
+**A cold start at the pin voltage chose the wrong ratio.** The first converter run started the rectifier's 10 nF at 0 V. The third clock edge sampled the input while it was still charging through 1 kohm, chose 3/2, and the converter then held the pin near 1.3 V with a 1.8 V target, drawing 1.5 times the load through the source resistance. The benches now start the pin at its working voltage. The case itself is a real start-up hazard, listed under the review findings.
+
+**The whole-converter transient was too slow for CI.** At reltol 1e-4 and a 2 ns print step, 8 us took 96 s of CPU (11,382 time points). With reltol 1e-3 and a 20 ns print step it took 41 s with the same output voltage to 10 uV, but at a 1.3 V input the step to 3/2, where VHI moves from VIN to VOUT, then stopped on 'timestep too small'. The whole-converter decks keep reltol 1e-4 and use the 20 ns print step alone, which takes 55 s for the same 8 us.
+
+## Logic and clock
+
+**Phases overlapped at start-up.** With EN rising 5 ns before a CLK edge, PHA and PHB both sat at 0.645 V, because the delayed copies of the phases started low and released the first phase with no wait. The delay drivers became NOR2 gates on inverted EN, which preset the copies high. The peak overlap is now 1.5 mV.
+
+**Dead time too close to its floor.** The first delay resistor (200 um) gave 16.1 ns at fast_hot. At 210 um it gives 17.3 ns at fast_hot and 21.6 ns at typical.
+
+**The co-simulated logic never started when EN rose before the first clock edge.** ngspice sets every d_cosim input to 0 before the Verilog starts, so the flip-flops saw no EN edge and stayed unknown, and an unknown output reads as low. The co-simulation top holds the machine's EN high for the first picosecond, so an EN that starts low arrives as a falling edge, as it does in silicon. Decks must start with EN low.
+
+**A netlist compiled by the older Icarus was refused.** `/usr/bin/iverilog` (12.0) writes files that ngspice's libvvp 13.0 refuses. The build checks the version and removes a mismatched file.
+
+**Yosys rejected `return` inside functions.** The switch sets became constant tables.
+
+## Level shifters and drivers
+
+**Too slow at low VHI.** The first latch charged its output through a 0.3/1 um PMOS sized for the fight at 3.3 V, which gave up to 14.6 ns of spread at ss and 1.15 V. The pull-ups became 0.5/0.5 um against 4 um pull-downs, with a smaller first driver stage.
+
+**Turn-on ran ahead of turn-off at 3.3 V.** At high VHI the pull-up is fast while the turn-off pull-down fights a fully-on PMOS, so the spread went to -0.3 to -0.9 ns. A symmetric latch, an OUTB skewed toward its pull-up, and a VHI-independent lv delay in front of the latch's set pull-down made turn-off lead at every corner.
+
+**Power over budget.** A 20/6 um final stage and a 50 fF wire estimate gave 17 to 20 uW for the bank at 3.3 V. A 16/5 um final stage with a taper of about 8 and a 20 fF wire estimate gives 13.2 uW at typical.
