@@ -44,7 +44,7 @@ set num_threads=1
 save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(xdut.b1)
 + v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8)
 + v(xdut.g9) v(xdut.g10) v(xdut.g11)
-tran 20n 26.2u uic
+tran 20n 26.2u
 meas tran vout_avg avg v(vout) from=6u to=26u
 meas tran vin_pin avg v(vin) from=6u to=26u
 let pin = v(vin)*i(vsense)

@@ -30,9 +30,10 @@ xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
 .control
 set num_threads=1
-save i(vsense)
+save i(vsense) v(vin)
 tran 10n 30u
 meas tran iin avg i(vsense) from=10u to=30u
+meas tran vin_pin avg v(vin) from=10u to=30u
 let iin_na = 1e9*iin
 print iin_na
 .endc

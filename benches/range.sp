@@ -75,7 +75,7 @@ while index lt 8
   alterparam ratio_end = $&rends[$&index]
   alterparam vcap0 = $&caps[$&index]
   reset
-  tran 20n 34u uic
+  tran 20n 34u
   meas tran low min v(vout) from=14u to=20u
   meas tran high max v(vout) from=14u to=20u
   meas tran vin_top max v(vin) from=20u to=34u

@@ -9,21 +9,24 @@
 .param code0 = {vin < 1.6 ? 0 : vin < 2.4 ? 1 : vin < 3.0 ? 2 : 3}
 .param ratio0 = {vin < 1.6 ? 1.5 : vin < 2.4 ? 1 : vin < 3.0 ? 0.6667 : 0.5}
 .param vcap0 = {vin < 1.6 ? vin/2 : vin < 2.4 ? vin : vin < 3.0 ? vin/3 : vin/2}
-.param vout0 = {ratio0*vin}
-.param ten = 2.005u
+.param rout0 = {vin < 1.6 ? 500 : vin < 2.4 ? 60 : vin < 3.0 ? 300 : 200}
+.param vout0 = {ratio0*vin - 200u*rout0}
+.param iin0 = {ratio0*200u/0.9 + 30u}
 
 * always-on rail
 vvdd vdd 0 {vdd}
 
 * rectifier: open-circuit voltage behind 1 kohm, 10 nF at the pin
-vrect voc 0 {vin}
+vrect voc 0 {vin + 1k*iin0}
 rrect voc vin 1k
 cpin vin 0 10n
 
-* clock rising at every whole microsecond, enable stepped near an edge
+* clock rising at every whole microsecond
 vclk clks 0 pulse(0 {vdd} 0.999u 2n 2n 498n 1u)
 rclk clks clk 100
-ven ens 0 pwl(0 0 {ten} 0 {ten + 2n} {vdd})
+
+* enable: 5 ns before an edge from cold, then 5 ns after an edge after a sleep
+ven ens 0 pwl(0 0 1.995u 0 1.997u {vdd} 7.3u {vdd} 7.302u 0 13.005u 0 13.007u {vdd})
 ren ens en 100
 vref refs 0 0.6
 rref refs vref 10k
@@ -42,36 +45,37 @@ xdut vin vout vdd 0 en clk vref rolling_ratio
 
 .control
 set num_threads=1
-save v(en) v(vdd) v(code) v(xdut.vrefb) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1)
-let worst = 0
-let settle = 0
+save v(vin) v(en) v(vdd) v(code) v(xdut.vrefb) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1)
+tran 20n 18u
+meas tran t_en1 when v(en)=0.6 rise=1
+meas tran t_en2 when v(en)=0.6 rise=2
+meas tran vdd_now find v(vdd) at=6u
+meas tran vin_pin avg v(vin) from=4u to=7u
 
-* run EN 5 ns after an edge, then 5 ns before one
-foreach tenable 2.005e-6 1.995e-6
-  alterparam ten = $tenable
-  reset
-  tran 20n 9u uic
-  meas tran t_en when v(en)=0.6 rise=1
-  meas tran vdd_now find v(vdd) at=8u
-  let b0 = v(xdut.r0) gt vdd_now/2
-  let b1 = v(xdut.r1) gt vdd_now/2
-  let right = (b0 + 2*b1) eq v(code)
-  let s1on = right*((v(xdut.vhi) - v(xdut.g1)) gt v(xdut.vhi)/2)
-  meas tran t_awake when s1on=0.5 rise=1
-  meas tran vrefb_end find v(xdut.vrefb) at=8.5u
-  let err = abs(v(xdut.vrefb) - vrefb_end)
-  meas tran t_ref when err=1m fall=last
-  let wake = (t_awake - t_en)*1e6
-  let refset = (t_ref - t_en)*1e6
-  if wake gt worst
-    let worst = wake
-  end
-  if refset gt settle
-    let settle = refset
-  end
-end
-let wake_us = worst
-let ref_settle_us = settle
+* switching has started once S1 closes in the right ratio
+let b0 = v(xdut.r0) gt vdd_now/2
+let b1 = v(xdut.r1) gt vdd_now/2
+let right = (b0 + 2*b1) eq v(code)
+let s1on = right*((v(xdut.vhi) - v(xdut.g1)) gt v(xdut.vhi)/2)
+meas tran t_awake1 when s1on=0.5 rise=1
+meas tran t_awake2 when s1on=0.5 rise=1 td=13u
+
+* reference within 1 mV of its value at the end of each wake
+meas tran vrefb_end1 find v(xdut.vrefb) at=7.2u
+meas tran vrefb_end2 find v(xdut.vrefb) at=17.9u
+let err1 = abs(v(xdut.vrefb) - vrefb_end1)*(time lt 7.2u)
+let err2 = abs(v(xdut.vrefb) - vrefb_end2)*(time gt 13u)
+meas tran t_ref1 when err1=1m fall=last
+meas tran t_ref2 when err2=1m fall=last
+
+* worse of the two wakes
+let wake1 = (t_awake1 - t_en1)*1e6
+let wake2 = (t_awake2 - t_en2)*1e6
+let ref1 = (t_ref1 - t_en1)*1e6
+let ref2 = (t_ref2 - t_en2)*1e6
+print wake1 wake2 ref1 ref2
+let wake_us = (wake1 + wake2 + abs(wake1 - wake2))/2
+let ref_settle_us = (ref1 + ref2 + abs(ref1 - ref2))/2
 print wake_us ref_settle_us
 .endc
 .end

@@ -67,7 +67,7 @@ C {lab_pin.sym} 900 400 0 1 {name=l34 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 940 430 0 0 {name=l35 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 940 400 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {mirror load, low gm for offset} 860 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M5 l=4u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M5 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 400 0 1 {name=l38 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1300 430 0 0 {name=l39 sig_type=std_logic lab=S2}
@@ -91,42 +91,42 @@ C {lab_pin.sym} 180 700 0 1 {name=l50 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 220 730 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 700 0 0 {name=l52 sig_type=std_logic lab=VSS}
 T {keeps the trigger input low while disabled} 140 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 560 700 0 0 {name=MH1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 700 0 0 {name=MTA1 l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 670 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 700 0 1 {name=l54 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 580 730 0 0 {name=l55 sig_type=std_logic lab=PX}
+C {lab_pin.sym} 580 730 0 0 {name=l55 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 580 700 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {Schmitt trigger; the tap switches need a snap, a plain gate lets the rising-tap switch throttle its own input} 500 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 700 0 0 {name=MH2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 940 670 0 0 {name=l57 sig_type=std_logic lab=PX}
+T {low-threshold inverter, weak pull-up} 500 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 700 0 0 {name=MTA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 670 0 0 {name=l57 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 900 700 0 1 {name=l58 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 940 730 0 0 {name=l59 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 940 700 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {Schmitt trigger} 860 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 700 0 0 {name=MH3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 670 0 0 {name=l61 sig_type=std_logic lab=PX}
-C {lab_pin.sym} 1260 700 0 1 {name=l62 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 1300 730 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 730 0 0 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 940 700 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {low-threshold inverter} 860 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 700 0 0 {name=MF1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 670 0 0 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1260 700 0 1 {name=l62 sig_type=std_logic lab=AN}
+C {lab_pin.sym} 1300 730 0 0 {name=l63 sig_type=std_logic lab=F}
 C {lab_pin.sym} 1300 700 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {Schmitt trigger feedback} 1220 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1640 700 0 0 {name=MH4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1660 670 0 0 {name=l65 sig_type=std_logic lab=NX}
-C {lab_pin.sym} 1620 700 0 1 {name=l66 sig_type=std_logic lab=S2}
+T {falling-tap select} 1220 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 700 0 0 {name=MF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 670 0 0 {name=l65 sig_type=std_logic lab=F}
+C {lab_pin.sym} 1620 700 0 1 {name=l66 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 1660 730 0 0 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 700 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {Schmitt trigger} 1580 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 700 0 0 {name=MH5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 0 {name=l69 sig_type=std_logic lab=SB}
+T {falling-tap select} 1580 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 700 0 0 {name=MTB1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 700 0 1 {name=l70 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 2020 730 0 0 {name=l71 sig_type=std_logic lab=NX}
-C {lab_pin.sym} 2020 700 0 0 {name=l72 sig_type=std_logic lab=VSS}
-T {Schmitt trigger} 1940 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MH6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 970 0 0 {name=l73 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 1000 0 1 {name=l74 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 220 1030 0 0 {name=l75 sig_type=std_logic lab=NX}
+C {lab_pin.sym} 2020 730 0 0 {name=l71 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 2020 700 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {high-threshold inverter, rising-tap select} 1940 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTB2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 970 0 0 {name=l73 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 180 1000 0 1 {name=l74 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 220 1030 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1000 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {Schmitt trigger feedback} 140 1050 0 0 0.2 0.2 {}
+T {high-threshold inverter, weak pull-down} 140 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1000 0 0 {name=MR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 970 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1000 0 1 {name=l78 sig_type=std_logic lab=ENB}
@@ -135,7 +135,7 @@ C {lab_pin.sym} 580 1000 0 0 {name=l80 sig_type=std_logic lab=VDD}
 T {output NOR, low while disabled} 500 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 1000 0 0 {name=MR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 970 0 0 {name=l81 sig_type=std_logic lab=RX}
-C {lab_pin.sym} 900 1000 0 1 {name=l82 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 900 1000 0 1 {name=l82 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 940 1030 0 0 {name=l83 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 940 1000 0 0 {name=l84 sig_type=std_logic lab=VDD}
 T {output NOR} 860 1050 0 0 0.2 0.2 {}
@@ -147,59 +147,39 @@ C {lab_pin.sym} 1300 1000 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {output NOR} 1220 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1000 0 0 {name=MR4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 970 0 0 {name=l89 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1620 1000 0 1 {name=l90 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 1620 1000 0 1 {name=l90 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 1660 1030 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 1000 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {output NOR} 1580 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MO1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 970 0 0 {name=l93 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1980 1000 0 1 {name=l94 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 2020 1030 0 0 {name=l95 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 2020 1000 0 0 {name=l96 sig_type=std_logic lab=VDD}
-T {rising-tap select} 1940 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MO2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 0 {name=l97 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 180 1300 0 1 {name=l98 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 220 1330 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1000 0 0 {name=MSR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 970 0 0 {name=l93 sig_type=std_logic lab=TAPR}
+C {lab_pin.sym} 1980 1000 0 1 {name=l94 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 2020 1030 0 0 {name=l95 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 2020 1000 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {rising tap while the output is low; NMOS so a tap above VDD forward-biases nothing} 1940 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1300 0 0 {name=MSF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1270 0 0 {name=l97 sig_type=std_logic lab=TAPF}
+C {lab_pin.sym} 180 1300 0 1 {name=l98 sig_type=std_logic lab=F}
+C {lab_pin.sym} 220 1330 0 0 {name=l99 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 1300 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {rising-tap select} 140 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1300 0 0 {name=MSR l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1270 0 0 {name=l101 sig_type=std_logic lab=TAPR}
-C {lab_pin.sym} 540 1300 0 1 {name=l102 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 580 1330 0 0 {name=l103 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 580 1300 0 0 {name=l104 sig_type=std_logic lab=VSS}
-T {rising tap while the output is low; NMOS so a tap above VDD forward-biases nothing} 500 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 920 1300 0 0 {name=MSF l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 940 1270 0 0 {name=l105 sig_type=std_logic lab=TAPF}
-C {lab_pin.sym} 900 1300 0 1 {name=l106 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 940 1330 0 0 {name=l107 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 940 1300 0 0 {name=l108 sig_type=std_logic lab=VSS}
-T {falling tap while the output is high} 860 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1270 0 0 {name=l109 sig_type=std_logic lab=INP}
-C {lab_pin.sym} 1280 1330 0 0 {name=l110 sig_type=std_logic lab=VSS}
-T {wiring} 1220 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1640 1300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1640 1270 0 0 {name=l111 sig_type=std_logic lab=S2}
-C {lab_pin.sym} 1640 1330 0 0 {name=l112 sig_type=std_logic lab=VSS}
-T {wiring} 1580 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 1300 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 1270 0 0 {name=l113 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 2000 1330 0 0 {name=l114 sig_type=std_logic lab=VSS}
-T {wiring} 1940 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 200 1570 0 0 {name=l115 sig_type=std_logic lab=PX}
-C {lab_pin.sym} 200 1630 0 0 {name=l116 sig_type=std_logic lab=VSS}
-T {wiring} 140 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 560 1600 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 1570 0 0 {name=l117 sig_type=std_logic lab=NX}
-C {lab_pin.sym} 560 1630 0 0 {name=l118 sig_type=std_logic lab=VSS}
-T {wiring} 500 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 920 1600 0 0 {name=CW7 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 920 1570 0 0 {name=l119 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 920 1630 0 0 {name=l120 sig_type=std_logic lab=VSS}
-T {wiring to the rising-tap switch} 860 1650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1280 1600 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1280 1570 0 0 {name=l121 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1280 1630 0 0 {name=l122 sig_type=std_logic lab=VSS}
-T {wiring to the logic} 1220 1650 0 0 0.2 0.2 {}
+T {falling tap while the output is high} 140 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 1300 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 560 1270 0 0 {name=l101 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 560 1330 0 0 {name=l102 sig_type=std_logic lab=VSS}
+T {wiring} 500 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 920 1300 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 920 1270 0 0 {name=l103 sig_type=std_logic lab=S2}
+C {lab_pin.sym} 920 1330 0 0 {name=l104 sig_type=std_logic lab=VSS}
+T {wiring} 860 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1300 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1280 1270 0 0 {name=l105 sig_type=std_logic lab=F}
+C {lab_pin.sym} 1280 1330 0 0 {name=l106 sig_type=std_logic lab=VSS}
+T {wiring to the falling-tap switch} 1220 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1640 1300 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1640 1270 0 0 {name=l107 sig_type=std_logic lab=BN}
+C {lab_pin.sym} 1640 1330 0 0 {name=l108 sig_type=std_logic lab=VSS}
+T {wiring to the rising-tap switch} 1580 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 1300 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2000 1270 0 0 {name=l109 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 2000 1330 0 0 {name=l110 sig_type=std_logic lab=VSS}
+T {wiring to the logic} 1940 1350 0 0 0.2 0.2 {}
