@@ -3,6 +3,11 @@
 
 .param ramp=2m
 
+* Resolve the fF nodes of the comparators by charge as well as by voltage.
+* With the default charge tolerance a slow ramp takes 200 ns steps into a
+* comparator edge and some mismatch samples stop with timestep too small.
+.options chgtol=1e-16
+
 * Supplies, enable and reference
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})

@@ -30,7 +30,7 @@ C {lab_pin.sym} 940 70 0 0 {name=l9 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 900 100 0 1 {name=l10 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 940 130 0 0 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940 100 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {bias diode, unit} 860 150 0 0 0.2 0.2 {}
+T {bias diode, takes the 0.25 uA from the buffer} 860 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 100 0 0 {name=MBO l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l13 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1260 100 0 1 {name=l14 sig_type=std_logic lab=ENB}
@@ -42,43 +42,43 @@ C {lab_pin.sym} 1660 70 0 0 {name=l17 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1620 100 0 1 {name=l18 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1660 130 0 0 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 100 0 0 {name=l20 sig_type=std_logic lab=VSS}
-T {tail, two units} 1580 150 0 0 0.2 0.2 {}
+T {tail, two units, about 0.55 uA} 1580 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 100 0 0 {name=MA l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 70 0 0 {name=l21 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 1980 100 0 1 {name=l22 sig_type=std_logic lab=REF}
 C {lab_pin.sym} 2020 130 0 0 {name=l23 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 2020 100 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {reference side on the diode, little kickback into VREFB} 1940 150 0 0 0.2 0.2 {}
+T {reference side on the mirror diode, so little kickback reaches VREFB} 1940 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MB l=4u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l25 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 180 400 0 1 {name=l26 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 220 430 0 0 {name=l27 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 400 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {tap side, area for 1 mV offset sigma} 140 450 0 0 0.2 0.2 {}
+T {tap side, 40 um2 for about 1 mV offset sigma} 140 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 400 0 0 {name=ML1 l=4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 370 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 400 0 1 {name=l30 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 580 430 0 0 {name=l31 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 580 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {mirror load, low gm for offset} 500 450 0 0 0.2 0.2 {}
+T {mirror load, small area keeps its pole near 5x unity gain} 500 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 400 0 0 {name=ML2 l=4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 370 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 400 0 1 {name=l34 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 940 430 0 0 {name=l35 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 940 400 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {mirror load, low gm for offset} 860 450 0 0 0.2 0.2 {}
+T {mirror load, small area keeps its pole near 5x unity gain} 860 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M5 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 400 0 1 {name=l38 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 1300 430 0 0 {name=l39 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1300 400 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {second stage, ratio to the load sets a balanced trip} 1220 450 0 0 0.2 0.2 {}
+T {second stage, 0.8 of the load W/L centres the trip} 1220 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 400 0 0 {name=M6 l=4u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 370 0 0 {name=l41 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 1620 400 0 1 {name=l42 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1660 430 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1660 400 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {second stage sink} 1580 450 0 0 0.2 0.2 {}
+T {second stage sink, about 0.25 uA} 1580 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 400 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 370 0 0 {name=l45 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 400 0 1 {name=l46 sig_type=std_logic lab=EN}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 580 670 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 700 0 1 {name=l54 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 580 730 0 0 {name=l55 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 580 700 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {low-threshold inverter, weak pull-up} 500 750 0 0 0.2 0.2 {}
+T {low threshold, so the falling tap joins before the rising tap leaves and the tap change regenerates} 500 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 700 0 0 {name=MTA2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 670 0 0 {name=l57 sig_type=std_logic lab=AN}
 C {lab_pin.sym} 900 700 0 1 {name=l58 sig_type=std_logic lab=S2}
@@ -120,13 +120,13 @@ C {lab_pin.sym} 2020 670 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1980 700 0 1 {name=l70 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 2020 730 0 0 {name=l71 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 2020 700 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {high-threshold inverter, rising-tap select} 1940 750 0 0 0.2 0.2 {}
+T {high threshold, releases the rising tap last} 1940 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 1000 0 0 {name=MTB2 l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 970 0 0 {name=l73 sig_type=std_logic lab=BN}
 C {lab_pin.sym} 180 1000 0 1 {name=l74 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 220 1030 0 0 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 1000 0 0 {name=l76 sig_type=std_logic lab=VSS}
-T {high-threshold inverter, weak pull-down} 140 1050 0 0 0.2 0.2 {}
+T {high threshold, weak pull-down} 140 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 1000 0 0 {name=MR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 970 0 0 {name=l77 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 1000 0 1 {name=l78 sig_type=std_logic lab=ENB}
