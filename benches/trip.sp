@@ -3,10 +3,10 @@
 
 .param ramp=2m
 
-* Resolve the fF nodes of the comparators by charge as well as by voltage.
-* With the default charge tolerance a slow ramp takes 200 ns steps into a
-* comparator edge and some mismatch samples stop with timestep too small.
-.options chgtol=1e-16
+* Help the solver into each comparator edge after the long steps of the slow
+* ramp. Without these some mismatch samples stop with timestep too small.
+* The shunt is 1 pA/V at every node.
+.options chgtol=1e-16 rshunt=1e12
 
 * Supplies, enable and reference
 vdd vdd 0 {vdd}

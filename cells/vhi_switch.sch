@@ -11,19 +11,19 @@ C {iopin.sym} 0 -200 0 0 {name=p3 lab=VHI}
 C {ipin.sym} 0 -180 0 0 {name=p4 lab=GVIN}
 C {ipin.sym} 0 -160 0 0 {name=p5 lab=GVOUT}
 C {iopin.sym} 0 -140 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIN l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIN l=0.45u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l_MIN_t lab=VIN}
 C {lab_pin.sym} -20 0 0 0 {name=l_MIN_g lab=GVIN}
 C {lab_pin.sym} 20 30 0 1 {name=l_MIN_s lab=VHI}
 C {lab_pin.sym} 20 0 0 1 {name=l_MIN_b lab=VHI}
-T {MIN: 100 um refills the rail within 5 ns of a gate edge} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MOUT l=0.45u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MIN: 300 um refills the rail within a few ns of a gate edge} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MOUT l=0.45u w=300u ng=30 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l_MOUT_t lab=VOUT}
 C {lab_pin.sym} 280 0 0 0 {name=l_MOUT_g lab=GVOUT}
 C {lab_pin.sym} 320 30 0 1 {name=l_MOUT_s lab=VHI}
 C {lab_pin.sym} 320 0 0 1 {name=l_MOUT_b lab=VHI}
 T {MOUT: as MIN, closed in ratio 3/2} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC model=cap_cmim w=183e-6 l=183e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC model=cap_cmim w=365e-6 l=365e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l_CDEC_p lab=VHI}
 C {lab_pin.sym} 600 30 0 0 {name=l_CDEC_n lab=VSS}
-T {50 pF holds the rail within a few hundred mV while drivers switch} 560 50 0 0 0.2 0.2 {}
+T {200 pF: the gates take about 20 pC an edge at 3.2 V} 560 50 0 0 0.2 0.2 {}
