@@ -15,26 +15,29 @@
 .param r23 = 280
 .param r12 = 200
 
+* input steps past each trip
+.param step = 0.15
+
 * always-on rail
 vvdd vdd 0 {vdd}
 
 * rectifier: open-circuit voltage behind 1 kohm, 10 nF at the pin
-* Holds sit 25 mV inside each trip, crossings go 40 mV past it.
+* Holds sit 25 mV inside each trip; each crossing steps 150 mV past the hold.
 vrect voc 0 pwl(
 + 0u {1.2 + 1k*iin32} 14u {1.2 + 1k*iin32}
 + 16u {1.575 + 1k*iin32} 24u {1.575 + 1k*iin32}
-+ 26u {1.64 + 1k*iin1} 32u {1.64 + 1k*iin1}
-+ 36u {2.375 + 1k*iin1} 44u {2.375 + 1k*iin1}
-+ 46u {2.44 + 1k*iin23} 52u {2.44 + 1k*iin23}
-+ 56u {2.975 + 1k*iin23} 64u {2.975 + 1k*iin23}
-+ 66u {3.04 + 1k*iin12} 72u {3.04 + 1k*iin12}
-+ 74u {3.3 + 1k*iin12} 82u {3.3 + 1k*iin12}
-+ 86u {2.985 + 1k*iin12} 94u {2.985 + 1k*iin12}
-+ 96u {2.92 + 1k*iin23} 102u {2.92 + 1k*iin23}
-+ 106u {2.385 + 1k*iin23} 114u {2.385 + 1k*iin23}
-+ 116u {2.32 + 1k*iin1} 122u {2.32 + 1k*iin1}
-+ 126u {1.585 + 1k*iin1} 134u {1.585 + 1k*iin1}
-+ 136u {1.52 + 1k*iin32} 142u {1.52 + 1k*iin32})
++ 24.1u {1.575 + step + 1k*iin1} 34u {1.575 + step + 1k*iin1}
++ 38u {2.375 + 1k*iin1} 46u {2.375 + 1k*iin1}
++ 46.1u {2.375 + step + 1k*iin23} 56u {2.375 + step + 1k*iin23}
++ 60u {2.975 + 1k*iin23} 68u {2.975 + 1k*iin23}
++ 68.1u {2.975 + step + 1k*iin12} 78u {2.975 + step + 1k*iin12}
++ 80u {3.3 + 1k*iin12} 88u {3.3 + 1k*iin12}
++ 92u {2.985 + 1k*iin12} 100u {2.985 + 1k*iin12}
++ 100.1u {2.985 - step + 1k*iin23} 110u {2.985 - step + 1k*iin23}
++ 114u {2.385 + 1k*iin23} 122u {2.385 + 1k*iin23}
++ 122.1u {2.385 - step + 1k*iin1} 132u {2.385 - step + 1k*iin1}
++ 136u {1.585 + 1k*iin1} 144u {1.585 + 1k*iin1}
++ 144.1u {1.585 - step + 1k*iin32} 154u {1.585 - step + 1k*iin32})
 rrect voc vin 1k
 cpin vin 0 10n
 vsense vin vin_ip 0
@@ -52,21 +55,21 @@ cout vout 0 100n
 vload vout vload 0
 iload vload 0 {iload}
 
-* test set: presets the output to its estimated balance at the start of each hold,
-* because the output settles with 50 us in ratio 3/2
+* test set: holds the output on the ratio's balance voltage while the input moves
+* to the next hold, because 100 nF through 1 kohm settles in 100 us in ratio 1
 vpreset preset 0 pwl(
-+ 16u {1.5*1.575 - iload*r32} 26u {1.5*1.575 - iload*r32}
-+ 36u {2.375 - iload*r1} 46u {2.375 - iload*r1}
-+ 56u {0.6667*2.975 - iload*r23} 66u {0.6667*2.975 - iload*r23}
-+ 74u {0.5*3.3 - iload*r12} 84u {0.5*3.3 - iload*r12}
-+ 86u {0.5*2.985 - iload*r12} 96u {0.5*2.985 - iload*r12}
-+ 106u {0.6667*2.385 - iload*r23} 116u {0.6667*2.385 - iload*r23}
-+ 126u {1.585 - iload*r1} 136u {1.585 - iload*r1})
++ 14u {1.5*1.2 - iload*r32} 16u {1.5*1.575 - iload*r32} 24u {1.5*1.575 - iload*r32}
++ 34u {1.575 + step - iload*r1} 38u {2.375 - iload*r1} 46u {2.375 - iload*r1}
++ 56u {0.6667*(2.375 + step) - iload*r23} 60u {0.6667*2.975 - iload*r23} 68u {0.6667*2.975 - iload*r23}
++ 78u {0.5*(2.975 + step) - iload*r12} 80u {0.5*3.3 - iload*r12}
++ 88u {0.5*3.3 - iload*r12} 92u {0.5*2.985 - iload*r12} 100u {0.5*2.985 - iload*r12}
++ 110u {0.6667*(2.985 - step) - iload*r23} 114u {0.6667*2.385 - iload*r23} 122u {0.6667*2.385 - iload*r23}
++ 132u {2.385 - step - iload*r1} 136u {1.585 - iload*r1} 144u {1.585 - iload*r1})
 vpulse presetting 0 pwl(0 0
-+ 16u 0 16.01u 1 16.5u 1 16.51u 0 36u 0 36.01u 1 36.5u 1 36.51u 0
-+ 56u 0 56.01u 1 56.5u 1 56.51u 0 74u 0 74.01u 1 74.5u 1 74.51u 0
-+ 86u 0 86.01u 1 86.5u 1 86.51u 0 106u 0 106.01u 1 106.5u 1 106.51u 0
-+ 126u 0 126.01u 1 126.5u 1 126.51u 0)
++ 14u 0 14.01u 1 16.5u 1 16.51u 0 34u 0 34.01u 1 38.5u 1 38.51u 0
++ 56u 0 56.01u 1 60.5u 1 60.51u 0 78u 0 78.01u 1 80.5u 1 80.51u 0
++ 88u 0 88.01u 1 92.5u 1 92.51u 0 110u 0 110.01u 1 114.5u 1 114.51u 0
++ 132u 0 132.01u 1 136.5u 1 136.51u 0)
 spreset vout preset presetting 0 presetswitch
 .model presetswitch sw vt=0.5 vh=0 ron=1 roff=1e12
 
@@ -77,17 +80,17 @@ xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) v(xdut.vhi)
-tran 20n 142u
+save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) v(xdut.vhi) v(xdut.r0) v(xdut.r1)
+tran 20n 154u
 let pin = v(vin)*i(vsense)
 let pdd = v(vdd)*(-i(vvdd))
 let pload = v(vout)*i(vload)
 
-* holds: output extremes and efficiency, last 5 us of each
+* holds: output extremes and efficiency over the last 5 us of each
 let vout_min = 10
 let vout_max = 0
 let efficiency_peak_pct = 0
-foreach stop 14 24 44 64 82 94 114 134
+foreach stop 14 24 46 68 88 100 122 144
   let start = ($stop - 5)*1e-6
   let finish = $stop*1e-6
   meas tran low min v(vout) from=$&start to=$&finish
@@ -98,8 +101,10 @@ foreach stop 14 24 44 64 82 94 114 134
   meas tran eload integ pload from=$&start to=$&finish
   meas tran vout1 find v(vout) at=$&start
   meas tran vout2 find v(vout) at=$&finish
+  meas tran code0 find v(xdut.r0) at=$&finish
+  meas tran code1 find v(xdut.r1) at=$&finish
   let efficiency = 100*(eload + 0.5*100n*(vout2^2 - vout1^2))/(ein + edd)
-  echo "hold to $stop us at $&held V: vout $&low to $&high, efficiency $&efficiency"
+  echo "hold to $stop us at $&held V, ratio code $&code1 $&code0: vout $&low to $&high, efficiency $&efficiency"
   if low lt vout_min
     let vout_min = low
   end
@@ -111,17 +116,19 @@ foreach stop 14 24 44 64 82 94 114 134
   end
 end
 
-* crossings: input and gate-drive rail while the ratio changes
+* crossings: output, input and gate-drive rail while the ratio changes
 let vin_peak = 0
 let vhi_peak = 0
-foreach stop 32 52 72 102 122 142
-  let start = ($stop - 8)*1e-6
+foreach stop 34 56 78 110 132 154
+  let start = ($stop - 10)*1e-6
   let finish = $stop*1e-6
   meas tran low min v(vout) from=$&start to=$&finish
   meas tran high max v(vout) from=$&start to=$&finish
   meas tran vin_top max v(vin) from=$&start to=$&finish
   meas tran vhi_top max v(xdut.vhi) from=$&start to=$&finish
-  echo "crossing to $stop us: vout $&low to $&high, vin peak $&vin_top, vhi peak $&vhi_top"
+  meas tran code0 find v(xdut.r0) at=$&finish
+  meas tran code1 find v(xdut.r1) at=$&finish
+  echo "crossing to $stop us, ratio code $&code1 $&code0 at its end: vout $&low to $&high, vin peak $&vin_top, vhi peak $&vhi_top"
   if low lt vout_min
     let vout_min = low
   end

@@ -60,13 +60,13 @@ C {lab_pin.sym} 580 370 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 400 0 1 {name=l30 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 580 430 0 0 {name=l31 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 580 400 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {mirror load, small area keeps its pole near 5x unity gain} 500 450 0 0 0.2 0.2 {}
+T {mirror load, low W/L keeps its share of the offset small} 500 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 400 0 0 {name=ML2 l=4u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 940 370 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 400 0 1 {name=l34 sig_type=std_logic lab=CD}
 C {lab_pin.sym} 940 430 0 0 {name=l35 sig_type=std_logic lab=C1}
 C {lab_pin.sym} 940 400 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {mirror load, small area keeps its pole near 5x unity gain} 860 450 0 0 0.2 0.2 {}
+T {mirror load, low W/L keeps its share of the offset small} 860 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 400 0 0 {name=M5 l=4u w=1.25u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 370 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1260 400 0 1 {name=l38 sig_type=std_logic lab=C1}
@@ -183,3 +183,7 @@ C {sg13g2_pr/cap_cpara.sym} 2000 1300 0 0 {name=CW2 model=cparasitic C=10f spice
 C {lab_pin.sym} 2000 1270 0 0 {name=l109 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 2000 1330 0 0 {name=l110 sig_type=std_logic lab=VSS}
 T {wiring to the logic} 1940 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 200 1600 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 200 1570 0 0 {name=l111 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 200 1630 0 0 {name=l112 sig_type=std_logic lab=VSS}
+T {enable routing} 140 1650 0 0 0.2 0.2 {}

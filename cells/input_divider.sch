@@ -82,3 +82,7 @@ C {sg13g2_pr/cap_cpara.sym} 1280 700 0 0 {name=CW6 model=cparasitic C=10f spicep
 C {lab_pin.sym} 1280 670 0 0 {name=l35 sig_type=std_logic lab=TAP3F}
 C {lab_pin.sym} 1280 730 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {tap wiring} 1220 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1640 700 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1640 670 0 0 {name=l37 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1640 730 0 0 {name=l38 sig_type=std_logic lab=VSS}
+T {enable routing} 1580 750 0 0 0.2 0.2 {}

@@ -202,3 +202,7 @@ C {sg13g2_pr/cap_cpara.sym} 1280 1600 0 0 {name=CW5 model=cparasitic C=20f spice
 C {lab_pin.sym} 1280 1570 0 0 {name=l119 sig_type=std_logic lab=IBIAS3}
 C {lab_pin.sym} 1280 1630 0 0 {name=l120 sig_type=std_logic lab=VSS}
 T {bias routing} 1220 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1640 1600 0 0 {name=CW6 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1640 1570 0 0 {name=l121 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1640 1630 0 0 {name=l122 sig_type=std_logic lab=VSS}
+T {enable routing} 1580 1650 0 0 0.2 0.2 {}

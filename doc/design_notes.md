@@ -12,6 +12,12 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **VHI sagged below VIN at the switching edges.** With a 100 um VHI switch and 50 pF on the rail, the converter bench printed vhi_margin_mv of -139 mV at slow_cold and 3.2 V, and -105 mV at typical and 2.6 V, because the drivers take about 20 pC from the rail at each edge. The switches grew to 300 um and the rail capacitor to 200 pF; the margin at typical and 3.2 V is now -42 mV (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=3.2 --at iload=0.0002`, schematic).
 
+## Benches
+
+**The co-simulated logic cannot run twice in one deck.** A `reset` followed by a second `tran` stops with "This VVP simulation has already run and can not be reused", and the logic's outputs then stay low. The wake bench therefore runs both EN placements in one transient, EN just before an edge from cold first and EN just after an edge after a 5.7 us sleep, and the range bench is a single transient.
+
+**The range bench's input could not follow its ramps.** The first range run at typical ramped the open-circuit voltage and let the output follow by itself. In ratio 1 the pin drives the 100 nF output through 1 kohm, a time constant of about 110 us, so the pin stayed near 2.0 V where the bench meant 2.975 V and several trips were never crossed. The bench now holds the output on its ratio's balance voltage through a switch of the test set while the input moves between holds, releases it 8 us before each measurement window, and crosses each trip with a 150 mV step of the source.
+
 ## Logic and clock
 
 **Phases overlapped at start-up.** With EN rising 5 ns before a CLK edge, PHA and PHB both sat at 0.645 V, because the delayed copies of the phases started low and released the first phase with no wait. The delay drivers became NOR2 gates on inverted EN, which preset the copies high. The peak overlap is now 1.5 mV.

@@ -1,0 +1,98 @@
+# rolling-ratio
+
+rolling-ratio is a switched-capacitor converter in IHP SG13G2 that feeds the LDO of a battery-less 2.4 GHz tag from its rectified input. It takes 1.2 to 3.3 V at VIN and holds VOUT between 1.35 and 2.5 V at 200 uA by choosing one of four series-parallel ratios (3/2, 1, 2/3 and 1/2) from three comparators on a divided copy of VIN. It has no output regulation loop and switches at the 1 MHz clock of the tag. Between bursts it sleeps with EN low.
+
+The floating switch S5 between the two flying capacitors is what sets the design apart. Its gate is referred to the capacitor node B1 and lifted above it by a coupled edge, so S5 conducts well at a 1.2 V input where a gate swinging between capacitor nodes would get 0.6 V of drive.
+
+## Block diagram
+
+```
+ VREF 0.6 V --> ref_buffer --VREFB--+
+               (own bias, start-up) v
+ VIN --> input_divider --taps--> comparator x3 --CMP1..3--+
+        (gated rppd string)                                v
+ EN -------------------------------------------------> ratio_fsm (SystemVerilog, d_cosim)
+ CLK 1 MHz --> nonoverlap_clock --PHA, PHB--------------> |  SW1..SW11, VHISEL
+                                                          v
+                                 level_shifter --> gate_driver  (x12)
+                                                          v
+ VIN ======================> power_stage (S1..S11, C1, C2) =====> VOUT
+                               ^                  ^
+          float_gate_shifter (gate of S5)    vhi_switch (VHI from VIN or VOUT)
+```
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VIN | power in | 1.2 to 3.3 V | rectified input |
+| VOUT | power out | 1.35 to 2.5 V | LDO input, 100 nF outside |
+| VDD | supply | 1.08 to 1.32 V | always-on rail for the logic, buffer and comparators |
+| VSS | ground | 0 V | |
+| EN | in | VDD logic | low resets the logic at once, opens every switch and turns the sensing off |
+| CLK | in | VDD logic | 1 MHz switching clock |
+| VREF | in | 0.6 V | reference of the ratio thresholds |
+
+## Results
+
+Every figure below comes from schematic simulations in ngspice with the kit's models, with estimated wire loads. None comes from an extracted layout, because no layout is drawn yet, and none from the model, which is not built yet. The run that made each figure is named in the last column.
+
+RESULTS_TABLE
+
+Rows still unmet, and every part not built yet, stand in `signoff/pending`, which CI prints.
+
+## Getting started
+
+You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands cover the daily work:
+
+```
+make sim                  # whole converter at typical, 1.8 V, 200 uA: output voltage, ratio, efficiency
+make test                 # unit tests, signoff run on every configuration, then signoff/pending
+```
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make netlist` | netlists every xschem leaf cell into `build/spice` |
+| `make build` | netlists and compiles the logic for co-simulation |
+| `make sim CORNER=typ VIN=1.8 ILOAD=200u` | runs the whole converter and prints output voltage, ratio and efficiency |
+| `make wake CORNER=slow TEMP=-20` | steps EN just before and just after a clock edge and prints the worse wake-up time |
+| `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+
+CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. `make sweep`, `make layout lvs pex`, `make model`, `make logic` and `make datasheet` are not built yet and stand in `signoff/pending`.
+
+## How the benches run
+
+Every bench is a plain ngspice deck in `benches/`. It feeds VDD from the corner's supply, VIN from the rectifier's open-circuit voltage behind 1 kohm with 10 nF at the pin, and the clock and enable through 100 ohm with 2 ns edges. VOUT carries 100 nF and the load. The whole-converter benches start the flying and output capacitors at their charge-balance voltages and judge efficiency as an energy balance over 20 cycles, corrected for the change of energy stored in the output capacitor. Both supplies count as input power.
+
+| Bench | What it prints |
+|---|---|
+| converter | vout, efficiency_pct, pq_uw, ratio, vin_pin, vhi_margin_mv, dead_time_ns (by `scripts/dead_time.py` from the gate voltages) |
+| range | vout_min, vout_max, efficiency_peak_pct, vin_peak, vhi_peak over holds beside every trip and crossings both ways |
+| wake | wake_us, the worse of EN 5 ns before an edge from cold and 5 ns after an edge after a sleep, and ref_settle_us |
+| powerdown | iin_na with EN low |
+| buffer_loop | phase_margin_deg of the reference buffer with its comparator load |
+| trip | rising trips and hysteresis of the three comparators |
+| s5_switch | drive, on-resistance and off level of S5 with its coupled gate shifter |
+
+The range bench runs as one transient, because the co-simulated logic cannot be restarted within a deck. It presets the output to its estimated balance voltage through a switch in the bench at the start of each hold, since the output settles with about 50 us in ratio 3/2.
+
+## CPU time
+
+CPU_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells |
+| `spice/` | hand-written levels above the leaves: the top cell `rolling_ratio` and the banks |
+| `rtl/` | the ratio state machine |
+| `benches/` | ngspice benches |
+| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
+| `scripts/` | the dead-time measurement and the argument check of the make targets |
+| `tests/` | unit tests of the measurements and the planted fault |
+| `doc/` | review table and design notes |
