@@ -15,29 +15,35 @@
 .param r23 = 280
 .param r12 = 200
 
-* input steps past each trip
-.param step = 0.15
+* source steps across each trip, larger where the pin drives the 100 nF output in ratio 1
+.param up32 = 0.2
+.param up1 = 0.4
+.param up23 = 0.2
+.param down12 = 0.2
+.param down23 = 0.2
+.param down1 = 0.3
 
 * always-on rail
 vvdd vdd 0 {vdd}
 
 * rectifier: open-circuit voltage behind 1 kohm, 10 nF at the pin
-* Holds sit 25 mV inside each trip; each crossing steps 150 mV past the hold.
+* Holds sit 15 to 25 mV inside each trip. A crossing steps the source with the old
+* ratio's current still drawn, so the pin passes the trip before the ratio changes.
 vrect voc 0 pwl(
 + 0u {1.2 + 1k*iin32} 14u {1.2 + 1k*iin32}
 + 16u {1.575 + 1k*iin32} 24u {1.575 + 1k*iin32}
-+ 24.1u {1.575 + step + 1k*iin1} 34u {1.575 + step + 1k*iin1}
-+ 38u {2.375 + 1k*iin1} 46u {2.375 + 1k*iin1}
-+ 46.1u {2.375 + step + 1k*iin23} 56u {2.375 + step + 1k*iin23}
++ 24.1u {1.575 + up32 + 1k*iin32} 34u {1.575 + up32 + 1k*iin32}
++ 38u {2.385 + 1k*iin1} 46u {2.385 + 1k*iin1}
++ 46.1u {2.385 + up1 + 1k*iin1} 56u {2.385 + up1 + 1k*iin1}
 + 60u {2.975 + 1k*iin23} 68u {2.975 + 1k*iin23}
-+ 68.1u {2.975 + step + 1k*iin12} 78u {2.975 + step + 1k*iin12}
++ 68.1u {2.975 + up23 + 1k*iin23} 78u {2.975 + up23 + 1k*iin23}
 + 80u {3.3 + 1k*iin12} 88u {3.3 + 1k*iin12}
 + 92u {2.985 + 1k*iin12} 100u {2.985 + 1k*iin12}
-+ 100.1u {2.985 - step + 1k*iin23} 110u {2.985 - step + 1k*iin23}
++ 100.1u {2.985 - down12 + 1k*iin12} 110u {2.985 - down12 + 1k*iin12}
 + 114u {2.385 + 1k*iin23} 122u {2.385 + 1k*iin23}
-+ 122.1u {2.385 - step + 1k*iin1} 132u {2.385 - step + 1k*iin1}
++ 122.1u {2.385 - down23 + 1k*iin23} 132u {2.385 - down23 + 1k*iin23}
 + 136u {1.585 + 1k*iin1} 144u {1.585 + 1k*iin1}
-+ 144.1u {1.585 - step + 1k*iin32} 154u {1.585 - step + 1k*iin32})
++ 144.1u {1.585 - down1 + 1k*iin1} 154u {1.585 - down1 + 1k*iin1})
 rrect voc vin 1k
 cpin vin 0 10n
 vsense vin vin_ip 0
@@ -59,12 +65,12 @@ iload vload 0 {iload}
 * to the next hold, because 100 nF through 1 kohm settles in 100 us in ratio 1
 vpreset preset 0 pwl(
 + 14u {1.5*1.2 - iload*r32} 16u {1.5*1.575 - iload*r32} 24u {1.5*1.575 - iload*r32}
-+ 34u {1.575 + step - iload*r1} 38u {2.375 - iload*r1} 46u {2.375 - iload*r1}
-+ 56u {0.6667*(2.375 + step) - iload*r23} 60u {0.6667*2.975 - iload*r23} 68u {0.6667*2.975 - iload*r23}
-+ 78u {0.5*(2.975 + step) - iload*r12} 80u {0.5*3.3 - iload*r12}
++ 34u {1.575 + up32 - iload*r1} 38u {2.385 - iload*r1} 46u {2.385 - iload*r1}
++ 56u {0.6667*(2.385 + up1) - iload*r23} 60u {0.6667*2.975 - iload*r23} 68u {0.6667*2.975 - iload*r23}
++ 78u {0.5*(2.975 + up23) - iload*r12} 80u {0.5*3.3 - iload*r12}
 + 88u {0.5*3.3 - iload*r12} 92u {0.5*2.985 - iload*r12} 100u {0.5*2.985 - iload*r12}
-+ 110u {0.6667*(2.985 - step) - iload*r23} 114u {0.6667*2.385 - iload*r23} 122u {0.6667*2.385 - iload*r23}
-+ 132u {2.385 - step - iload*r1} 136u {1.585 - iload*r1} 144u {1.585 - iload*r1})
++ 110u {0.6667*(2.985 - down12) - iload*r23} 114u {0.6667*2.385 - iload*r23} 122u {0.6667*2.385 - iload*r23}
++ 132u {2.385 - down23 - iload*r1} 136u {1.585 - iload*r1} 144u {1.585 - iload*r1})
 vpulse presetting 0 pwl(0 0
 + 14u 0 14.01u 1 16.5u 1 16.51u 0 34u 0 34.01u 1 38.5u 1 38.51u 0
 + 56u 0 56.01u 1 60.5u 1 60.51u 0 78u 0 78.01u 1 80.5u 1 80.51u 0
