@@ -86,7 +86,7 @@ The plan was reviewed before any circuit was designed, by reviewers who got only
      - After a step to a lower ratio the converter runs backwards and pumps VIN above 3.3 V.
      - Serious
      - *Open*: not built yet. The plan is to keep every switch open after a change to a lower ratio until VOUT falls below the new ratio times VIN, with a project row on ``vin_peak``.
-     - ``range`` prints ``vin_peak``.
+     - ``range`` prints ``vin_peak``. The case holds: at typical the pin reached 3.11 V after the change from 1 to 2/3 and 3.52 V after the change to 1/2, well above the source's own level (``signoff sim signoff/rolling_ratio.toml range --corner typical``, schematic).
    * - 16
      - VHI and the PMOS wells return to VIN in sleep while VOUT is far above VIN, which forward-biases S3's well.
      - Serious

@@ -37,7 +37,26 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 Every figure below comes from schematic simulations in ngspice with the kit's models, with estimated wire loads. None comes from an extracted layout, because no layout is drawn yet, and none from the model, which is not built yet. The run that made each figure is named in the last column.
 
-RESULTS_TABLE
+| Figure | Specification | Result | Run (schematic) |
+|---|---|---|---|
+| Output at 1.3 / 1.8 / 2.6 / 3.2 V, 200 uA, typical | 1.35 to 2.5 V | 1.845 / 1.765 / 1.677 / 1.565 V in 3/2, 1, 2/3, 1/2 | `signoff sim signoff/rolling_ratio.toml converter --corner typical` |
+| Output at the same inputs, slow_cold | 1.35 to 2.5 V | 1.849 / 1.794 / 1.678 / 1.565 V | `signoff sim signoff/rolling_ratio.toml converter --corner slow_cold` |
+| Efficiency at 1.3 / 1.8 / 2.6 / 3.2 V, typical | at least 55 % | 85.1 / 90.6 / 81.2 / 75.6 % | converter, typical |
+| Efficiency at the same inputs, slow_cold | at least 55 % | 86.0 / 90.9 / 82.2 / 76.3 % | converter, slow_cold |
+| Losses at 3.3 V with no load, both rails, slow_cold | (typical: at most 180 uW) | 119 uW | converter, slow_cold |
+| Least dead time at the switch gates | at least 5 ns (plan) | 22.3 ns typical, 29.0 ns slow_cold | converter, `scripts/dead_time.py` |
+| Least margin of VHI over max(VIN, VOUT) at 3.2 V, typical | -50 mV (plan) | -42 mV | converter, typical, 3.2 V |
+| Lowest and highest output over the range, typical | 1.35 to 2.5 V | 1.465 to 2.404 V | `signoff sim signoff/rolling_ratio.toml range --corner typical` |
+| Highest input during ratio changes, typical | (3.3 V, no row yet) | 3.52 V | range, typical |
+| Wake-up, worse of EN before and after an edge, 1.3 V, typical | at most 5 us | 3.02 us | `signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=1.3` |
+| Reference settling to 1 mV, 1.3 V, typical | at most 2 us | 0.55 us | wake, typical |
+| Power-down input current, 3.3 V, fast_hot | at most 500 nA | 16.7 nA | `signoff sim signoff/rolling_ratio.toml powerdown --corner fast_hot` |
+| Buffer phase margin, slow_cold | at least 55 deg | 80.0 deg | `signoff sim signoff/rolling_ratio.toml buffer_loop --corner slow_cold` |
+| Rising trips, typical | within 40 mV of 1.6, 2.4, 3.0 V | 1.599, 2.399, 2.998 V | `signoff sim signoff/rolling_ratio.toml trip --corner typical --samples 0` |
+| Hysteresis, typical | 30 to 50 mV | 41.5, 41.7, 41.5 mV | trip, typical |
+| S5 on-resistance and drive at 1.2 V, slow_cold | (40 ohm and 1.0 V, project rows) | 11.7 ohm, 1.45 V | `signoff sim signoff/rolling_ratio.toml s5_switch --corner slow_cold` |
+
+The whole set at every corner and under mismatch is judged by `make test`, which leaves its table in `build/signoff/rolling_ratio/spec/table.md`.
 
 Rows still unmet, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -82,7 +101,17 @@ The range bench runs as one transient, because the co-simulated logic cannot be 
 
 ## CPU time
 
-CPU_TABLE
+CPU time was read from single-threaded runs on this machine (8 cores). It is recorded as a benchmark, not held by a test.
+
+| Run | CPU time |
+|---|---|
+| converter, one input, 26 us | about 4 to 5 minutes |
+| wake, one input, 18 us | about 2 to 3 minutes |
+| range, one corner, 154 us | about 33 minutes |
+| powerdown, one corner | about 1 minute |
+| trip, one corner or sample | 15 seconds |
+| s5_switch, one corner | 10 seconds |
+| whole CI run (`.ci/run`) | CI_TIME |
 
 ## Layout of the repository
 
