@@ -26,7 +26,8 @@ cout vout 0 100n
 
 xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
-.ic v(vout)=1.65
+.ic v(vin)={vin} v(vin_ip)={vin} v(xdut.vhi)={vin} v(vout)=1.65
++ v(xdut.t1)=1.65 v(xdut.b1)=0 v(xdut.t2)=1.65 v(xdut.b2)=0
 
 .control
 set num_threads=1

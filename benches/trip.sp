@@ -3,9 +3,9 @@
 
 .param ramp=2m
 
-* Help the solver into each comparator edge after the long steps of the slow
-* ramp. Without these some mismatch samples stop with timestep too small.
-* The shunt is 1 pA/V at every node.
+* Help the solver into each comparator edge. With 200 ns steps, the default
+* charge tolerance and no shunt, a few per cent of the runs stop with timestep
+* too small at an edge. The shunt is 1 pA/V at every node.
 .options chgtol=1e-16 rshunt=1e12
 
 * Supplies, enable and reference
@@ -25,7 +25,7 @@ xbank vin vref en vdd 0 cmp1 cmp2 cmp3 vrefb sense_bank
 .control
 set num_threads=1
 save v(vin) v(cmp1) v(cmp2) v(cmp3) v(vdd)
-tran 20n 4.01m 0 200n
+tran 20n 4.01m 0 100n
 
 * Take each edge at half the rail, after the start-up glitches
 meas tran vdd_v find v(vdd) at=5u

@@ -31,8 +31,9 @@ ren ens en 100
 vref refs 0 0.6
 rref refs vref 10k
 
-* expected code as a node for the measurements
-vcode code 0 {code0}
+* expected ratio bits as nodes for the measurements
+vbit0 bit0 0 {code0 == 1 || code0 == 3 ? 1 : 0}
+vbit1 bit1 0 {code0 >= 2 ? 1 : 0}
 
 * output: 100 nF, precharged, and the load
 cout vout 0 100n
@@ -45,7 +46,7 @@ xdut vin vout vdd 0 en clk vref rolling_ratio
 
 .control
 set num_threads=1
-save v(vin) v(en) v(vdd) v(code) v(xdut.vrefb) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1)
+save v(vin) v(en) v(vdd) v(bit0) v(bit1) v(xdut.vrefb) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1)
 tran 20n 18u
 meas tran t_en1 when v(en)=0.6 rise=1
 meas tran t_en2 when v(en)=0.6 rise=2
@@ -55,7 +56,7 @@ meas tran vin_pin avg v(vin) from=4u to=7u
 * switching has started once S1 closes in the right ratio
 let b0 = v(xdut.r0) gt vdd_now/2
 let b1 = v(xdut.r1) gt vdd_now/2
-let right = (b0 + 2*b1) eq v(code)
+let right = (1 - abs(b0 - v(bit0)))*(1 - abs(b1 - v(bit1)))
 let s1on = right*((v(xdut.vhi) - v(xdut.g1)) gt v(xdut.vhi)/2)
 meas tran t_awake1 when s1on=0.5 rise=1
 meas tran t_awake2 when s1on=0.5 rise=1 td=13u

@@ -18,6 +18,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The range bench's input could not follow its ramps.** The first range run at typical ramped the open-circuit voltage and let the output follow by itself. In ratio 1 the pin drives the 100 nF output through 1 kohm, a time constant of about 110 us, so the pin stayed near 2.0 V where the bench meant 2.975 V and several trips were never crossed. The bench now holds the output on its ratio's balance voltage through a switch of the test set while the input moves between holds, releases it 8 us before each measurement window, and crosses each trip with a 150 mV step of the source.
 
+**The wake bench never saw the converter awake at 3.2 V.** The first CI run printed no wake_us at 3.2 V at any corner although the logic had chosen 1/2 and S1 was switching. The check compared the ratio code with a node at 3 V through the control language's `eq`, which never matched there, while the same check held for codes 0, 1 and 2. The bench now compares each ratio bit with its own 0 or 1 V node, and gives 3.02 us at typical and 3.2 V (`signoff sim` of the wake deck at typical, schematic).
+
+**The power-down bench found a wrong operating point.** In the first CI run at typical the operating point failed through gmin and source stepping, the transient started from a pin far below 3.3 V, and the bench printed 3.95 uA of charging current; at slow_cold the transient operating point stopped with timestep too small. The same deck in the work tree converged and gave 0.84 nA. The bench now gives the operating point the pin, the gate-drive rail, the output and the flying capacitors as initial conditions, as the other whole-converter benches do.
+
 ## Logic and clock
 
 **Phases overlapped at start-up.** With EN rising 5 ns before a CLK edge, PHA and PHB both sat at 0.645 V, because the delayed copies of the phases started low and released the first phase with no wait. The delay drivers became NOR2 gates on inverted EN, which preset the copies high. The peak overlap is now 1.5 mV.
