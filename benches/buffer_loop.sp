@@ -1,24 +1,25 @@
 * reference buffer loop gain
-* Supplies, enable and reference
+
+* Drive the rail, the enable and the reference
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
-* Divider taps for the comparators from the rectifier model
+* Bias the divider taps from the rectifier model
 vrect vin_oc 0 {vin}
 rrect vin_oc vin 1k
 crect vin 0 10n
 xdiv vin en 0 tap1r tap1f tap2r tap2f tap3r tap3f input_divider
 
-* Buffer with its real load, the three comparator reference inputs
+* Load the buffer with the three comparator reference inputs
 xbuf vref en vdd 0 vrefb ibias1 ibias2 ibias3 vfb ref_buffer
 xcmp1 tap1r tap1f vrefb en ibias1 vdd 0 cmp1 comparator
 xcmp2 tap2r tap2f vrefb en ibias2 vdd 0 cmp2 comparator
 xcmp3 tap3r tap3f vrefb en ibias3 vdd 0 cmp3 comparator
 
-* Break the loop at the feedback input: closed for DC through L, driven for AC through C
+* Break the loop at the feedback input, closed for DC through L, driven for AC through C
 lbreak vrefb vfb 1e6
 cbreak vfb vinj 1
 vinj vinj 0 dc 0 ac 1
@@ -27,7 +28,7 @@ vinj vinj 0 dc 0 ac 1
 set num_threads=1
 ac dec 40 10 1g
 
-* Loop gain is the return at VREFB for a unit drive at the feedback input
+* Take the return at VREFB for a unit drive at the feedback input
 let loop = -v(vrefb)/v(vfb)
 let loop_db = db(loop)
 let loop_deg = 180*cph(loop)/pi

@@ -8,14 +8,14 @@
 * too small at an edge. The shunt is 1 pA/V at every node.
 .options chgtol=1e-16 rshunt=1e12
 
-* Supplies, enable and reference
+* Drive the rail, the enable and the reference
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_src en 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
-* Rectifier model, held at 1.4 V while the bank settles, then ramped up and down
+* Hold the rectifier at 1.4 V while the bank settles, then ramp up and down
 vrect vin_oc 0 pwl(0 1.4 10u 1.4 {10u+ramp} 3.3 {10u+2*ramp} 1.4)
 rrect vin_oc vin 1k
 crect vin 0 10n
@@ -37,7 +37,7 @@ meas tran fall_1v6 find v(vin) when v(cmp1)=$&half fall=1 from=8u
 meas tran fall_2v4 find v(vin) when v(cmp2)=$&half fall=1 from=8u
 meas tran fall_3v0 find v(vin) when v(cmp3)=$&half fall=1 from=8u
 
-* Report hysteresis in mV
+* Report the hysteresis in mV
 let hyst_1v6 = 1000*(rise_1v6 - fall_1v6)
 let hyst_2v4 = 1000*(rise_2v4 - fall_2v4)
 let hyst_3v0 = 1000*(rise_3v0 - fall_3v0)

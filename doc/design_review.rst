@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by reviewers who got only
      - The cross-coupled max(VIN, VOUT) selector is dead while the rails differ by less than a threshold (ratio 1, 3/2 at 1.3 V), so VHI sags and PMOS switches leak.
      - Serious
      - VHI switched from the ratio by two full-swing hv PMOS switches (``vhi_switch``), starting on VIN.
-     - ``converter`` prints ``vhi_margin_mv``, the least margin of VHI over max(VIN, VOUT). *Open*: the margin dips below -50 mV at switching edges.
+     - ``converter`` prints ``vhi_margin_mv``, the least margin of VHI over max(VIN, VOUT), held by the project row ``vhi_margin`` (at least -50 mV). The first CI run gave -16 to -46 mV over the four inputs and corners, the worst at fast_hot and 3.2 V. Sleep and ratio changes are row 16.
    * - 3
      - One comparator cell cannot give 30 to 50 mV of hysteresis at all three trips.
      - Serious
