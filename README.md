@@ -37,24 +37,27 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 Every figure below comes from schematic simulations in ngspice with the kit's models, with estimated wire loads. None comes from an extracted layout, because no layout is drawn yet, and none from the model, which is not built yet. The run that made each figure is named in the last column.
 
+Run A is `.ci/run` on a clean clone (2026-12-22), which runs `signoff run signoff/rolling_ratio.toml` at every corner and 30 mismatch samples. Runs B are single benches in the work tree with `signoff sim signoff/rolling_ratio.toml BENCH --corner CORNER`, made after fixes to the wake, power-down and range benches that run A showed to be needed.
+
 | Figure | Specification | Result | Run (schematic) |
 |---|---|---|---|
-| Output at 1.3 / 1.8 / 2.6 / 3.2 V, 200 uA, typical | 1.35 to 2.5 V | 1.845 / 1.765 / 1.677 / 1.565 V in 3/2, 1, 2/3, 1/2 | `signoff sim signoff/rolling_ratio.toml converter --corner typical` |
-| Output at the same inputs, slow_cold | 1.35 to 2.5 V | 1.849 / 1.794 / 1.678 / 1.565 V | `signoff sim signoff/rolling_ratio.toml converter --corner slow_cold` |
-| Efficiency at 1.3 / 1.8 / 2.6 / 3.2 V, typical | at least 55 % | 85.1 / 90.6 / 81.2 / 75.6 % | converter, typical |
-| Efficiency at the same inputs, slow_cold | at least 55 % | 86.0 / 90.9 / 82.2 / 76.3 % | converter, slow_cold |
-| Losses at 3.3 V with no load, both rails, slow_cold | (typical: at most 180 uW) | 119 uW | converter, slow_cold |
-| Least dead time at the switch gates | at least 5 ns (plan) | 22.3 ns typical, 29.0 ns slow_cold | converter, `scripts/dead_time.py` |
-| Least margin of VHI over max(VIN, VOUT) at 3.2 V, typical | -50 mV (plan) | -42 mV | converter, typical, 3.2 V |
-| Lowest and highest output over the range, typical | 1.35 to 2.5 V | 1.465 to 2.404 V | `signoff sim signoff/rolling_ratio.toml range --corner typical` |
-| Highest input during ratio changes, typical | (3.3 V, no row yet) | 3.52 V | range, typical |
-| Wake-up, worse of EN before and after an edge, 1.3 V, typical | at most 5 us | 3.02 us | `signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=1.3` |
-| Reference settling to 1 mV, 1.3 V, typical | at most 2 us | 0.55 us | wake, typical |
-| Power-down input current, 3.3 V, fast_hot | at most 500 nA | 16.7 nA | `signoff sim signoff/rolling_ratio.toml powerdown --corner fast_hot` |
-| Buffer phase margin, slow_cold | at least 55 deg | 80.0 deg | `signoff sim signoff/rolling_ratio.toml buffer_loop --corner slow_cold` |
-| Rising trips, typical | within 40 mV of 1.6, 2.4, 3.0 V | 1.599, 2.399, 2.998 V | `signoff sim signoff/rolling_ratio.toml trip --corner typical --samples 0` |
-| Hysteresis, typical | 30 to 50 mV | 41.5, 41.7, 41.5 mV | trip, typical |
-| S5 on-resistance and drive at 1.2 V, slow_cold | (40 ohm and 1.0 V, project rows) | 11.7 ohm, 1.45 V | `signoff sim signoff/rolling_ratio.toml s5_switch --corner slow_cold` |
+| Output at 1.8 V and 200 uA, typical | 1.35 to 2.5 V | 1.794 V | A |
+| Output at 1.3, 1.8, 2.6 and 3.2 V, 200 uA, every corner | 1.35 to 2.5 V | 1.564 to 1.848 V | A |
+| Efficiency at the same inputs, every corner, both rails | at least 55 % | 74.1 % worst (fast_hot, 3.2 V) to 90.9 % | A |
+| Power of both rails at 3.3 V with no load, typical | at most 180 uW | 122 uW | A |
+| Least margin of VHI over max(VIN, VOUT) | at least -50 mV (project row) | -46 mV worst (fast_hot, 3.2 V) | A |
+| Least dead time at the switch gates | at least 5 ns (plan) | 22.3 ns typical, 29.0 ns slow_cold | A, `scripts/dead_time.py` |
+| Rising trips over corners | within 40 mV of 1.6, 2.4, 3.0 V | 1.5985 to 1.5995, 2.3974 to 2.3999, 2.9962 to 3.0027 V | A |
+| Rising trips, 3 sigma of 30 samples | within 40 mV | 1.587 to 1.611, 2.378 to 2.419, 2.975 to 3.021 V | A |
+| Hysteresis over corners and 3 sigma of 30 samples | 30 to 50 mV | 40.4 to 42.5 mV | A |
+| Buffer phase margin | at least 55 deg | 66.1 deg worst (fast_hot) | A |
+| S5 drive and on-resistance at a 1.2 V input | 1.0 V and 40 ohm (project rows) | 1.44 V and 20.9 ohm worst (slow_hot) | A |
+| Wake-up, worse of EN before and after an edge | at most 5 us | 3.01 to 3.03 us at 1.3, 1.8 and 2.6 V (A); 3.02 us at 3.2 V, typical (B) | A, B |
+| Reference settling to 1 mV | at most 2 us | 0.56 to 0.73 us (A); 0.64 us at 3.2 V, typical (B) | A, B |
+| Power-down input current at 3.3 V | at most 500 nA | 0.40 nA typical, 0.055 nA slow_cold (B); 1.7 nA slow_hot (A) | A, B |
+| Lowest and highest output over the range, typical | 1.35 to 2.5 V | 1.465 to 2.404 V | B, range at typical |
+| Highest input during ratio changes, typical | 3.3 V (no row yet) | 3.52 V | B, range at typical |
+| Peak efficiency, typical | at least 75 % (stretch) | 94.9 % | B, range at typical |
 
 The whole set at every corner and under mismatch is judged by `make test`, which leaves its table in `build/signoff/rolling_ratio/spec/table.md`.
 
@@ -107,11 +110,11 @@ CPU time was read from single-threaded runs on this machine (8 cores). It is rec
 |---|---|
 | converter, one input, 26 us | about 4 to 5 minutes |
 | wake, one input, 18 us | about 2 to 3 minutes |
-| range, one corner, 154 us | about 33 minutes |
+| range, one corner, 154 us | about 33 to 40 minutes |
 | powerdown, one corner | about 1 minute |
 | trip, one corner or sample | 15 seconds |
 | s5_switch, one corner | 10 seconds |
-| whole CI run (`.ci/run`) | CI_TIME |
+| whole CI run, run A | 44 minutes of wall time on 8 cores; the range runs were stopped there by the 30-minute limit, which is now 60 minutes for that bench |
 
 ## Layout of the repository
 
