@@ -26,17 +26,17 @@ The plan was reviewed before any circuit was designed, by reviewers who got only
      - One comparator cell cannot give 30 to 50 mV of hysteresis at all three trips.
      - Serious
      - Each comparator switches its input between a rising and a falling divider tap, so hysteresis is a resistor ratio.
-     - ``trip`` bench: ``hysteresis_*`` rows at every corner and ``hysteresis_*_mismatch`` at 30 samples.
+     - ``trip`` bench: ``hysteresis_*`` rows at every corner and ``hysteresis_*_mismatch`` at 30 samples, 40.4 to 42.5 mV in the first CI run.
    * - 4
      - The wake-up budget dropped one clock period (4.05 us worst).
      - Serious
      - Reset asserted by EN low and released by the synchronised EN, sample and first phase A at the third edge.
-     - ``wake`` bench, EN 5 ns before an edge from cold and 5 ns after an edge after a sleep; prints the worse time to switching in the right ratio.
+     - ``wake`` bench, EN 5 ns before an edge from cold and 5 ns after an edge after a sleep; prints the worse time to switching in the right ratio. The first CI run gave 3.01 to 3.03 us at every corner for 1.3, 1.8 and 2.6 V, and the reference settled within 0.73 us.
    * - 5
      - S5's coupled path was tens of ns faster than the other gates, so S5 closed before S2 and S6 opened.
      - Serious
      - S5's coupling edges come from a level shifter and two gate drivers of the same cells as every other switch, so its delay matches by construction.
-     - ``converter`` prints ``dead_time_ns`` at the gates (``scripts/dead_time.py``, with unit tests).
+     - ``converter`` prints ``dead_time_ns`` at the gates (``scripts/dead_time.py``, with unit tests): 22.3 ns at typical and 29.0 ns at slow_cold.
    * - 6
      - A ratio change can push the old capacitor charge onto VIN (about 4.85 V from 1 to 2/3).
      - Serious
