@@ -22,6 +22,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The power-down bench found a wrong operating point.** In the first CI run at typical the operating point failed through gmin and source stepping, the transient started from a pin far below 3.3 V, and the bench printed 3.95 uA of charging current; at slow_cold the transient operating point stopped with timestep too small. The same deck in the work tree converged and gave 0.84 nA. The bench now gives the operating point the pin, the gate-drive rail, the output and the flying capacitors as initial conditions, as the other whole-converter benches do.
 
+**Trip samples stopped on timestep too small.** Some mismatch samples of the trip bench stopped at a comparator edge after the long steps of the slow input ramp. The bench sets a smaller charge tolerance and a 1 pA/V shunt at every node, and limits the step to 200 ns; the first CI run then gave all 30 samples and the four corners.
+
 ## Logic and clock
 
 **Phases overlapped at start-up.** With EN rising 5 ns before a CLK edge, PHA and PHB both sat at 0.645 V, because the delayed copies of the phases started low and released the first phase with no wait. The delay drivers became NOR2 gates on inverted EN, which preset the copies high. The peak overlap is now 1.5 mV.
