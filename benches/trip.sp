@@ -3,19 +3,19 @@
 
 .param ramp=2m
 
-* Help the solver into each comparator edge. With 200 ns steps, the default
-* charge tolerance and no shunt, a few per cent of the runs stop with timestep
-* too small at an edge. The shunt is 1 pA/V at every node.
+* Help the solver into each comparator edge after the long steps of the slow
+* ramp. Without these some mismatch samples stop with timestep too small.
+* The shunt is 1 pA/V at every node.
 .options chgtol=1e-16 rshunt=1e12
 
-* Drive the rail, the enable and the reference
+* Supplies, enable and reference
 vdd vdd 0 {vdd}
 ven en_src 0 pwl(0 0 1u 0 1.002u {vdd})
 ren en_src en 1k
 vref vref_src 0 0.6
 rref vref_src vref 10k
 
-* Hold the rectifier at 1.4 V while the bank settles, then ramp up and down
+* Rectifier model, held at 1.4 V while the bank settles, then ramped up and down
 vrect vin_oc 0 pwl(0 1.4 10u 1.4 {10u+ramp} 3.3 {10u+2*ramp} 1.4)
 rrect vin_oc vin 1k
 crect vin 0 10n
@@ -25,7 +25,7 @@ xbank vin vref en vdd 0 cmp1 cmp2 cmp3 vrefb sense_bank
 .control
 set num_threads=1
 save v(vin) v(cmp1) v(cmp2) v(cmp3) v(vdd)
-tran 20n 4.01m 0 100n
+tran 20n 4.01m 0 200n
 
 * Take each edge at half the rail, after the start-up glitches
 meas tran vdd_v find v(vdd) at=5u
@@ -37,7 +37,7 @@ meas tran fall_1v6 find v(vin) when v(cmp1)=$&half fall=1 from=8u
 meas tran fall_2v4 find v(vin) when v(cmp2)=$&half fall=1 from=8u
 meas tran fall_3v0 find v(vin) when v(cmp3)=$&half fall=1 from=8u
 
-* Report the hysteresis in mV
+* Report hysteresis in mV
 let hyst_1v6 = 1000*(rise_1v6 - fall_1v6)
 let hyst_2v4 = 1000*(rise_2v4 - fall_2v4)
 let hyst_3v0 = 1000*(rise_3v0 - fall_3v0)
