@@ -12,6 +12,24 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **VHI sagged below VIN at the switching edges.** With a 100 um VHI switch and 50 pF on the rail, the converter bench printed vhi_margin_mv of -139 mV at slow_cold and 3.2 V, and -105 mV at typical and 2.6 V, because the drivers take about 20 pC from the rail at each edge. The switches grew to 300 um and the rail capacitor to 200 pF; the margin at typical and 3.2 V is now -42 mV (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=3.2 --at iload=0.0002`, schematic).
 
+## Sensing
+
+**The bias core ran at 3 uA instead of 0.5 uA.** Its devices sit in moderate inversion, so the resistor saw more voltage than the square law gives. The bias resistor is 180 kohm.
+
+**The buffer's input pair went into triode at slow_hot** with 170 mV of offset, because the currents and the mirror's gate voltage were too large for 1.08 V. Lower currents and a wider load fixed it.
+
+**Long NMOS mirrors copied 1.6 to 2.2 times their width ratio,** since their threshold moves with drain voltage. The widths are set by simulation.
+
+**The phase margin fell to 35 to 48 deg** after the currents were cut, with the mirror pole near unity gain and a weak output stage. A smaller mirror, a 4.5 uA output stage and a 1.2 pF Miller capacitor give 66 deg at fast_hot.
+
+**Divider taps settled slowly** with 1 um wide resistors and about 1 pF on the string. The string is 0.5 um wide and its mismatch stays within budget.
+
+**Comparators stuck at their trip at slow_cold.** The rising-tap switch was gated from a drooping output node and clamped the input on the trip. The tap change is regenerative now: the falling tap closes before the rising tap opens, driven by two inverters of different thresholds.
+
+**150 nA of VDD leakage in power-down** at fast and 85 C. Footer switches under the bias resistor and the tail removed it.
+
+**Still open: the CMP1 input device goes into triode when its tap is far above the trip** and draws charge from the string for about 1 us after EN. The outputs are still right within 0.8 us.
+
 ## Benches
 
 **The co-simulated logic cannot run twice in one deck.** A `reset` followed by a second `tran` stops with "This VVP simulation has already run and can not be reused", and the logic's outputs then stay low. The wake bench therefore runs both EN placements in one transient, EN just before an edge from cold first and EN just after an edge after a 5.7 us sleep, and the range bench is a single transient.
@@ -22,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The power-down bench found a wrong operating point.** In the first CI run at typical the operating point failed through gmin and source stepping, the transient started from a pin far below 3.3 V, and the bench printed 3.95 uA of charging current; at slow_cold the transient operating point stopped with timestep too small. The same deck in the work tree converged and gave 0.84 nA. The bench now gives the operating point the pin, the gate-drive rail, the output and the flying capacitors as initial conditions, as the other whole-converter benches do.
 
-**Trip samples stopped on timestep too small.** Some mismatch samples of the trip bench stopped at a comparator edge after the long steps of the slow input ramp. The bench sets a smaller charge tolerance and a 1 pA/V shunt at every node, and limits the step to 200 ns; the first CI run then gave all 30 samples and the four corners.
+**Trip samples stopped on timestep too small.** A few per cent of the trip bench's runs stopped at a comparator edge on the slow input ramp, and the cause is not found. Smaller steps, backward Euler, trapezoidal integration, more iterations and KLU each helped single runs and cured none; one probe that turned off the kit's gate-current model avoided it, which points weakly at the device model. The bench sets a smaller charge tolerance, a 1 pA/V shunt at every node and a 200 ns step; the first CI run then gave all 30 samples and the four corners. It still stops at two points off the corners (fast at 1.08 V and 85 C, fast at -20 C), so the setting is fragile, and a bench that slows the ramp only near each trip is the next step.
 
 ## Logic and clock
 
