@@ -61,3 +61,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Turn-on ran ahead of turn-off at 3.3 V.** At high VHI the pull-up is fast while the turn-off pull-down fights a fully-on PMOS, so the spread went to -0.3 to -0.9 ns. A symmetric latch, an OUTB skewed toward its pull-up, and a VHI-independent lv delay in front of the latch's set pull-down made turn-off lead at every corner.
 
 **Power over budget.** A 20/6 um final stage and a 50 fF wire estimate gave 17 to 20 uW for the bank at 3.3 V. A 16/5 um final stage with a taper of about 8 and a 20 fF wire estimate gives 13.2 uW at typical.
+
+## Changes to the planned ports
+
+| Cell | Planned ports | Ports as built | Reason |
+|---|---|---|---|
+| power_stage | VIN VOUT VSS G1..G11 T1 B1 T2 B2 | VIN VOUT VHI VSS G1..G11 T1 B1 T2 B2 | the PMOS wells and S5's isolation sit on VHI |
+| float_gate_shifter | PH VDD B1 T2 G5 | X XB B1 VHI VSS G5 | the coupling edges come from a VHI shifter and drivers, so the cell takes both edges and needs VHI and VSS for its isolation |
+| vhi_switch | (not planned as a cell) | VIN VOUT VHI GVIN GVOUT VSS | the two VHI switches and the rail capacitor |
+| ref_buffer | VREF EN VDD VSS VREFB IBIAS1..3 | the same and VFB | the feedback input is a port so that the loop bench can break the loop; sense_bank ties VFB to VREFB |
+| ratio_fsm | CLK EN_N CMP[2:0] | clk en pha phb cmp[3:1], sw[11:1] vhisel ratio[1:0] | the switch enables are gated by the two clock phases inside the logic |
