@@ -55,8 +55,8 @@ Run A is `.ci/run` on a clean clone (2026-12-22), which runs `signoff run signof
 | Wake-up, worse of EN before and after an edge | at most 5 us | 3.01 to 3.03 us at 1.3, 1.8 and 2.6 V (A); 3.02 us at 3.2 V, typical (B) | A, B |
 | Reference settling to 1 mV | at most 2 us | 0.56 to 0.73 us (A); 0.64 us at 3.2 V, typical (B) | A, B |
 | Power-down input current at 3.3 V | at most 500 nA | 0.40 nA typical, 0.055 nA slow_cold (B); 1.7 nA slow_hot (A) | A, B |
-| Lowest and highest output over the range, typical | 1.35 to 2.5 V | 1.465 to 2.404 V | B, range at typical |
-| Highest input during ratio changes, typical | 3.3 V (no row yet) | 3.52 V | B, range at typical |
+| Lowest and highest output over the range, typical, slow_cold, fast_hot | 1.35 to 2.5 V | 1.464 to 2.408 V (slow_hot not run yet) | B, range |
+| Highest input during ratio changes, typical, slow_cold, fast_hot | 3.3 V (no row yet) | 3.50 to 3.54 V | B, range |
 | Peak efficiency, typical | at least 75 % (stretch) | 94.9 % | B, range at typical |
 
 The whole set at every corner and under mismatch is judged by `make test`, which leaves its table in `build/signoff/rolling_ratio/spec/table.md`.
