@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic simulations in ngspice; the run that made them is named in each entry.
+Each entry is a failure met while designing, with its cause and the fix. Every figure comes from a schematic simulation in ngspice. Where an entry names a `signoff sim` command or the first CI run, that run made it; the other figures come from block benches and copies of bench decks run while designing, which are not committed, so you cannot rerun them from the repository as it stands.
 
 ## Power stage and S5
 
