@@ -30,7 +30,7 @@ C {lab_pin.sym} 940 70 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 900 100 0 1 {name=l10 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 940 130 0 0 {name=l11 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 940 100 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {local enable; an EN-gated device on C1 stalls the solver at some edges} 860 150 0 0 0.2 0.2 {}
+T {local enable, so the EN pin drives only the inverter} 860 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 100 0 0 {name=MI4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 70 0 0 {name=l13 sig_type=std_logic lab=ENI}
 C {lab_pin.sym} 1260 100 0 1 {name=l14 sig_type=std_logic lab=ENB}
