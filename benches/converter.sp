@@ -3,7 +3,7 @@
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice
-.include $ROOT/spice/drive_bank.spice
+.include $ROOT/spice/power_core.spice
 
 * expected ratio, output resistance and start voltages
 .param ratio0 = {vin < 1.6 ? 1.5 : vin < 2.4 ? 1 : vin < 3.0 ? 0.6667 : 0.5}

@@ -3,7 +3,7 @@
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice
-.include $ROOT/spice/drive_bank.spice
+.include $ROOT/spice/power_core.spice
 
 * always-on rail
 vvdd vdd 0 {vdd}

@@ -3,7 +3,7 @@
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice
-.include $ROOT/spice/drive_bank.spice
+.include $ROOT/spice/power_core.spice
 
 * input current and output resistance of each ratio
 .param iin32 = {1.5*iload/0.9 + 30u}

@@ -3,7 +3,7 @@
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice
-.include $ROOT/spice/drive_bank.spice
+.include $ROOT/spice/power_core.spice
 
 * expected ratio code and start voltages
 .param code0 = {vin < 1.6 ? 0 : vin < 2.4 ? 1 : vin < 3.0 ? 2 : 3}

@@ -9,7 +9,9 @@ module ratio_fsm (
   input  logic        phb,
   input  logic [3:1]  cmp,
   output logic [11:1] sw,
-  output logic        vhisel,
+  output logic        vhiin,
+  output logic        vhiout,
+  output logic        pre,
   output logic [1:0]  ratio
 );
 
@@ -140,7 +142,9 @@ module ratio_fsm (
   // EN gates every output directly, so the switches open at once and no
   // output is unknown while EN is low.
   assign sw     = {11{en}} & ((held_a & {11{pha}}) | (held_b & {11{phb}}));
-  assign vhisel = en & running & (ratio_q == RATIO_3_2);
+  assign vhiout = en & running & (ratio_q == RATIO_3_2);
+  assign vhiin  = en & running & (ratio_q != RATIO_3_2);
+  assign pre    = 1'b0;
   assign ratio  = {2{en}} & ratio_q;
 
 endmodule
@@ -158,7 +162,9 @@ module ratio_fsm_cosim (
   input  logic        phb,
   input  logic [3:1]  cmp,
   output logic [11:1] sw,
-  output logic        vhisel,
+  output logic        vhiin,
+  output logic        vhiout,
+  output logic        pre,
   output logic [1:0]  ratio
 );
 
@@ -173,7 +179,9 @@ module ratio_fsm_cosim (
     .phb    (phb),
     .cmp    (cmp),
     .sw     (sw),
-    .vhisel (vhisel),
+    .vhiin  (vhiin),
+    .vhiout (vhiout),
+    .pre    (pre),
     .ratio  (ratio)
   );
 

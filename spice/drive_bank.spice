@@ -1,37 +1,0 @@
-* Switch drive bank
-
-.subckt drive_bank SW1 SW2 SW3 SW4 SW6 SW7 SW8 SW9 SW10 SW11 VHISEL VDD VHI VSS
-+ G1 G2 G3 G4 G6 G7 G8 G9 G10 G11 GVIN GVOUT
-
-* PMOS switches, gate low while enabled
-xls1 SW1 VDD VHI VSS P1 P1B level_shifter
-xgd1 P1B VHI VSS G1 gate_driver
-xls2 SW2 VDD VHI VSS P2 P2B level_shifter
-xgd2 P2B VHI VSS G2 gate_driver
-xls3 SW3 VDD VHI VSS P3 P3B level_shifter
-xgd3 P3B VHI VSS G3 gate_driver
-xls4 SW4 VDD VHI VSS P4 P4B level_shifter
-xgd4 P4B VHI VSS G4 gate_driver
-xls6 SW6 VDD VHI VSS P6 P6B level_shifter
-xgd6 P6B VHI VSS G6 gate_driver
-xls7 SW7 VDD VHI VSS P7 P7B level_shifter
-xgd7 P7B VHI VSS G7 gate_driver
-xls10 SW10 VDD VHI VSS P10 P10B level_shifter
-xgd10 P10B VHI VSS G10 gate_driver
-xls11 SW11 VDD VHI VSS P11 P11B level_shifter
-xgd11 P11B VHI VSS G11 gate_driver
-
-* NMOS switches, gate high while enabled
-xls8 SW8 VDD VHI VSS P8 P8B level_shifter
-xgd8 P8 VHI VSS G8 gate_driver
-xls9 SW9 VDD VHI VSS P9 P9B level_shifter
-xgd9 P9 VHI VSS G9 gate_driver
-
-* VHI rail switches
-* GVIN follows VHISEL, so the VIN switch is on from reset and VHI starts on VIN.
-xlsvin VHISEL VDD VHI VSS PVIN PVINB level_shifter
-xgdvin PVIN VHI VSS GVIN gate_driver
-xlsvout VHISEL VDD VHI VSS PVOUT PVOUTB level_shifter
-xgdvout PVOUTB VHI VSS GVOUT gate_driver
-
-.ends drive_bank
