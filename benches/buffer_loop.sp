@@ -14,10 +14,16 @@ crect vin 0 10n
 xdiv vin en 0 tap1r tap1f tap2r tap2f tap3r tap3f input_divider
 
 * Load the buffer with the three comparator reference inputs
-xbuf vref en vdd 0 vrefb ibias1 ibias2 ibias3 vfb ref_buffer
+xbuf vref en vdd 0 vrefb ibias1 ibias2 ibias3 ibias4 ibias5 vfb ref_buffer
 xcmp1 tap1r tap1f vrefb en ibias1 vdd 0 cmp1 comparator
 xcmp2 tap2r tap2f vrefb en ibias2 vdd 0 cmp2 comparator
 xcmp3 tap3r tap3f vrefb en ibias3 vdd 0 cmp3 comparator
+
+* Load the two new bias outputs: the output monitor, which takes no VREFB,
+* and the precharge diode with the precharge held off
+vvout vout 0 1.8
+xmon vin vout en vdd 0 0 0 ibias4 vdd 0 cmpo vout_monitor
+xpre vin vout vin 0 0 ibias5 precharge
 
 * Break the loop at the feedback input, closed for DC through L, driven for AC through C
 lbreak vrefb vfb 1e6

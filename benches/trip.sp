@@ -20,7 +20,12 @@ vrect vin_oc 0 pwl(0 1.4 10u 1.4 {10u+ramp} 3.3 {10u+2*ramp} 1.4)
 rrect vin_oc vin 1k
 crect vin 0 10n
 
-xbank vin vref en vdd 0 cmp1 cmp2 cmp3 vrefb sense_bank
+* Output monitor held on its k = 1 compare with VOUT at 1.5 V, and the
+* precharge bias into a diode-like 0.7 V, as in the converter
+vvout vout 0 1.5
+vsel1 sel1 0 {vdd}
+vibpre ibpre 0 0.7
+xbank vin vout vref en vdd 0 sel1 0 0 0 cmp1 cmp2 cmp3 cmpo vrefb ibpre sense_bank
 
 .control
 set num_threads=1

@@ -33,15 +33,4 @@ C {lab_pin.sym} 280 200 0 0 {name=l_M2_g lab=G5}
 C {lab_pin.sym} 320 230 0 1 {name=l_M2_s lab=B1}
 C {lab_pin.sym} 320 200 0 1 {name=l_M2_b lab=B1}
 T {M2: holds GB on B1 while S5 is on} 260 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 600 200 0 0 {name=D1 model=isolbox l=20u w=20u spiceprefix=X}
-C {lab_pin.sym} 600 140 0 0 {name=l_d1_a lab=B1}
-C {lab_pin.sym} 600 200 0 0 {name=l_d1_k lab=VHI}
-C {lab_pin.sym} 600 260 0 0 {name=l_d1_b lab=VSS}
-T {isolated p-well of M1 and M2 on B1} 560 290 0 0 0.2 0.2 {}
-T {estimated wire loads} 0 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 480 0 0 {name=CP1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 450 0 0 {name=l_CP1_p lab=G5}
-C {lab_pin.sym} 0 510 0 0 {name=l_CP1_n lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 150 480 0 0 {name=CP2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 150 450 0 0 {name=l_CP2_p lab=GB}
-C {lab_pin.sym} 150 510 0 0 {name=l_CP2_n lab=VSS}
+T {M1 and M2 sit in a 20 um x 20 um isolated p-well on B1; its junctions are modelled in the top cell} 0 300 0 0 0.2 0.2 {}

@@ -33,11 +33,3 @@ C {lab_pin.sym} 320 -30 2 0 {name=l14 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 320 30 2 0 {name=l15 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 320 0 2 0 {name=l16 sig_type=std_logic lab=VLO}
 T {0.8 pF gate falls in under 5 ns at VHI 1.15 V, ss} 240 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 100 200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 100 170 2 0 {name=l17 sig_type=std_logic lab=MID}
-C {lab_pin.sym} 100 230 2 0 {name=l18 sig_type=std_logic lab=VLO}
-T {estimated wire} 40 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 200 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 170 2 0 {name=l19 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 400 230 2 0 {name=l20 sig_type=std_logic lab=VLO}
-T {estimated wire to the switch gate} 340 250 0 0 0.2 0.2 {}

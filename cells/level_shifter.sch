@@ -83,17 +83,5 @@ C {lab_pin.sym} 1520 -30 2 0 {name=l46 sig_type=std_logic lab=OUTB}
 C {lab_pin.sym} 1520 30 2 0 {name=l47 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 0 2 0 {name=l48 sig_type=std_logic lab=VSS}
 T {weak pull-down delays turn-on of PMOS switches} 1440 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1000 200 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 170 2 0 {name=l49 sig_type=std_logic lab=A}
-C {lab_pin.sym} 1000 230 2 0 {name=l50 sig_type=std_logic lab=VSS}
-T {estimated wire} 940 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 200 0 0 {name=C2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1300 170 2 0 {name=l51 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1300 230 2 0 {name=l52 sig_type=std_logic lab=VSS}
-T {estimated wire to the driver} 1240 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 200 0 0 {name=C3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 170 2 0 {name=l53 sig_type=std_logic lab=OUTB}
-C {lab_pin.sym} 1600 230 2 0 {name=l54 sig_type=std_logic lab=VSS}
-T {estimated wire to the driver} 1540 250 0 0 0.2 0.2 {}
 T {Both outputs come from OUT, which rises only through the latch pull-up and falls} 0 300 0 0 0.3 0.3 {}
 T {straight through M10. Every switch then turns off faster than it turns on.} 0 330 0 0 0.3 0.3 {}

@@ -7,6 +7,7 @@ E {}
 T {power_stage: switches S1..S11 and the flying capacitors C1 (T1/B1) and C2 (T2/B2)} 0 -400 0 0 0.4 0.4 {}
 T {PMOS wells sit on VHI, the highest node of every ratio and phase} 0 -360 0 0 0.25 0.25 {}
 T {S5 floats between B1 and T2: isolated p-well on B1, the lower of its terminals whenever it is off} 0 -330 0 0 0.25 0.25 {}
+T {The deep n-well under S5 (60 um x 60 um, on VHI) is drawn here and its junctions are modelled by an isolbox in the top cell, because the LVS of the drawn core takes no isolbox.} 0 -300 0 0 0.25 0.25 {}
 C {iopin.sym} 0 -260 0 0 {name=p1 lab=VIN}
 C {iopin.sym} 0 -240 0 0 {name=p2 lab=VOUT}
 C {iopin.sym} 0 -220 0 0 {name=p3 lab=VHI}
@@ -92,11 +93,6 @@ C {lab_pin.sym} 1230 200 0 0 {name=l_S11_g lab=G11}
 C {lab_pin.sym} 1270 230 0 1 {name=l_S11_s lab=B2}
 C {lab_pin.sym} 1270 200 0 1 {name=l_S11_b lab=VHI}
 T {S11 B2-VIN: as S1} 1210 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 1250 0 0 0 {name=D1 model=isolbox l=60u w=60u spiceprefix=X}
-T {isolation of S5 under B1, n-well on VHI} 1200 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1250 -60 0 0 {name=l_d1_a lab=B1}
-C {lab_pin.sym} 1250 0 0 0 {name=l_d1_k lab=VHI}
-C {lab_pin.sym} 1250 60 0 0 {name=l_d1_b lab=VSS}
 T {C1 and C2: 16 units of 204 um x 204 um each, 62.4 pF a unit, 1.0 nF a capacitor} 0 420 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C1_1 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 470 0 0 {name=l_C1_1_p lab=T1}
@@ -194,16 +190,3 @@ C {lab_pin.sym} 1120 680 0 0 {name=l_C2_15_n lab=B2}
 C {sg13g2_pr/cap_cmim.sym} 1200 650 0 0 {name=C2_16 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 620 0 0 {name=l_C2_16_p lab=T2}
 C {lab_pin.sym} 1200 680 0 0 {name=l_C2_16_n lab=B2}
-T {estimated wire and plate loads: Metal5 bottom plate 7 aF/um2 over 0.67 mm2, tops and gates routing} 0 760 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=CP1 model=cparasitic C=4.7p spiceprefix=X}
-C {lab_pin.sym} 0 820 0 0 {name=l_CP1_p lab=B1}
-C {lab_pin.sym} 0 880 0 0 {name=l_CP1_n lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 850 0 0 {name=CP2 model=cparasitic C=4.7p spiceprefix=X}
-C {lab_pin.sym} 100 820 0 0 {name=l_CP2_p lab=B2}
-C {lab_pin.sym} 100 880 0 0 {name=l_CP2_n lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 850 0 0 {name=CP3 model=cparasitic C=0.5p spiceprefix=X}
-C {lab_pin.sym} 200 820 0 0 {name=l_CP3_p lab=T1}
-C {lab_pin.sym} 200 880 0 0 {name=l_CP3_n lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 850 0 0 {name=CP4 model=cparasitic C=0.5p spiceprefix=X}
-C {lab_pin.sym} 300 820 0 0 {name=l_CP4_p lab=T2}
-C {lab_pin.sym} 300 880 0 0 {name=l_CP4_n lab=VSS}

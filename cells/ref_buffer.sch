@@ -13,7 +13,9 @@ C {opin.sym} -200 160 0 0 {name=pVREFB lab=VREFB}
 C {opin.sym} -200 200 0 0 {name=pIBIAS1 lab=IBIAS1}
 C {opin.sym} -200 240 0 0 {name=pIBIAS2 lab=IBIAS2}
 C {opin.sym} -200 280 0 0 {name=pIBIAS3 lab=IBIAS3}
-C {ipin.sym} -200 320 0 0 {name=pVFB lab=VFB}
+C {opin.sym} -200 320 0 0 {name=pIBIAS4 lab=IBIAS4}
+C {opin.sym} -200 360 0 0 {name=pIBIAS5 lab=IBIAS5}
+C {ipin.sym} -200 400 0 0 {name=pVFB lab=VFB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 100 0 1 {name=l2 sig_type=std_logic lab=EN}
@@ -218,3 +220,23 @@ C {sg13g2_pr/cap_cpara.sym} 200 1900 0 0 {name=CW6 model=cparasitic C=20f spicep
 C {lab_pin.sym} 200 1870 0 0 {name=l129 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 200 1930 0 0 {name=l130 sig_type=std_logic lab=VSS}
 T {enable routing} 140 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 1900 0 0 {name=MO4 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 1870 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 1900 0 1 {name=l132 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 580 1930 0 0 {name=l133 sig_type=std_logic lab=IBIAS4}
+C {lab_pin.sym} 580 1900 0 0 {name=l134 sig_type=std_logic lab=VDD}
+T {about 0.25 uA to the output monitor} 500 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1900 0 0 {name=MO5 l=4u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 1870 0 0 {name=l135 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 900 1900 0 1 {name=l136 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 940 1930 0 0 {name=l137 sig_type=std_logic lab=IBIAS5}
+C {lab_pin.sym} 940 1900 0 0 {name=l138 sig_type=std_logic lab=VDD}
+T {4.5 units, about 1 uA into the precharge diode, which sits 0.23 V or more below VDD} 860 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1280 1900 0 0 {name=CW7 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 1280 1870 0 0 {name=l139 sig_type=std_logic lab=IBIAS4}
+C {lab_pin.sym} 1280 1930 0 0 {name=l140 sig_type=std_logic lab=VSS}
+T {bias routing} 1220 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1640 1900 0 0 {name=CW8 model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 1640 1870 0 0 {name=l141 sig_type=std_logic lab=IBIAS5}
+C {lab_pin.sym} 1640 1930 0 0 {name=l142 sig_type=std_logic lab=VSS}
+T {bias routing to the power core} 1580 1950 0 0 0.2 0.2 {}

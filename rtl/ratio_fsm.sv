@@ -8,10 +8,15 @@ module ratio_fsm (
   input  logic        pha,
   input  logic        phb,
   input  logic [3:1]  cmp,
+  input  logic        cmpo,
   output logic [11:1] sw,
   output logic        vhiin,
   output logic        vhiout,
   output logic        pre,
+  output logic        sel1,
+  output logic        sel23,
+  output logic        sel12,
+  output logic        der,
   output logic [1:0]  ratio
 );
 
@@ -19,6 +24,11 @@ module ratio_fsm (
   localparam logic [1:0] RATIO_1   = 2'b01;
   localparam logic [1:0] RATIO_2_3 = 2'b10;
   localparam logic [1:0] RATIO_1_2 = 2'b11;
+
+  localparam logic [1:0] IDLE      = 2'd0;
+  localparam logic [1:0] PRECHARGE = 2'd1;
+  localparam logic [1:0] RUN       = 2'd2;
+  localparam logic [1:0] GUARD     = 2'd3;
 
   // Switch sets, S11 on the left
   localparam logic [11:1] SET_A_3_2 = 11'b0_0_1_0_0_0_1_0_0_0_1;
@@ -57,6 +67,23 @@ module ratio_fsm (
 
   assign live = en_sync[1];
 
+  // Register the output monitor half a period ahead
+  // The monitor is asynchronous to the clock, so every register reads
+  // this one copy, taken on the falling edge together with what the
+  // monitor was comparing at the time.
+  logic cmpo_q;
+  logic vin_compare;
+  logic vin_compare_q;
+
+  always_ff @(negedge clk or negedge en)
+    if (!en) begin
+      cmpo_q        <= 1'b0;
+      vin_compare_q <= 1'b0;
+    end else begin
+      cmpo_q        <= cmpo;
+      vin_compare_q <= vin_compare;
+    end
+
   // Decode the thermometer code
   logic       sample_valid;
   logic [1:0] sample_ratio;
@@ -75,10 +102,13 @@ module ratio_fsm (
     endcase
   end
 
-  // Choose the ratio
-  // An invalid first sample is not taken. The machine samples again at the
-  // next edge, which costs one period of wake-up time.
-  logic       running;
+  // Choose the ratio and the mode
+  // The first valid sample sets the ratio. The output must then be within
+  // 8 % of the lower of VIN and the ratio times VIN, or the precharge fills
+  // it first. A change to a lower ratio keeps every switch open until the
+  // output is below the new ratio times VIN, so the converter never runs
+  // backwards into the pin.
+  logic [1:0] mode;
   logic       swap;
   logic [1:0] ratio_q;
   logic       last_valid;
@@ -90,7 +120,7 @@ module ratio_fsm (
 
   always_ff @(posedge clk or negedge live)
     if (!live) begin
-      running    <= 1'b0;
+      mode       <= IDLE;
       swap       <= 1'b0;
       ratio_q    <= RATIO_3_2;
       last_valid <= 1'b0;
@@ -98,16 +128,60 @@ module ratio_fsm (
     end else begin
       last_valid <= sample_valid;
       last_ratio <= sample_ratio;
-      if (!running) begin
-        if (sample_valid) begin
-          running <= 1'b1;
-          ratio_q <= sample_ratio;
-        end
-      end else if (confirmed) begin
-        ratio_q <= sample_ratio;
-        swap    <= 1'b1;
-      end
+      case (mode)
+        IDLE:
+          if (sample_valid) begin
+            ratio_q <= sample_ratio;
+            mode    <= cmpo_q ? RUN : PRECHARGE;
+          end
+        PRECHARGE:
+          if (confirmed)   ratio_q <= sample_ratio;
+          else if (cmpo_q) mode    <= RUN;
+        RUN:
+          if (confirmed) begin
+            ratio_q <= sample_ratio;
+            swap    <= 1'b1;
+            if (sample_ratio > ratio_q) mode <= GUARD;
+          end
+        default:
+          if (confirmed)                               ratio_q <= sample_ratio;
+          else if (!cmpo_q || ratio_q == RATIO_3_2) mode    <= RUN;
+      endcase
     end
+
+  // Select the monitor threshold
+  // Before switching the monitor compares VOUT with 0.92 times the lower
+  // of VIN and the ratio times VIN, in a guard with the ratio times VIN,
+  // and while running with VIN, which chooses the gate-drive rail.
+  logic [1:0] watched;
+
+  always_comb begin
+    watched = (mode == IDLE) ? sample_ratio : ratio_q;
+    sel1    = 1'b0;
+    sel23   = 1'b0;
+    sel12   = 1'b0;
+    if (mode == RUN || watched == RATIO_3_2 || watched == RATIO_1) sel1 = 1'b1;
+    else if (watched == RATIO_2_3)                                  sel23 = 1'b1;
+    else                                                            sel12 = 1'b1;
+    sel1  = en & sel1;
+    sel23 = en & sel23;
+    sel12 = en & sel12;
+  end
+
+  assign der         = en & (mode == IDLE || mode == PRECHARGE);
+  assign pre         = en & (mode == PRECHARGE);
+  assign vin_compare = sel1 & !der;
+
+  // Choose the gate-drive rail
+  // The rail follows the monitor once it has compared VOUT with VIN, and
+  // the ratio before that (VOUT in 3/2). Both rail switches stay open
+  // until the first sample and in sleep, when the passive selector holds
+  // the rail.
+  logic out_high;
+
+  assign out_high = vin_compare_q ? cmpo_q : ratio_q == RATIO_3_2;
+  assign vhiout   = en & (mode == RUN || mode == GUARD) & out_high;
+  assign vhiin    = en & (mode != IDLE) & !vhiout;
 
   // Map phases to clock halves
   // After a ratio change the PHA half carries phase B, so the new ratio
@@ -118,7 +192,7 @@ module ratio_fsm (
   always_comb begin
     half_a_set = '0;
     half_b_set = '0;
-    if (running) begin
+    if (mode == RUN) begin
       half_a_set = swap ? phase_b_set(ratio_q) : phase_a_set(ratio_q);
       half_b_set = swap ? phase_a_set(ratio_q) : phase_b_set(ratio_q);
     end
@@ -138,14 +212,24 @@ module ratio_fsm (
   always_latch
     if (!phb) held_b <= half_b_set;
 
+  // Hold the ratio-1 set through the dead times
+  // Both phases of ratio 1 close the same switches, so they stay closed
+  // from the first PHA on. The set drops at the CLK edge that leaves
+  // ratio 1, before the next phase can close anything else.
+  logic ratio_one;
+  logic static_one;
+
+  assign ratio_one = mode == RUN && ratio_q == RATIO_1;
+
+  always_latch
+    if (pha) static_one <= ratio_one;
+
   // Gate the outputs
   // EN gates every output directly, so the switches open at once and no
   // output is unknown while EN is low.
-  assign sw     = {11{en}} & ((held_a & {11{pha}}) | (held_b & {11{phb}}));
-  assign vhiout = en & running & (ratio_q == RATIO_3_2);
-  assign vhiin  = en & running & (ratio_q != RATIO_3_2);
-  assign pre    = 1'b0;
-  assign ratio  = {2{en}} & ratio_q;
+  assign sw    = {11{en}} & ((held_a & {11{pha}}) | (held_b & {11{phb}})
+                             | (SET_1 & {11{ratio_one & static_one}}));
+  assign ratio = {2{en}} & ratio_q;
 
 endmodule
 
@@ -161,10 +245,15 @@ module ratio_fsm_cosim (
   input  logic        pha,
   input  logic        phb,
   input  logic [3:1]  cmp,
+  input  logic        cmpo,
   output logic [11:1] sw,
   output logic        vhiin,
   output logic        vhiout,
   output logic        pre,
+  output logic        sel1,
+  output logic        sel23,
+  output logic        sel12,
+  output logic        der,
   output logic [1:0]  ratio
 );
 
@@ -178,10 +267,15 @@ module ratio_fsm_cosim (
     .pha    (pha),
     .phb    (phb),
     .cmp    (cmp),
+    .cmpo   (cmpo),
     .sw     (sw),
     .vhiin  (vhiin),
     .vhiout (vhiout),
     .pre    (pre),
+    .sel1   (sel1),
+    .sel23  (sel23),
+    .sel12  (sel12),
+    .der    (der),
     .ratio  (ratio)
   );
 

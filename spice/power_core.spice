@@ -27,10 +27,13 @@ xgd8 P8 VHI VSS G8 gate_driver
 xls9 SW9 VDD VHI VSS P9 P9B level_shifter
 xgd9 P9 VHI VSS G9 gate_driver
 
-* S5: the same shifter and drivers, then the coupled gate shifter
+* S5: the same shifter and driver, then the coupled gate shifter
+* X5 is the inverse of X5B, so its rising edge always follows the fall of
+* X5B. The holding device of the shifter is then off before the edge that
+* lifts G5 arrives, whatever the wiring does to the two paths.
 xls5 SW5 VDD VHI VSS P5 P5B level_shifter
-xgd5 P5 VHI VSS X5 gate_driver
 xgd5b P5B VHI VSS X5B gate_driver
+xinv5 X5B VHI VSS X5 hv_inverter
 xgate5 X5 X5B B1 VHI VSS G5 float_gate_shifter
 
 * gate-drive rail, each switch closed while its select is high

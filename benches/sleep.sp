@@ -1,0 +1,68 @@
+* Gate-drive rail and wells in sleep while the pin moves
+
+.include $ROOT/spice/rolling_ratio.spice
+.include $ROOT/spice/sense_bank.spice
+.include $ROOT/spice/logic_bank.spice
+.include $ROOT/spice/power_core.spice
+
+* case 1: 1/2 at 3.2 V, pin falls below VOUT in sleep
+* case 2: 3/2 at 1.3 V, pin rises above VOUT in sleep
+.param case = 1
+.param vrun = {case == 1 ? 3.2 : 1.3}
+.param vsleep = {case == 1 ? 1.3 : 2.2}
+.param ratio0 = {case == 1 ? 0.5 : 1.5}
+.param rout0 = {case == 1 ? 200 : 500}
+.param vcap0 = {vrun/2}
+.param vout0 = {ratio0*vrun - 200u*rout0}
+.param iin0 = {ratio0*200u/0.9 + 30u}
+
+* always-on rail
+vvdd vdd 0 {vdd}
+
+* rectifier: running level, then a slow move while asleep
+vrect voc 0 pwl(0 {vrun + 1k*iin0} 8u {vrun + 1k*iin0} 9u {vrun} 11u {vrun} 31u {vsleep})
+rrect voc vin 1k
+cpin vin 0 10n
+
+* clock, enable and reference; enable falls at 9 us
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clks clk 100
+ven ens 0 pwl(0 0 0.2u 0 0.202u {vdd} 9u {vdd} 9.002u 0)
+ren ens en 100
+vref refs 0 0.6
+rref refs vref 10k
+
+* output: 100 nF at balance; the LDO draws nothing while the tag sleeps
+cout vout 0 100n
+sload vout lsink en 0 loadswitch
+.model loadswitch sw vt={vdd/2} vh=0 ron=1 roff=1e12
+iload lsink 0 200u
+
+xdut vin vout vdd 0 en clk vref rolling_ratio
+
+.ic v(vin)={vrun} v(xdut.vhi)={max(vrun, vout0)} v(vout)={vout0} v(xdut.t1)={vcap0} v(xdut.b1)=0
++ v(xdut.t2)={vcap0} v(xdut.b2)=0
+
+.control
+set num_threads=1
+save v(vin) v(vout) v(xdut.vhi) v(xdut.t1) v(xdut.t2) v(xdut.b1) v(xdut.b2) v(xdut.r0) v(xdut.r1) v(en)
+tran 20n 36u
+
+* rail against the higher of VIN and VOUT, and the highest p+ terminal over the wells
+let top = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
+let margin = v(xdut.vhi) - top
+let terminal = top
+let terminal = terminal*(terminal ge v(xdut.t1)) + v(xdut.t1)*(v(xdut.t1) gt terminal)
+let terminal = terminal*(terminal ge v(xdut.t2)) + v(xdut.t2)*(v(xdut.t2) gt terminal)
+let terminal = terminal*(terminal ge v(xdut.b1)) + v(xdut.b1)*(v(xdut.b1) gt terminal)
+let terminal = terminal*(terminal ge v(xdut.b2)) + v(xdut.b2)*(v(xdut.b2) gt terminal)
+let forward = terminal - v(xdut.vhi)
+meas tran margin_low min margin from=9.5u to=36u
+meas tran forward_high max forward from=9.5u to=36u
+meas tran vin_end find v(vin) at=36u
+meas tran vout_end find v(vout) at=36u
+let sleep_margin_mv = 1000*margin_low
+let well_forward_mv = 1000*forward_high
+print sleep_margin_mv well_forward_mv
+.endc
+.end
