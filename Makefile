@@ -21,7 +21,7 @@ TEMP ?=
 EXTRA_BUILD :=
 -include mk/*.mk
 
-.PHONY: all build netlist sim wake test check-args
+.PHONY: all build netlist sim wake test check-args crossings
 all: build
 
 build: netlist $(EXTRA_BUILD)
@@ -52,6 +52,10 @@ wake: check-args
 	@signoff sim $(CONFIG) wake -j 2 --out $(BUILD)/wake \
 	  $$(scripts/check_args.sh --signoff "$(CORNER)" "" "" "$(TEMP)") \
 	  | scripts/report_line.sh wake wake_us ref_settle_us
+
+crossings: build
+	@echo "block benches at the corner crossings"
+	@scripts/crossings.sh 3
 
 test: build
 	@echo "== unit tests of the project's measurements"

@@ -34,6 +34,8 @@ rt1 t1 t1m 4k
 
 xcore vin vout vdd 0 sw1 low low low sw5 low low low sw9 low low
 + low vhiout low ibpre vhi g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 t1 b1 t2 b2 power_core
+
+* junctions of the deep n-wells under S5 and its gate shifter, as in the top cell
 xiso5 b1 vhi 0 isolbox l=60u w=60u
 xisogate b1 vhi 0 isolbox l=20u w=20u
 

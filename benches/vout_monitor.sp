@@ -3,7 +3,7 @@
 * Set the input points: k = 1 at both ends of its range and derated at the
 * low end, k = 2/3 and k = 1/2 at both ends of theirs
 .param vder=1.2 v1a=1.2 v1b=2.45 v23a=2.35 v23b=3.05 v12a=2.95 v12b=3.3
-.param thder={0.92*vder} th1a={v1a} th1b={v1b}
+.param thder={0.8*vder} th1a={v1a} th1b={v1b}
 .param th23a={v23a*2/3} th23b={v23b*2/3} th12a={v12a/2} th12b={v12b/2}
 
 * Give each ramp 46 us, with 4 us to settle 2 % below the threshold, 20 us
@@ -105,7 +105,7 @@ meas tran empty_out_v max v(out) from=1.1u to=$&t1
 * Find the threshold error of each edge in percent of k d VIN, rising edges
 * (VOUT going up) in erise and falling edges in efall
 let kd = vector(7)
-let kd[0] = 0.92
+let kd[0] = 0.8
 let kd[1] = 1
 let kd[2] = 1
 let kd[3] = 2/3

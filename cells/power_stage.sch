@@ -93,100 +93,10 @@ C {lab_pin.sym} 1230 200 0 0 {name=l_S11_g lab=G11}
 C {lab_pin.sym} 1270 230 0 1 {name=l_S11_s lab=B2}
 C {lab_pin.sym} 1270 200 0 1 {name=l_S11_b lab=VHI}
 T {S11 B2-VIN: as S1} 1210 250 0 0 0.2 0.2 {}
-T {C1 and C2: 16 units of 204 um x 204 um each, 62.4 pF a unit, 1.0 nF a capacitor} 0 420 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C1_1 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 470 0 0 {name=l_C1_1_p lab=T1}
-C {lab_pin.sym} 0 530 0 0 {name=l_C1_1_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 80 500 0 0 {name=C1_2 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 80 470 0 0 {name=l_C1_2_p lab=T1}
-C {lab_pin.sym} 80 530 0 0 {name=l_C1_2_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 160 500 0 0 {name=C1_3 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 470 0 0 {name=l_C1_3_p lab=T1}
-C {lab_pin.sym} 160 530 0 0 {name=l_C1_3_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 240 500 0 0 {name=C1_4 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 240 470 0 0 {name=l_C1_4_p lab=T1}
-C {lab_pin.sym} 240 530 0 0 {name=l_C1_4_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 320 500 0 0 {name=C1_5 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 470 0 0 {name=l_C1_5_p lab=T1}
-C {lab_pin.sym} 320 530 0 0 {name=l_C1_5_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 400 500 0 0 {name=C1_6 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 470 0 0 {name=l_C1_6_p lab=T1}
-C {lab_pin.sym} 400 530 0 0 {name=l_C1_6_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 480 500 0 0 {name=C1_7 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 470 0 0 {name=l_C1_7_p lab=T1}
-C {lab_pin.sym} 480 530 0 0 {name=l_C1_7_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 560 500 0 0 {name=C1_8 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 560 470 0 0 {name=l_C1_8_p lab=T1}
-C {lab_pin.sym} 560 530 0 0 {name=l_C1_8_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 640 500 0 0 {name=C1_9 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 470 0 0 {name=l_C1_9_p lab=T1}
-C {lab_pin.sym} 640 530 0 0 {name=l_C1_9_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 720 500 0 0 {name=C1_10 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 470 0 0 {name=l_C1_10_p lab=T1}
-C {lab_pin.sym} 720 530 0 0 {name=l_C1_10_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 800 500 0 0 {name=C1_11 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 470 0 0 {name=l_C1_11_p lab=T1}
-C {lab_pin.sym} 800 530 0 0 {name=l_C1_11_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 880 500 0 0 {name=C1_12 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 470 0 0 {name=l_C1_12_p lab=T1}
-C {lab_pin.sym} 880 530 0 0 {name=l_C1_12_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 960 500 0 0 {name=C1_13 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 470 0 0 {name=l_C1_13_p lab=T1}
-C {lab_pin.sym} 960 530 0 0 {name=l_C1_13_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1040 500 0 0 {name=C1_14 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 470 0 0 {name=l_C1_14_p lab=T1}
-C {lab_pin.sym} 1040 530 0 0 {name=l_C1_14_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1120 500 0 0 {name=C1_15 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 470 0 0 {name=l_C1_15_p lab=T1}
-C {lab_pin.sym} 1120 530 0 0 {name=l_C1_15_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 1200 500 0 0 {name=C1_16 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 470 0 0 {name=l_C1_16_p lab=T1}
-C {lab_pin.sym} 1200 530 0 0 {name=l_C1_16_n lab=B1}
-C {sg13g2_pr/cap_cmim.sym} 0 650 0 0 {name=C2_1 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 0 620 0 0 {name=l_C2_1_p lab=T2}
-C {lab_pin.sym} 0 680 0 0 {name=l_C2_1_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 80 650 0 0 {name=C2_2 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 80 620 0 0 {name=l_C2_2_p lab=T2}
-C {lab_pin.sym} 80 680 0 0 {name=l_C2_2_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 160 650 0 0 {name=C2_3 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 620 0 0 {name=l_C2_3_p lab=T2}
-C {lab_pin.sym} 160 680 0 0 {name=l_C2_3_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 240 650 0 0 {name=C2_4 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 240 620 0 0 {name=l_C2_4_p lab=T2}
-C {lab_pin.sym} 240 680 0 0 {name=l_C2_4_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 320 650 0 0 {name=C2_5 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 320 620 0 0 {name=l_C2_5_p lab=T2}
-C {lab_pin.sym} 320 680 0 0 {name=l_C2_5_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 400 650 0 0 {name=C2_6 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 620 0 0 {name=l_C2_6_p lab=T2}
-C {lab_pin.sym} 400 680 0 0 {name=l_C2_6_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 480 650 0 0 {name=C2_7 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 480 620 0 0 {name=l_C2_7_p lab=T2}
-C {lab_pin.sym} 480 680 0 0 {name=l_C2_7_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 560 650 0 0 {name=C2_8 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 560 620 0 0 {name=l_C2_8_p lab=T2}
-C {lab_pin.sym} 560 680 0 0 {name=l_C2_8_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 640 650 0 0 {name=C2_9 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 640 620 0 0 {name=l_C2_9_p lab=T2}
-C {lab_pin.sym} 640 680 0 0 {name=l_C2_9_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 720 650 0 0 {name=C2_10 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 720 620 0 0 {name=l_C2_10_p lab=T2}
-C {lab_pin.sym} 720 680 0 0 {name=l_C2_10_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 800 650 0 0 {name=C2_11 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 800 620 0 0 {name=l_C2_11_p lab=T2}
-C {lab_pin.sym} 800 680 0 0 {name=l_C2_11_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 880 650 0 0 {name=C2_12 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 880 620 0 0 {name=l_C2_12_p lab=T2}
-C {lab_pin.sym} 880 680 0 0 {name=l_C2_12_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 960 650 0 0 {name=C2_13 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 620 0 0 {name=l_C2_13_p lab=T2}
-C {lab_pin.sym} 960 680 0 0 {name=l_C2_13_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1040 650 0 0 {name=C2_14 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 620 0 0 {name=l_C2_14_p lab=T2}
-C {lab_pin.sym} 1040 680 0 0 {name=l_C2_14_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1120 650 0 0 {name=C2_15 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1120 620 0 0 {name=l_C2_15_p lab=T2}
-C {lab_pin.sym} 1120 680 0 0 {name=l_C2_15_n lab=B2}
-C {sg13g2_pr/cap_cmim.sym} 1200 650 0 0 {name=C2_16 model=cap_cmim w=204e-6 l=204e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 620 0 0 {name=l_C2_16_p lab=T2}
-C {lab_pin.sym} 1200 680 0 0 {name=l_C2_16_n lab=B2}
+T {C1 and C2: 120 units of 74 um x 74 um each, under the largest MIM of one device (5625 um2), 8.23 pF a unit in the typical model, 0.99 nF a capacitor} 0 420 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C1 model=cap_cmim w=74e-6 l=74e-6 m=120 spiceprefix=X}
+C {lab_pin.sym} 0 470 0 0 {name=l_C1_p lab=T1}
+C {lab_pin.sym} 0 530 0 0 {name=l_C1_n lab=B1}
+C {sg13g2_pr/cap_cmim.sym} 200 500 0 0 {name=C2 model=cap_cmim w=74e-6 l=74e-6 m=120 spiceprefix=X}
+C {lab_pin.sym} 200 470 0 0 {name=l_C2_p lab=T2}
+C {lab_pin.sym} 200 530 0 0 {name=l_C2_n lab=B2}

@@ -23,10 +23,10 @@ C {lab_pin.sym} 280 0 0 0 {name=l_MOUT_g lab=GVOUT}
 C {lab_pin.sym} 320 30 0 1 {name=l_MOUT_s lab=VHI}
 C {lab_pin.sym} 320 0 0 1 {name=l_MOUT_b lab=VHI}
 T {MOUT: as MIN, closed while VOUT is the higher rail} 260 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC model=cap_cmim w=365e-6 l=365e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 0 0 0 {name=CDEC model=cap_cmim w=74e-6 l=74e-6 m=24 spiceprefix=X}
 C {lab_pin.sym} 600 -30 0 0 {name=l_CDEC_p lab=VHI}
 C {lab_pin.sym} 600 30 0 0 {name=l_CDEC_n lab=VSS}
-T {200 pF: the gates take about 20 pC an edge at 3.2 V} 560 50 0 0 0.2 0.2 {}
+T {24 units of 74 um x 74 um, 197 pF: the gates take about 20 pC an edge at 3.2 V} 560 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MPA l=0.45u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l_MPA_t lab=VIN}
 C {lab_pin.sym} -20 300 0 0 {name=l_MPA_g lab=VOUT}

@@ -128,18 +128,18 @@ C {sg13g2_pr/rppd.sym} 560 1000 0 0 {name=RI4 w=0.5e-6 l=885.88u model=rppd body
 C {lab_pin.sym} 560 970 0 0 {name=l71 sig_type=std_logic lab=K12}
 C {lab_pin.sym} 560 1030 0 0 {name=l72 sig_type=std_logic lab=VSS}
 T {k = 1/2 tap at 0.15 VIN} 500 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 920 1000 0 0 {name=RO1 w=0.5e-6 l=3976.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1000 0 0 {name=RO1 w=0.5e-6 l=3685.79u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 920 970 0 0 {name=l73 sig_type=std_logic lab=TOPO}
 C {lab_pin.sym} 920 1030 0 0 {name=l74 sig_type=std_logic lab=FD}
 T {upper VOUT string, 3 Mohm in all} 860 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1280 1000 0 0 {name=RO2 w=0.5e-6 l=9.36u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1280 1000 0 0 {name=RO2 w=0.5e-6 l=11.05u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 970 0 0 {name=l75 sig_type=std_logic lab=FD}
 C {lab_pin.sym} 1280 1030 0 0 {name=l76 sig_type=std_logic lab=RD}
 T {hysteresis step of the derated taps, 0.5 %} 1220 1050 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 1000 0 0 {name=RO3 w=0.5e-6 l=144.59u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 1000 0 0 {name=RO3 w=0.5e-6 l=433.31u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 970 0 0 {name=l77 sig_type=std_logic lab=RD}
 C {lab_pin.sym} 1640 1030 0 0 {name=l78 sig_type=std_logic lab=F1}
-T {derating step, 1/0.92} 1580 1050 0 0 0.2 0.2 {}
+T {derating step, 1/0.8} 1580 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 1000 0 0 {name=RO4 w=0.5e-6 l=8.59u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 970 0 0 {name=l79 sig_type=std_logic lab=F1}
 C {lab_pin.sym} 2000 1030 0 0 {name=l80 sig_type=std_logic lab=R1}

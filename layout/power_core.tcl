@@ -422,15 +422,17 @@ foreach {name type w nf drain source input} $plan {
 
     # slice of shifter and driver
     if {$input eq "S5"} {
-        # The driver of X5B sits next to the shifter and the one of X5 after it:
-        # the coupled shifter keeps its drive only if X5B falls before X5 rises.
-        set devices [concat $shifter [driver OUTB MID2 X5B] [driver OUT MID X5] {
+        # X5 is made from X5B by the inverter right after its driver, so the
+        # edge that lifts G5 never comes before the holding device is off
+        set devices [concat $shifter [driver OUTB MID2 X5B] {
+            {sg13_hv_pmos 16 0.4 4 X5 X5B VHI}
+            {sg13_hv_nmos 5 0.45 2 X5 X5B VSS}
             {sg13_hv_nmos 20 0.45 4 G5 GB B1 B1 1}
             {sg13_hv_nmos 2 0.45 1 GB G5 B1 B1 1}
         }]
         set r [row $x 0 [string map {" IN " " SW5 "} $devices] \
-            [concat $shifter_top {MID MID2 X5 X5B GB B1 G5}] \
-            [concat SW5 [lrange $shifter_bottom 1 end] {MID MID2 GB G5}] {VHI VSS VDD} \
+            [concat $shifter_top {MID2 X5B X5 GB B1 G5}] \
+            [concat SW5 [lrange $shifter_bottom 1 end] {MID2 X5B GB G5}] {VHI VSS VDD} \
             {{26 G5 X5} {14 GB X5B}}]
     } else {
         set devices [concat $shifter [driver $input MID $gate]]
@@ -528,60 +530,94 @@ label_at VDD m3 [expr {$tx - 8.0}] $vy
 set drive_end [dict get $r x2]
 
 # ---------------------------------------------------------------------------
-# Flying capacitors: 4 x 8 common-centroid array, A = C1 (T1, B1), B = C2 (T2, B2)
+# Capacitor units of 74 um, each under the largest MIM of one device (MIM.g)
 
-set unit 204.0
-set pitch_x 216.0
-set pitch_y 224.0
-set array_x 80.0
-set array_y 322.0
-set pattern {ABBAABBA BAABBAAB BAABBAAB ABBAABBA}
-set strip_offset [dict create T1 0.0 T2 53.0 B1 107.0 B2 160.0]
-set strip_width 28.0
-set array_x2 [expr {$array_x + 7 * $pitch_x + $unit}]
-set array_y2 [expr {$array_y + 3 * $pitch_y + $unit}]
+set unit 74.0
+set pitch_x 80.0
+set pitch_y 82.0
 
-for {set row_index 0} {$row_index < 4} {incr row_index} {
-    for {set column 0} {$column < 8} {incr column} {
-        set ux [expr {$array_x + $column * $pitch_x}]
-        set uy [expr {$array_y + $row_index * $pitch_y}]
-        set kind [string index [lindex $pattern $row_index] $column]
-        set top [expr {$kind eq "A" ? "T1" : "T2"}]
-        set bottom [expr {$kind eq "A" ? "B1" : "B2"}]
-        mim $ux $uy $unit $unit 8
-
-        # bottom plate tab under the strip of its own net
-        rect m5 [expr {$ux - 0.6}] [expr {$uy - 10.6}] [expr {$ux + $unit + 0.6}] $uy
-        set ob [expr {$ux + [dict get $strip_offset $bottom]}]
-        rect m6 [expr {$ob + 2.0}] [expr {$uy - 9.6}] [expr {$ob + 26.0}] [expr {$uy - 2.0}]
-        rect via5 [expr {$ob + 2.3}] [expr {$uy - 9.3}] [expr {$ob + 25.7}] [expr {$uy - 2.3}]
-        rect via6 [expr {$ob + 3.0}] [expr {$uy - 9.0}] [expr {$ob + 25.0}] [expr {$uy - 3.0}]
-
-        # top plate up to the strip of its own net
-        set ot [expr {$ux + [dict get $strip_offset $top]}]
-        rect via6 [expr {$ot + 3.0}] [expr {$uy + 90.0}] [expr {$ot + 25.0}] [expr {$uy + 114.0}]
-    }
+# Draw one unit and join its plates to the column strips of its nets
+# The bottom plate reaches its strip through a Metal5 tab below the unit and a
+# TopMetal1 pad, which leaves the top plate whole under every strip.
+proc cap_unit {x y top bottom strips} {
+    global unit
+    mim $x $y $unit $unit 8
+    rect m5 [expr {$x - 0.6}] [expr {$y - 6.6}] [expr {$x + $unit + 0.6}] $y
+    lassign [dict get $strips $bottom] offset width
+    set a [expr {$x + $offset}]
+    set b [expr {$a + $width}]
+    rect m6 [expr {$a + 0.5}] [expr {$y - 6.0}] [expr {$b - 0.5}] [expr {$y - 1.6}]
+    rect via5 [expr {$a + 1.0}] [expr {$y - 5.5}] [expr {$b - 1.0}] [expr {$y - 2.1}]
+    rect via6 [expr {$a + 1.0}] [expr {$y - 5.5}] [expr {$b - 1.0}] [expr {$y - 2.1}]
+    lassign [dict get $strips $top] offset width
+    set a [expr {max($x + $offset + 1.0, $x + 1.3)}]
+    set b [expr {min($x + $offset + $width - 1.0, $x + $unit - 1.3)}]
+    rect via6 $a [expr {$y + 3.0}] $b [expr {$y + $unit - 3.0}]
 }
 
-# Column strips on TopMetal2, each dropped onto its bus
-for {set column 0} {$column < 8} {incr column} {
-    dict for {net offset} $strip_offset {
-        set sx [expr {$array_x + $column * $pitch_x + $offset}]
-        lassign [dict get $bus_y $net] by1 by2
-        rect m7 $sx $by1 [expr {$sx + $strip_width}] [expr {$array_y2 - 2.0}]
-        rect via6 [expr {$sx + 1.0}] [expr {$by1 + 1.0}] [expr {$sx + $strip_width - 1.0}] [expr {$by2 - 1.0}]
+# Strip on TopMetal2 over a column, dropped onto its rail or bus
+proc column_strip {x offset width y_top span} {
+    lassign $span y1 y2
+    set a [expr {$x + $offset}]
+    set b [expr {$a + $width}]
+    rect m7 $a $y1 $b $y_top
+    rect via6 [expr {$a + 1.0}] [expr {$y1 + 1.0}] [expr {$b - 1.0}] [expr {$y2 - 1.0}]
+}
+
+# ---------------------------------------------------------------------------
+# Flying capacitors: 16 x 15 common-centroid array, A = C1 (T1, B1), B = C2 (T2, B2)
+# Every row is an ABBA sequence mirrored about the middle column, and rows
+# alternate with their complement over an odd count, so both capacitors are
+# symmetric about the array centre in x and in y.
+
+set columns 16
+set rows 15
+set array_x 80.0
+set array_y 312.0
+# bottom row first
+set pattern {
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+    BAABBAABBAABBAAB
+    ABBAABBAABBAABBA
+}
+set flying_strips [dict create T1 {0.0 14.0} B1 {20.0 14.0} T2 {40.0 14.0} B2 {60.0 14.0}]
+set array_x2 [expr {$array_x + ($columns - 1) * $pitch_x + $unit}]
+set array_y2 [expr {$array_y + ($rows - 1) * $pitch_y + $unit}]
+
+for {set row_index 0} {$row_index < $rows} {incr row_index} {
+    for {set column 0} {$column < $columns} {incr column} {
+        set kind [string index [lindex $pattern $row_index] $column]
+        set nets [expr {$kind eq "A" ? {T1 B1} : {T2 B2}}]
+        cap_unit [expr {$array_x + $column * $pitch_x}] [expr {$array_y + $row_index * $pitch_y}] \
+            {*}$nets $flying_strips
+    }
+}
+for {set column 0} {$column < $columns} {incr column} {
+    dict for {net strip} $flying_strips {
+        column_strip [expr {$array_x + $column * $pitch_x}] {*}$strip [expr {$array_y2 - 2.0}] [dict get $bus_y $net]
     }
 }
 
 # Dummy ring: narrow MIM strips with both plates on VSS
-# Full 204 um dummies would add 28 units around the array; a 20 um strip gives
-# every edge unit the same MIM edge and plate neighbourhood at a tenth of the area.
-set ring_gap 8.6
+# Each edge unit sees the same MIM gap and plate neighbourhood as an inner
+# one, at a fraction of the area of a ring of whole dummy units.
 set ring_width 20.0
-set rx1 [expr {$array_x - $ring_gap - $ring_width}]
-set rx2 [expr {$array_x2 + $ring_gap + $ring_width}]
-set ry1 [expr {$array_y - 10.6 - 8.0 - $ring_width}]
-set ry2 [expr {$array_y2 + $ring_gap + $ring_width}]
+set rx1 [expr {$array_x - ($pitch_x - $unit) - $ring_width}]
+set rx2 [expr {$array_x2 + ($pitch_x - $unit) + $ring_width}]
+set ry1 [expr {$array_y - ($pitch_y - $unit) - $ring_width}]
+set ry2 [expr {$array_y2 + ($pitch_y - $unit) + $ring_width}]
 set strips [list \
     [list $rx1 $ry1 $rx2 [expr {$ry1 + $ring_width}]] \
     [list $rx1 [expr {$ry2 - $ring_width}] $rx2 $ry2] \
@@ -592,7 +628,7 @@ foreach s $strips {
     set w [expr {$x2 - $x1}]
     set h [expr {$y2 - $y1}]
     rect m5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x2 + 0.6}] [expr {$y2 + 0.6}]
-    # segments under the largest MIM area of one device (MIM.g, 5625 um2)
+    # segments of at most 20 um x 249 um, under MIM.g
     set long [expr {max($w, $h)}]
     set count [expr {int(ceil($long / 250.0))}]
     set step [expr {($long + 1.0) / $count}]
@@ -627,22 +663,26 @@ rect m7 15.0 [lindex $vss_y 0] 35.0 $ty2
 rect via6 16.0 [expr {[lindex $vss_y 0] + 1.0}] 34.0 [expr {[lindex $vss_y 1] - 1.0}]
 
 # ---------------------------------------------------------------------------
-# Gate-drive rail capacitor, top plate on VHI, bottom plate on VSS
+# Gate-drive rail capacitor: 2 x 12 units beside the array, top plates on VHI
 
+set dec_columns 2
+set dec_rows 12
 set dec_x [expr {$rx2 + 20.0}]
 set dec_y $array_y
-set dec 365.0
-mim $dec_x $dec_y $dec $dec 14
-set vhi_y [dict get $rail_y VHI]
-rect m6 [expr {$dec_x + 40.0}] [lindex $vhi_y 0] [expr {$dec_x + 68.0}] [expr {$dec_y + 2.0}]
-rect m6 [expr {$dec_x + 80.0}] [lindex $vhi_y 0] [expr {$dec_x + 108.0}] [expr {$dec_y + 2.0}]
-rect m5 [expr {$dec_x + $dec}] [expr {$dec_y - 0.6}] [expr {$dec_x + $dec + 12.0}] [expr {$dec_y + 80.0}]
-rect m6 [expr {$dec_x + $dec + 1.5}] $dec_y [expr {$dec_x + $dec + 11.5}] [expr {$dec_y + 79.0}]
-rect via5 [expr {$dec_x + $dec + 1.8}] [expr {$dec_y + 0.3}] [expr {$dec_x + $dec + 11.2}] [expr {$dec_y + 78.7}]
-rect via6 [expr {$dec_x + $dec + 2.5}] [expr {$dec_y + 1.0}] [expr {$dec_x + $dec + 10.5}] [expr {$dec_y + 78.0}]
-set core_x2 [expr {max($dec_x + $dec + 30.0, $drive_end + 10.0)}]
-rect m7 [expr {$dec_x + $dec + 1.5}] [lindex $vss_y 0] [expr {$dec_x + $dec + 11.5}] [expr {$dec_y + 79.0}]
-rect via6 [expr {$dec_x + $dec + 2.5}] [expr {[lindex $vss_y 0] + 1.0}] [expr {$dec_x + $dec + 10.5}] [expr {[lindex $vss_y 1] - 1.0}]
+set dec_strips [dict create VHI {0.0 30.0} VSS {44.0 30.0}]
+set dec_y2 [expr {$dec_y + ($dec_rows - 1) * $pitch_y + $unit}]
+for {set column 0} {$column < $dec_columns} {incr column} {
+    set ux [expr {$dec_x + $column * $pitch_x}]
+    for {set row_index 0} {$row_index < $dec_rows} {incr row_index} {
+        cap_unit $ux [expr {$dec_y + $row_index * $pitch_y}] VHI VSS $dec_strips
+    }
+    dict for {net strip} $dec_strips {
+        column_strip $ux {*}$strip [expr {$dec_y2 - 2.0}] [dict get $rail_y $net]
+    }
+}
+set dec_x2 [expr {$dec_x + ($dec_columns - 1) * $pitch_x + $unit}]
+set core_x2 [expr {max($dec_x2 + 20.0, $drive_end + 10.0)}]
+set bus_x2 [expr {max($rx2 + 5.0, $switches_end)}]
 
 # ---------------------------------------------------------------------------
 # Top-metal rails and buses
@@ -654,7 +694,7 @@ dict for {net span} $rail_y {
 }
 dict for {net span} $bus_y {
     lassign $span y1 y2
-    rect m6 [expr {$rx1 - 10.0}] $y1 [expr {$rx2 + 5.0}] $y2
+    rect m6 [expr {$rx1 - 10.0}] $y1 $bus_x2 $y2
     label_at $net m6 [expr {$rx1 - 8.0}] [expr {($y1 + $y2) / 2}]
 }
 

@@ -104,8 +104,9 @@ module ratio_fsm (
 
   // Choose the ratio and the mode
   // The first valid sample sets the ratio. The output must then be within
-  // 8 % of the lower of VIN and the ratio times VIN, or the precharge fills
-  // it first. A change to a lower ratio keeps every switch open until the
+  // 20 % of the lower of VIN and the ratio times VIN, or the precharge fills
+  // it first. The margin is wide because the pin rises by up to 16 % while
+  // the tag sleeps and the converter draws nothing. A change to a lower ratio keeps every switch open until the
   // output is below the new ratio times VIN, so the converter never runs
   // backwards into the pin.
   logic [1:0] mode;
@@ -150,7 +151,7 @@ module ratio_fsm (
     end
 
   // Select the monitor threshold
-  // Before switching the monitor compares VOUT with 0.92 times the lower
+  // Before switching the monitor compares VOUT with 0.8 times the lower
   // of VIN and the ratio times VIN, in a guard with the ratio times VIN,
   // and while running with VIN, which chooses the gate-drive rail.
   logic [1:0] watched;

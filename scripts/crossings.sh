@@ -80,12 +80,12 @@ status=0
 for bench in trip buffer_loop vout_monitor precharge switch_body s5_switch powerdown; do
   echo "== $bench at the crossings"
   signoff sim "$out/rolling_ratio.toml" "$bench" --corner "$corners" -j "$jobs" \
-    --out "$out/$bench" --samples 0 | grep -E "^$bench |^row " || status=1
+    --out "$out/$bench" --samples 0 | grep -E "^$bench |^row |ERROR|error" || status=1
 done
 echo "== core_switch at the crossings, extracted core"
 signoff sim "$out/power_core.toml" core_switch --corner "$corners" -j "$jobs" \
-  --out "$out/core_switch" | grep -E "^core_switch |^row " || status=1
+  --out "$out/core_switch" | grep -E "^core_switch |^row |ERROR|error" || status=1
 echo "== wake at 1.8 V at the crossings"
 signoff sim "$out/rolling_ratio.toml" wake --corner "$corners" --at vin=1.8 -j "$jobs" \
-  --out "$out/wake" | grep -E "^wake |^row " || status=1
+  --out "$out/wake" | grep -E "^wake |^row |ERROR|error" || status=1
 exit $status

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Time from an empty output to the window, in the ratio the start ends in"""
+"""Time from an empty output to the window, in the ratio the start ends in
+
+S1 closes in phase A of every ratio and stays closed in ratio 1, so a
+converter that runs has S1 closed for a good part of every period.
+"""
 
 import sys
 
@@ -11,7 +15,7 @@ COLUMNS = ["voc", "vin", "vout", "vhi", "g1", "r0", "r1", "vdd"]
 WINDOW = (1.35, 2.5)
 SENSING_V = 1.0
 END_STRETCH = 5e-6
-MIN_CLOSINGS = 3
+MIN_CLOSED = 0.2
 
 # pin range in which each ratio code is right, with the comparators' hysteresis
 ALLOWED = {0: (0.0, 1.61), 1: (1.55, 2.41), 2: (2.35, 3.01), 3: (2.95, 10.0)}
@@ -32,16 +36,18 @@ def rising(time, values, level, after=None):
     return None
 
 
-def closings(table, start):
-    """Times at which S1 closes (its gate falls below half the rail) after start"""
-    found = []
-    was_closed = True
-    for t, vhi, g1 in zip(table["time"], table["vhi"], table["g1"]):
-        closed = vhi > SENSING_V and vhi - g1 > vhi / 2
-        if closed and not was_closed and t > start:
-            found.append(t)
-        was_closed = closed
-    return found
+def s1_closed(table):
+    """1 where S1 is closed (its gate more than half the rail below VHI), else 0"""
+    return [1.0 if vhi > SENSING_V and vhi - g1 > vhi / 2 else 0.0
+            for vhi, g1 in zip(table["vhi"], table["g1"])]
+
+
+def first_closing(time, closed, start):
+    """First time after start at which S1 closes, or is found closed"""
+    for t, c in zip(time, closed):
+        if t > start and c:
+            return t
+    return None
 
 
 def measure(table):
@@ -67,15 +73,16 @@ def measure(table):
         raise NotStarted(f"ratio code {code_end} at a pin of {pin_end:.3f} V")
     if not WINDOW[0] <= vout_end <= WINDOW[1]:
         raise NotStarted(f"output {vout_end:.3f} V at the end, outside the window")
-    if len(closings(table, tail)) < MIN_CLOSINGS:
-        raise NotStarted("S1 does not switch at the end")
+    closed = s1_closed(table)
+    if record.integral(time, closed, tail, end) < MIN_CLOSED * END_STRETCH:
+        raise NotStarted("S1 is not closing at the end")
 
     # moments the start is complete
     below = [t for t, v in zip(time, table["vout"]) if v < WINDOW[0]]
     in_window = rising(time, table["vout"], WINDOW[0], after=below[-1] - 1e-12) if below else time[0]
     if in_window is None:
         raise NotStarted("the output is below the window at the end")
-    switching = closings(table, sensing)[0]
+    switching = first_closing(time, closed, sensing)
     ratio_set = max(runs[-1][1], step)
     done = max(in_window, switching, ratio_set)
 

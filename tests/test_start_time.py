@@ -21,7 +21,7 @@ def ramp(t, t0, t1, low, high):
     return low + (high - low) * (t - t0) / (t1 - t0)
 
 
-def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=300e-6, step=50e-9):
+def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=300e-6, step=50e-9, duty=0.4):
     """Start record: output through 1.35 V at window_at, S1 closing every 1 us from switch_at"""
     names = ["voc", "vin", "vout", "vhi", "g1", "r0", "r1", "vdd"]
     lines = [" ".join(["time"] + [f"v({n})" if n in ("voc", "vin", "vout", "vdd") else f"v(xdut.{n})"
@@ -32,7 +32,7 @@ def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=30
         vin = ramp(t, 1e-6, 11e-6, 0.0, pin)
         vout = ramp(t, 1e-6, window_at, 0.0, 1.35) if t < window_at else ramp(t, window_at, stop, 1.35, vout_end)
         vhi = vin
-        closed = t >= switch_at and (t - switch_at) % 1e-6 < 0.4e-6
+        closed = t >= switch_at and (t - switch_at) % 1e-6 < duty * 1e-6
         g1 = 0.0 if closed else vhi
         now = code if t >= code_at else 0
         r0 = VDD if now & 1 else 0.0
@@ -75,6 +75,13 @@ class KnownAnswers(unittest.TestCase):
         code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6))
         self.assertEqual(code, 0)
         self.assertAlmostEqual(figures["startup_us"], 239.0, delta=0.1)
+
+
+    def test_ratio_one_held_closed(self):
+        print("start: S1 held closed in ratio 1 counts as running")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=170.3e-6, code_at=100e-6, duty=1.0))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["startup_us"], 169.3, delta=0.1)
 
 
 class NoStart(unittest.TestCase):
