@@ -10,7 +10,7 @@
 .param iin0 = {ratio0*200u/0.9 + 30u}
 .param voc = {min(vin + 1k*iin0, 3.3)}
 .param tstep = 1u
-.param tstop = {vin < 1.6 ? 700u : vin < 2.4 ? 650u : 400u}
+.param tstop = {vin < 1.6 ? 620u : 360u}
 .csparam stop_time = {tstop}
 
 * Help the solver through the power-up of the rail and the shifter latches,

@@ -17,6 +17,7 @@ module ratio_fsm (
   output logic        sel23,
   output logic        sel12,
   output logic        der,
+  output logic        phen,
   output logic [1:0]  ratio
 );
 
@@ -223,7 +224,14 @@ module ratio_fsm (
   assign ratio_one = mode == RUN && ratio_q == RATIO_1;
 
   always_latch
-    if (pha) static_one <= ratio_one;
+    if (!live)    static_one <= 1'b0;
+    else if (pha) static_one <= ratio_one;
+
+  // Run the phase generator only while switching
+  // Its first phase A comes one dead time after the edge that starts a
+  // run, as in steady operation, and it idles through the precharge, a
+  // guard and sleep.
+  assign phen = en & (mode == RUN);
 
   // Gate the outputs
   // EN gates every output directly, so the switches open at once and no
@@ -255,6 +263,7 @@ module ratio_fsm_cosim (
   output logic        sel23,
   output logic        sel12,
   output logic        der,
+  output logic        phen,
   output logic [1:0]  ratio
 );
 
@@ -277,6 +286,7 @@ module ratio_fsm_cosim (
     .sel23  (sel23),
     .sel12  (sel12),
     .der    (der),
+    .phen   (phen),
     .ratio  (ratio)
   );
 
