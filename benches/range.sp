@@ -1,49 +1,52 @@
-* Output range over the input range, trips crossed both ways
+* Output and efficiency at one hold beside a trip, settled from two output levels
 
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice
 .include $ROOT/spice/power_core.spice
 
-* input current and output resistance of each ratio
-.param iin32 = {1.5*iload/0.9 + 30u}
-.param iin1 = {iload/0.9 + 30u}
-.param iin23 = {0.6667*iload/0.9 + 30u}
-.param iin12 = {0.5*iload/0.9 + 30u}
-.param r32 = 525
-.param r1 = 35
-.param r23 = 280
-.param r12 = 200
+* A relative tolerance of 1e-3 in place of the configuration's 1e-4, as in
+* the converter bench, takes a run to a few CPU minutes.
+.options reltol=1e-3
 
-* source steps across each trip, larger where the pin drives the 100 nF output in ratio 1
-.param up32 = 0.2
-.param up1 = 0.4
-.param up23 = 0.2
-.param down12 = 0.2
-.param down23 = 0.2
-.param down1 = 0.3
+* hold: pin target, ratio code and the level the logic wakes at
+* Holds 1, 7 and 8 wake above the rising trip and then lower the source into the
+* hysteresis, so that the logic holds the lower ratio.
+.param hold = 1
+.param target0 = {hold == 1 ? 2.985 : hold == 2 ? 1.2 : hold == 3 ? 1.58 : hold == 4 ? 2.38
++ : hold == 5 ? 2.98 : hold == 6 ? 3.3 : hold == 7 ? 2.38 : 1.58}
+.param code0 = {hold == 1 ? 3 : hold <= 3 ? 0 : hold == 4 ? 1 : hold == 5 ? 2 : hold == 6 ? 3
++ : hold == 7 ? 2 : 1}
+.param approach = {hold == 1 ? 3.06 : hold == 7 ? 2.46 : hold == 8 ? 1.66 : target0}
+
+* ratio, output resistance and start voltages
+.param ratio0 = {code0 == 0 ? 1.5 : code0 == 1 ? 1 : code0 == 2 ? 2/3 : 0.5}
+.param rout0 = {code0 == 0 ? 520 : code0 == 1 ? 25 : code0 == 2 ? 280 : 200}
+.param vout0 = {ratio0*approach - iload*rout0}
+.param vcap0 = {code0 == 0 ? approach/2 : code0 == 1 ? approach : code0 == 2 ? approach/3 : approach/2}
+.param vstart = {vout0 < approach ? vout0 : approach}
+.param iprior = {ratio0*iload/0.9 + 30u}
+
+* test-set timing (us)
+.param wake = 2.5
+.param clamp_to = 3.6
+.param trim_from = 3.75
+.param trim_to = 5.75
+.param preset_from = 6
+.param preset_to = 7
+.param win1 = 8.75
+.param step_at = 14
+.param win2 = 16.75
+.param periods = 5
+* output step away from the nearer trip
+.param step_v = {hold == 1 || hold == 7 || hold == 8 ? 0.06 : -0.06}
+.csparam tstop = {(win2 + periods + 0.05)*1u}
 
 * always-on rail
 vvdd vdd 0 {vdd}
 
 * rectifier: open-circuit voltage behind 1 kohm, 10 nF at the pin
-* Holds sit 15 to 25 mV inside each trip. A crossing steps the source with the old
-* ratio's current still drawn, so the pin passes the trip before the ratio changes.
-vrect voc 0 pwl(
-+ 0u {1.2 + 1k*iin32} 14u {1.2 + 1k*iin32}
-+ 16u {1.575 + 1k*iin32} 24u {1.575 + 1k*iin32}
-+ 24.1u {1.575 + up32 + 1k*iin32} 34u {1.575 + up32 + 1k*iin32}
-+ 38u {2.385 + 1k*iin1} 46u {2.385 + 1k*iin1}
-+ 46.1u {2.385 + up1 + 1k*iin1} 56u {2.385 + up1 + 1k*iin1}
-+ 60u {2.975 + 1k*iin23} 68u {2.975 + 1k*iin23}
-+ 68.1u {2.975 + up23 + 1k*iin23} 78u {2.975 + up23 + 1k*iin23}
-+ 80u {3.3 + 1k*iin12} 88u {3.3 + 1k*iin12}
-+ 92u {2.985 + 1k*iin12} 100u {2.985 + 1k*iin12}
-+ 100.1u {2.985 - down12 + 1k*iin12} 110u {2.985 - down12 + 1k*iin12}
-+ 114u {2.385 + 1k*iin23} 122u {2.385 + 1k*iin23}
-+ 122.1u {2.385 - down23 + 1k*iin23} 132u {2.385 - down23 + 1k*iin23}
-+ 136u {1.585 + 1k*iin1} 144u {1.585 + 1k*iin1}
-+ 144.1u {1.585 - down1 + 1k*iin1} 154u {1.585 - down1 + 1k*iin1})
+vtarget target 0 pwl(0 {approach} {preset_from*1u} {approach} {preset_to*1u} {target0})
 rrect voc vin 1k
 cpin vin 0 10n
 vsense vin vin_ip 0
@@ -57,97 +60,90 @@ vref refs 0 0.6
 rref refs vref 10k
 
 * output: 100 nF and the load
-cout vout 0 100n
+vcout vout coutn 0
+cout coutn 0 100n
 vload vout vload 0
 iload vload 0 {iload}
 
-* test set: holds the output on the ratio's balance voltage while the input moves
-* to the next hold, because 100 nF through 1 kohm settles in 100 us in ratio 1
-vpreset preset 0 pwl(
-+ 14u {1.5*1.2 - iload*r32} 16u {1.5*1.575 - iload*r32} 24u {1.5*1.575 - iload*r32}
-+ 34u {1.575 + up32 - iload*r1} 38u {2.385 - iload*r1} 46u {2.385 - iload*r1}
-+ 56u {0.6667*(2.385 + up1) - iload*r23} 60u {0.6667*2.975 - iload*r23} 68u {0.6667*2.975 - iload*r23}
-+ 78u {0.5*(2.975 + up23) - iload*r12} 80u {0.5*3.3 - iload*r12}
-+ 88u {0.5*3.3 - iload*r12} 92u {0.5*2.985 - iload*r12} 100u {0.5*2.985 - iload*r12}
-+ 110u {0.6667*(2.985 - down12) - iload*r23} 114u {0.6667*2.385 - iload*r23} 122u {0.6667*2.385 - iload*r23}
-+ 132u {2.385 - down23 - iload*r1} 136u {1.585 - iload*r1} 144u {1.585 - iload*r1})
-vpulse presetting 0 pwl(0 0
-+ 14u 0 14.01u 1 16.5u 1 16.51u 0 34u 0 34.01u 1 38.5u 1 38.51u 0
-+ 56u 0 56.01u 1 60.5u 1 60.51u 0 78u 0 78.01u 1 80.5u 1 80.51u 0
-+ 88u 0 88.01u 1 92.5u 1 92.51u 0 110u 0 110.01u 1 114.5u 1 114.51u 0
-+ 132u 0 132.01u 1 136.5u 1 136.51u 0)
-spreset vout preset presetting 0 presetswitch
-.model presetswitch sw vt=0.5 vh=0 ron=1 roff=1e12
-
 xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
-.ic v(vin)=1.2 v(vin_ip)=1.2 v(xdut.vhi)=1.2 v(vout)={1.8 - iload*r32}
-+ v(xdut.t1)=0.6 v(xdut.b1)=0 v(xdut.t2)=0.6 v(xdut.b2)=0
+* test set: source trim
+* The open-circuit voltage is the pin target plus 1 kohm times the input current:
+* a prior estimate from the wake, then the average over the trim periods less the
+* ratio's share of the output capacitor current. It stays constant from then on,
+* so the windows see a plain 1 kohm source.
+hin iin 0 vsense 1k
+hcout icout 0 vcout 1k
+vwoken woken 0 pwl(0 0 {wake*1u - 0.1u} 0 {wake*1u + 0.1u} 1)
+vtrimming trimming 0 pwl(0 0 {trim_from*1u} 0 {trim_from*1u + 10n} 1 {trim_to*1u} 1 {trim_to*1u + 10n} 0)
+vtrimmed trimmed 0 pwl(0 0 {trim_to*1u + 10n} 0 {trim_to*1u + 0.11u} 1)
+btrimin 0 trimin i = 1e-9*v(trimming)*(v(iin) - {ratio0}*v(icout))/({(trim_to - trim_from)*1u})
+ctrimin trimin 0 1n
+btrimpin 0 trimpin i = 1e-9*v(trimming)*v(vin)/({(trim_to - trim_from)*1u})
+ctrimpin trimpin 0 1n
+btrimout 0 trimout i = 1e-9*v(trimming)*v(vout)/({(trim_to - trim_from)*1u})
+ctrimout trimout 0 1n
+btrimcout 0 trimcout i = 1e-9*v(trimming)*v(icout)/({(trim_to - trim_from)*1u})
+ctrimcout trimcout 0 1n
+brect voc 0 v = v(target) + (1 - v(trimmed))*{1k*iprior}*v(woken) + v(trimmed)*v(trimin)
+
+* test set: 2 ohm clamps on the pin and the output
+* Both clamps hold the pin on its wake level and the output near its balance until
+* the first cycles have charged the flying capacitors. Until the wake, VHI sits on
+* VIN and the output is held no higher than the input, because an output above the
+* input leaks into the pin through the PMOS wells, enough to move the first sample.
+* Ideal switches here stopped the transient on timestep too small.
+vholding holding 0 pwl(0 1 {clamp_to*1u} 1 {clamp_to*1u + 0.1u} 0 {preset_from*1u} 0
++ {preset_from*1u + 10n} 1 {preset_to*1u} 1 {preset_to*1u + 0.1u} 0)
+vlate late 0 pwl(0 0 {preset_from*1u - 0.5u} 0 {preset_from*1u - 0.4u} 1)
+vstartlevel startlevel 0 pwl(0 {vstart} {wake*1u} {vstart} {wake*1u + 0.2u} {vout0})
+bpin vin 0 i = v(holding)*(v(vin) - v(target))/2
+
+* test set: the output preset moves to its estimated balance at the hold
+* The estimate takes the output resistance from the trim periods, where the pin,
+* the output and the net output current are known. The source moves to the hold
+* target meanwhile.
+brout rout 0 v = min(max(({ratio0}*v(trimpin) - v(trimout))/max(v(trimcout)/1000 + {iload}, 20e-6), 0), 2000)
+bpreset vout 0 i = v(holding)*(v(vout) - (1 - v(late))*v(startlevel) - v(late)*({ratio0}*{target0} - {iload}*v(rout)))/2
+
+* test set: a charge step on the output between the windows
+istep vout 0 pwl(0 0 {step_at*1u} 0 {step_at*1u + 10n} {-step_v*100n/0.5u}
++ {step_at*1u + 0.5u} {-step_v*100n/0.5u} {step_at*1u + 0.51u} 0)
+
+* wake, windows and expected ratio code for the measurement
+vstage stage 0 pwl(0 0 {wake*1u} 0 {wake*1u + 1n} 1)
+vwindow window 0 pwl(0 0 {win1*1u} 0 {win1*1u + 1n} 1 {(win1 + periods)*1u} 1
++ {(win1 + periods)*1u + 1n} 0 {win2*1u} 0 {win2*1u + 1n} 2 {(win2 + periods)*1u} 2
++ {(win2 + periods)*1u + 1n} 0)
+vexpect expect 0 {code0}
+
+* sleep state
+* The operating point is solved with EN low from the pin, the output, VHI and the
+* flying capacitors. It failed at some corners and inputs until every node got a
+* 1 pA/V shunt. A start from 0 V instead leaves the sensing in a state that a long
+* sleep never has.
+.options rshunt=1e12
+.ic v(vin)={approach} v(xdut.vhi)={approach} v(vout)={vstart} v(coutn)={vstart}
++ v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
 
 .control
 set num_threads=1
-save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) v(xdut.vhi) v(xdut.r0) v(xdut.r1)
-tran 20n 154u
-let pin = v(vin)*i(vsense)
-let pdd = v(vdd)*(-i(vvdd))
-let pload = v(vout)*i(vload)
 
-* holds: output extremes and efficiency over the last 5 us of each
-let vout_min = 10
-let vout_max = 0
-let efficiency_peak_pct = 0
-foreach stop 14 24 46 68 88 100 122 144
-  let start = ($stop - 5)*1e-6
-  let finish = $stop*1e-6
-  meas tran low min v(vout) from=$&start to=$&finish
-  meas tran high max v(vout) from=$&start to=$&finish
-  meas tran held avg v(vin) from=$&start to=$&finish
-  meas tran ein integ pin from=$&start to=$&finish
-  meas tran edd integ pdd from=$&start to=$&finish
-  meas tran eload integ pload from=$&start to=$&finish
-  meas tran vout1 find v(vout) at=$&start
-  meas tran vout2 find v(vout) at=$&finish
-  meas tran code0 find v(xdut.r0) at=$&finish
-  meas tran code1 find v(xdut.r1) at=$&finish
-  let efficiency = 100*(eload + 0.5*100n*(vout2^2 - vout1^2))/(ein + edd)
-  echo "hold to $stop us at $&held V, ratio code $&code1 $&code0: vout $&low to $&high, efficiency $&efficiency"
-  if low lt vout_min
-    let vout_min = low
-  end
-  if high gt vout_max
-    let vout_max = high
-  end
-  if efficiency gt efficiency_peak_pct
-    let efficiency_peak_pct = efficiency
-  end
-end
+* inner gate of the S5 gate shifter
+set gbnet = xdut.xcore.gb5
 
-* crossings: output, input and gate-drive rail while the ratio changes
-let vin_peak = 0
-let vhi_peak = 0
-foreach stop 34 56 78 110 132 154
-  let start = ($stop - 10)*1e-6
-  let finish = $stop*1e-6
-  meas tran low min v(vout) from=$&start to=$&finish
-  meas tran high max v(vout) from=$&start to=$&finish
-  meas tran vin_top max v(vin) from=$&start to=$&finish
-  meas tran vhi_top max v(xdut.vhi) from=$&start to=$&finish
-  meas tran code0 find v(xdut.r0) at=$&finish
-  meas tran code1 find v(xdut.r1) at=$&finish
-  echo "crossing to $stop us, ratio code $&code1 $&code0 at its end: vout $&low to $&high, vin peak $&vin_top, vhi peak $&vhi_top"
-  if low lt vout_min
-    let vout_min = low
-  end
-  if high gt vout_max
-    let vout_max = high
-  end
-  if vin_top gt vin_peak
-    let vin_peak = vin_top
-  end
-  if vhi_top gt vhi_peak
-    let vhi_peak = vhi_top
-  end
-end
-print vout_min vout_max vin_peak vhi_peak efficiency_peak_pct
+save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) i(vcout) v(xdut.vhi)
++ v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.r0) v(xdut.r1)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8)
++ v(xdut.g9) v(xdut.g10) v(xdut.g11) v($gbnet) v(stage) v(window) v(target) v(expect) v(voc) v(rout)
+tran 20n $&tstop
+
+* record for the measurement scripts
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) i(vcout) v(xdut.vhi)
++ v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.r0) v(xdut.r1)
++ v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4) v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8)
++ v(xdut.g9) v(xdut.g10) v(xdut.g11) v($gbnet) v(stage) v(window) v(target) v(expect) v(voc) v(rout)
 .endc
 .end

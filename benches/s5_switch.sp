@@ -20,7 +20,7 @@ vt2 t2s 0 {1.5*vin}
 rt2 t2s t2 4k
 
 * S5 alone: every other switch held open
-xfgs x xb b1 vhi 0 g5 float_gate_shifter
+xfgs x xb b1 vhi 0 g5 gb float_gate_shifter
 xiso5 b1 vhi 0 isolbox l=60u w=60u
 xisogate b1 vhi 0 isolbox l=20u w=20u
 xpwr vin vout vhi 0 vhi vhi vhi vhi g5 vhi vhi 0 0 vhi vhi t1 b1 t2 b2 power_stage
@@ -41,7 +41,7 @@ vg3r g3rs 0 pulse(2.44 0 100n 3n 3n 500n 2u)
 vg9r g9rs 0 pulse(0 2.44 100n 3n 3n 500n 2u)
 rg3r g3rs g3r 50
 rg9r g9rs g9r 50
-xfgr xr xbr b1r vhr 0 g5r float_gate_shifter
+xfgr xr xbr b1r vhr 0 g5r gbr float_gate_shifter
 xiso5r b1r vhr 0 isolbox l=60u w=60u
 xisogater b1r vhr 0 isolbox l=20u w=20u
 xpwr2 vhr vor vhr 0 vhr vhr g3r vhr g5r vhr vhr 0 g9r vhr vhr t1r b1r t2r b2r power_stage

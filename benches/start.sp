@@ -45,16 +45,23 @@ bload vout 0 i = 200u*v(goodq)*tanh(v(vout)/0.1)
 
 xdut vin vout vdd 0 en clk vref rolling_ratio
 
+* stress counted over the whole start
+vstage stage 0 1
+
 .ic v(vin)=0 v(vout)=0 v(xdut.vhi)=0 v(xdut.t1)=0 v(xdut.b1)=0 v(xdut.t2)=0 v(xdut.b2)=0
 
 .control
 set num_threads=1
-save v(voc) v(vin) v(vout) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1) v(vdd)
+save v(voc) v(vin) v(vout) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(vdd) v(stage)
++ v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
++ v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.xcore.gb5)
 tran 20n $&stop_time
 
-* record for the start time, measured by scripts/start_time.py
+* record for the start time and the device stress
 set wr_singlescale
 set wr_vecnames
-wrdata start.txt v(voc) v(vin) v(vout) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1) v(vdd)
+wrdata start.txt v(voc) v(vin) v(vout) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(vdd) v(stage)
++ v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
++ v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.xcore.gb5)
 .endc
 .end

@@ -7,12 +7,14 @@ E {}
 T {float_gate_shifter: coupled gate drive of S5, referred to B1} 0 -400 0 0 0.4 0.4 {}
 T {X and XB swing 0 to VHI from a shifter and driver like every other switch, so S5 keeps their delay.} 0 -360 0 0 0.25 0.25 {}
 T {The edge on X lifts G5 about half of VHI above B1, and B1 then falls under a closed S5, which adds to the drive.} 0 -330 0 0 0.25 0.25 {}
+T {GB comes out as a pin only so that benches can read the stress on M1.} 0 -300 0 0 0.25 0.25 {}
 C {ipin.sym} 0 -240 0 0 {name=p1 lab=X}
 C {ipin.sym} 0 -220 0 0 {name=p2 lab=XB}
 C {iopin.sym} 0 -200 0 0 {name=p3 lab=B1}
 C {iopin.sym} 0 -180 0 0 {name=p4 lab=VHI}
 C {iopin.sym} 0 -160 0 0 {name=p5 lab=VSS}
 C {opin.sym} 0 -140 0 0 {name=p6 lab=G5}
+C {opin.sym} 0 -120 0 0 {name=p7 lab=GB}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l_CC1_p lab=G5}
 C {lab_pin.sym} 0 30 0 0 {name=l_CC1_n lab=X}

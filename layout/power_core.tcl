@@ -434,6 +434,8 @@ foreach {name type w nf drain source input} $plan {
             [concat $shifter_top {MID2 X5B X5 GB B1 G5}] \
             [concat SW5 [lrange $shifter_bottom 1 end] {MID2 X5B GB G5}] {VHI VSS VDD} \
             {{26 G5 X5} {14 GB X5B}}]
+        # inner gate named for the stress benches
+        label_at GB5 m3 [expr {[lindex [dict get $r spans top,GB] 0] + 0.2}] [lindex [dict get $r top GB] 0]
     } else {
         set devices [concat $shifter [driver $input MID $gate]]
         set r [row $x 0 [string map [list " IN " " SW$k "] $devices] \

@@ -9,7 +9,8 @@ from record import RecordError
 # a ratio code held for less than this is a skew between the two bits
 MIN_DWELL = 100e-9
 
-COLUMNS = ["vin", "vout", "vhi", "vdd", "r0", "r1", "stage", "expect"]
+# busy counts the microseconds with a switch closed in the new ratio
+COLUMNS = ["vin", "vout", "vhi", "vdd", "r0", "r1", "stage", "expect", "busy"]
 
 
 class WrongRatio(Exception):
@@ -47,7 +48,6 @@ def code_runs(table):
 
 def measure(table):
     time = table["time"]
-    woken = first_rise(time, table["stage"], 0.5)
     stepped = first_rise(time, table["stage"], 1.5)
     runs = code_runs(table)
     before = [run for run in runs if run[1] < stepped]
@@ -68,8 +68,9 @@ def measure(table):
         "vhi_peak": max(over("vhi", stepped)),
         "vin_min": min(over("vin", stepped)),
         "changes": len(after),
-        "vout_min": min(over("vout", woken)),
-        "vout_max": max(over("vout", woken)),
+        "switching_us": table["busy"][-1],
+        "vout_min": min(over("vout", stepped)),
+        "vout_max": max(over("vout", stepped)),
         "moments": [(run[0], run[1]) for run in after],
     }
 
@@ -89,7 +90,7 @@ def main(argv):
         return 3
     for code, start in figures.pop("moments"):
         print(f"ratio code {code} from {start * 1e6:.3f} us")
-    for name in ["vin_peak", "vhi_peak", "vin_min", "changes", "vout_min", "vout_max"]:
+    for name in ["vin_peak", "vhi_peak", "vin_min", "changes", "vout_min", "vout_max", "switching_us"]:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -45,6 +45,10 @@ def read_table(path):
             raise DataError(f"{path}: line {number} is not numeric")
         if any(math.isnan(value) for value in values):
             raise DataError(f"{path}: line {number} holds nan")
+        # a second point at the same time, as ngspice stores at a breakpoint, replaces the first
+        if table["time"] and values[wanted["time"]] == table["time"][-1]:
+            for column in COLUMNS:
+                table[column].pop()
         for column, index in wanted.items():
             table[column].append(values[index])
     if len(table["time"]) < 3:

@@ -34,7 +34,7 @@ xgd9 P9 VHI VSS G9 gate_driver
 xls5 SW5 VDD VHI VSS P5 P5B level_shifter
 xgd5b P5B VHI VSS X5B gate_driver
 xinv5 X5B VHI VSS X5 hv_inverter
-xgate5 X5 X5B B1 VHI VSS G5 float_gate_shifter
+xgate5 X5 X5B B1 VHI VSS G5 GB5 float_gate_shifter
 
 * gate-drive rail, each switch closed while its select is high
 xlsvin VHIIN VDD VHI VSS PVIN PVINB level_shifter

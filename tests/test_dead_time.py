@@ -124,6 +124,26 @@ class DeadTime(unittest.TestCase):
         os.unlink(handle.name)
         self.assertNotEqual(result.returncode, 0)
 
+    def test_repeated_time_point_is_read(self):
+        # ngspice stores a breakpoint twice; the gap must still read 20 ns
+        path = record(3, {6: pmos_gate(100e-9, 500e-9), 8: nmos_gate(520e-9, 900e-9)})
+        with open(path) as handle:
+            lines = handle.readlines()
+        lines.insert(400, lines[400])
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+        self.assertAlmostEqual(self.measure(path) * 1e9, 20.0, delta=0.5)
+
+    def test_time_going_back_fails(self):
+        path = record(3, {6: pmos_gate(100e-9, 500e-9), 8: nmos_gate(520e-9, 900e-9)})
+        with open(path) as handle:
+            lines = handle.readlines()
+        lines[400], lines[401] = lines[401], lines[400]
+        with open(path, "w") as handle:
+            handle.writelines(lines)
+        with self.assertRaises(dead_time.DataError):
+            self.measure(path)
+
     def test_no_switching_fails(self):
         path = record(3, {})
         with self.assertRaises(dead_time.DataError):

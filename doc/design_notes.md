@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure comes from a schematic simulation in ngspice. Where an entry names a `signoff sim` command or the first CI run, that run made it; the other figures come from block benches and copies of bench decks run while designing, which are not committed, so you cannot rerun them from the repository as it stands.
+Each entry is a failure met while designing, with its cause and the fix. Figures come from ngspice. Where an entry names a `signoff sim` command or a CI run, that run made it, and the entry says whether the power core was its schematic or its extracted layout (every `signoff sim` run of a whole-converter bench uses the extracted core unless `--schematic` is given). The other figures come from block benches and copies of bench decks run while designing, which are not committed, so you cannot rerun them from the repository as it stands.
 
 ## Power stage and S5
 
@@ -41,6 +41,44 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **The power-down bench found a wrong operating point.** In the first CI run at typical the operating point failed through gmin and source stepping, the transient started from a pin far below 3.3 V, and the bench printed 3.95 uA of charging current; at slow_cold the transient operating point stopped with timestep too small. The same deck in the work tree converged and gave 0.84 nA. The bench now gives the operating point the pin, the gate-drive rail, the output and the flying capacitors as initial conditions, as the other whole-converter benches do.
 
 **Trip samples stopped on timestep too small.** A few per cent of the trip bench's runs stopped at a comparator edge on the slow input ramp, and the cause is not found. Smaller steps, backward Euler, trapezoidal integration, more iterations and KLU each helped single runs and cured none; one probe that turned off the kit's gate-current model avoided it, which points weakly at the device model. The bench sets a smaller charge tolerance, a 1 pA/V shunt at every node and a 200 ns step; the first CI run then gave all 30 samples and the four corners. It still stops at two points off the corners (fast at 1.08 V and 85 C, fast at -20 C), so the setting is fragile, and a bench that slows the ramp only near each trip is the next step.
+
+**The range bench read back its own presets.** Its holds ended 2.5 to 7.5 us after the output preset was released, against output time constants of 40 to 280 us, and one hold sat in 1/2 at 3.5 V where it meant 2/3 below 3.0 V, so it printed 113.5 to 116.7 % efficiency. The holds and crossings are now separate short runs (`benches/range.sp` with `hold`, `benches/crossing.sp` with `cross`). A hold trims the source to its target, presets the output to its estimated balance, releases it, and reads two 5 us windows, the second after a 60 mV charge step on the output; `scripts/settled.py` takes the output where the net output current is zero, counts the energy in the flying capacitors and on VHI, and prints nothing when the settled pin is more than 10 mV from its target, the ratio code is not the expected one, or efficiency falls outside 0 to 100 %.
+
+**A start 100 mV away from balance.** The converter bench's `start_offset` moves the output preset. At typical and 1.3 V, schematic core, a preset 0.1 V high gave 1.849 V against 1.8481 V from the balanced preset, within 1 mV (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.3 --at iload=0.0002 -D start_offset=0.1`, from the bench work before the guard; the guard does not act in a settled run).
+
+**Whole-converter runs at reltol 1e-4 took 7 CPU minutes.** A range hold in 1/2 at typical took 7 minutes for 22 us, about 730 time points a clock period (19 s a microsecond). The converter, range and crossing decks set reltol 1e-3; a 10 us copy of that hold then took 82 s (8 s a microsecond), and at typical and 1.3 V the output moved 0.3 mV and efficiency 0.1 points.
+
+## Transitions
+
+**The converter never started from an empty output.** In 3/2 the rail moves to VOUT, which is 0 V at power-up, and the drivers lose their supply. The `precharge` leaf charges VOUT from VIN through an hv current mirror of about 0.27 to 0.53 mA (`precharge` bench, every corner and 1.2, 1.8, 3.3 V) while the output monitor says VOUT is below 0.8 k VIN, and the logic starts switching only after that; VHI stays on the higher rail through the passive selector.
+
+**The first power-up was too slow to simulate.** The start runs stopped at a power-up node (a shifter latch at VHI near 0) and then spent about 5 CPU seconds a microsecond while nothing switched, because the phase generator ran from the first clock edge and its delay lines took about 95 time points an edge. The start deck sets reltol 1e-3 and a 1 nS shunt at every node, and the logic now enables the phase generator only while it switches (PHEN, high only in RUN), so a quiet microsecond takes about 0.6 s. The start at typical and 3.3 V then took 7 CPU minutes for 360 us.
+
+**The first switching period took its rail from a derated check.** The logic chose VOUT or VIN for VHI from the monitor's last decision, which at the start is the derated one (0.8 k VIN), so at a wake the first period could put VHI on VOUT with VOUT below VIN; the pin fell from 3.2 to 2.27 V at one wake. The logic now keeps the decision against VIN (`vin_compare_q`) apart from the start check.
+
+**A wake after a rising pin failed at 1.8 V.** In sleep the pin rose by 8 to 16 %, so at the wake VOUT/VIN was 0.914 against the start check's 0.92, and the logic precharged instead of switching. The start check is now 0.8 k VIN (monitor taps RO1 3685.79 um, RO2 11.05 um, RO3 433.31 um); the wake bench gave 3.02 us at typical and fast_cold, 1.8 V.
+
+**Reverse pumping after a change to a lower ratio.** With the old output above the new ratio times VIN the switches pumped the pin to 3.50 to 3.55 V after 2/3 to 1/2 in the first cut. The logic now holds every switch open after a change to a lower ratio (GUARD) until the monitor, set to the new ratio, says VOUT is below k VIN, and the phase generator idles meanwhile. The crossing bench runs on until the converter has switched for 10 us in the new ratio.
+
+**Ratio 1 opened every switch twice a cycle.** A latch in the logic (`static_one`) now holds the ratio 1 switches closed through the dead times; it is cleared when the logic is not live. At typical and 1.8 V the converter gave 94.2 % (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.8 --at iload=0.0002`, extracted core).
+
+**B1 dips below ground for a few ns** on the first 2/3 phase B after ratio 1, to -0.70 to -0.74 V at the four corners (s5_switch, rising-B1 case). The junctions of S8 and of S5's isolated well clamp it, and the transfer still completes: the residual across S5 at the end of the phase is at most 0.1 mV.
+
+**The wells forward-bias slightly in sleep.** With all switches open, the passive selector holds VHI only within its subthreshold drop of max(VIN, VOUT), and the flying capacitors float with their charge. In the sleep bench at typical, a pin that rises 0.4 V above VOUT leaves VHI 277 mV below it, and a pin that falls below VOUT leaves the top plates of the flying capacitors 244 mV above VHI (`signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1,2`, extracted core). VHI itself stays within 3 mV of VOUT in the second case. A block deck of one 400 um output switch at ff and 85 C, drain and source 0.3 V above its well, passed 1.8 nA (0.68 nA at 0.25 V), so the four switches on the pin take under 8 nA at that bias against the 500 nA power-down budget. The junctions are forward-biased all the same, and the row `well_forward_sleep` holds the bias under 300 mV.
+
+## Layout of the power core
+
+**signoff's LVS refuses the kit's isolbox device.** S5 and its shifter's holding pair sit in isolated p-wells, whose junctions the schematic modelled with isolbox. The core has no isolbox; its two isolbox instances moved to the top cell, where they model the junctions in simulation.
+
+**MIM units over MIM.g.** The first flying capacitors were 204 um MIM squares, over the kit's largest unit. They are 74 um units, 120 for each flying capacitor and 24 for the rail capacitor.
+
+**MIM.gR is missed.** The kit recommends at most 174,800 um2 of MIM on a chip; the core holds 1,548,656 um2, because the specification's two 1 nF flying capacitors alone need about 1.4 mm2 of MIM at the kit's density. No layout can meet it with those capacitors on MIM; the row stays in `signoff/pending`.
+
+**Extraction wrote every finger.** Magic's extraction kept each finger of the large switches as a device, which made the whole converter 2.5 times slower. `layout/extract.tcl` merges parallel devices and drops coupling capacitors under 0.1 fF, and the MIM units merge into one device with m; the converter run on the extracted core takes about 1.04 times the CPU of the schematic.
+
+**S5's shifter raced in the drawn core.** With X and XB from two drivers, the wiring let X rise before XB fell, so the holding device fought the kick. X5 is now the inverse of X5B from an `hv_inverter`, so the kick always follows.
+
+**S5's inner gate is labelled.** The shifter's node GB is a pin of `float_gate_shifter` and carries the label GB5 in the layout, so that the stress script reads the same node in the schematic and the extracted core.
 
 ## Logic and clock
 
