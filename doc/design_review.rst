@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan, and a second pass over the plan added four more cases. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* stand in ``signoff/pending`` with their reason. Figures are from schematic simulations in ngspice; the run named in each row made them.
+The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan, and a second pass over the plan added four more cases (the first table). The first cut was then reviewed the same way, which gave findings 14 to 21 (the second table). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* stand in ``signoff/pending`` with their reason. Figures are from ngspice; each names the run that made it and whether the power core in it was the schematic or the extracted layout. Run A is the first CI run (2026-12-22, schematic); the runs named by a ``signoff sim`` command were made in the work tree on 2026-12-23 with the extracted core.
+
+Findings of the review of the plan
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -40,18 +43,18 @@ The plan was reviewed before any circuit was designed, by reviewers who got only
    * - 6
      - A ratio change can push the old capacitor charge onto VIN (about 4.85 V from 1 to 2/3).
      - Serious
-     - A new ratio starts in its phase B, which sends the old charge into VOUT.
-     - ``range`` bench ramps VIN across every trip both ways and prints ``vin_peak`` and ``vhi_peak``.
+     - A new ratio starts in the phase that sends the old charge into VOUT, and after a change to a lower ratio every switch stays open until VOUT is below the new ratio times VIN (second table, finding 16).
+     - ``crossing`` bench, one run a trip and direction, prints ``vin_peak`` and ``vhi_peak``; row ``vin_peak``.
    * - 7
      - Input ripple makes the comparators judge the lowest input, so the converter leaves 3/2 late.
      - Serious
-     - The rectifier model is written down (1 kohm, 10 nF), and the range bench finds the trips from the running converter.
-     - ``output_max`` from the ``range`` bench.
+     - The rectifier model is written down (1 kohm, 10 nF), and the crossing bench meets the trips with the converter running.
+     - ``output_max_hold`` from the ``range`` bench, hold 4 (ratio 1 just below 2.4 V).
    * - 8
      - PMOS wells on VHI lose overdrive to body effect (S3, S4 in 1/2 at 2.91 V, ss, -20 C).
      - Serious
-     - *Open*: every PMOS well sits on VHI in this cut. Switched wells are not built yet.
-     - ``output_min`` at slow_cold from the ``range`` bench. A block bench of switch resistance is not built yet.
+     - The wells stay on VHI. A block bench puts a number on the body effect, and the output rows keep their margin with it, so switched wells are not built.
+     - ``switch_body`` bench, row ``switch_body_ron`` (at most 150 ohm): S3 in 1/2 at 2.91 V gave 81, 111, 106 and 65 ohm with the well on VIN against 29, 31, 36 and 27 ohm with the well on its source (typical, slow_cold, slow_hot, fast_hot, ``signoff sim signoff/rolling_ratio.toml switch_body``). ``output_min`` (hold 1, 1/2 just above 2.96 V) at every corner.
    * - 9
      - CI could not finish in 30 minutes with every run settling its output from a wrong start.
      - Serious
@@ -80,18 +83,18 @@ The plan was reviewed before any circuit was designed, by reviewers who got only
    * - 14
      - First power-up with VOUT at 0 V: 3/2 moves VHI to an empty VOUT and the drivers lose their supply, so the converter never starts.
      - Serious
-     - *Open*: not built yet. The plan is a weak current-limited precharge of VOUT while EN is low, and VHI moved to VOUT only once VOUT reaches VIN, with a bench that starts from VOUT = 0.
-     - None yet; listed in ``signoff/pending``.
+     - The ``precharge`` leaf charges VOUT from VIN through an hv mirror (0.27 to 0.53 mA) until the output monitor sees VOUT above 0.8 k VIN; the logic starts switching only then, and VHI stays on the higher rail meanwhile.
+     - ``start`` bench (second table, finding 20), rows ``startup`` and ``startup_slow``; ``precharge`` bench, row ``precharge_current``.
    * - 15
      - After a step to a lower ratio the converter runs backwards and pumps VIN above 3.3 V.
      - Serious
-     - *Open*: not built yet. The plan is to keep every switch open after a change to a lower ratio until VOUT falls below the new ratio times VIN, with a project row on ``vin_peak``.
-     - ``range`` prints ``vin_peak``. The case holds: at typical the pin reached 3.11 V after the change from 1 to 2/3 and 3.52 V after the change to 1/2, well above the source's own level (``signoff sim signoff/rolling_ratio.toml range --corner typical``, schematic).
+     - After a change to a lower ratio the logic holds every switch open (GUARD) until the monitor, set to the new ratio, sees VOUT below k VIN.
+     - ``crossing`` bench, crossings 1 to 3 at every corner, row ``vin_peak`` (second table, finding 16).
    * - 16
      - VHI and the PMOS wells return to VIN in sleep while VOUT is far above VIN, which forward-biases S3's well.
      - Serious
-     - *Open*: not built yet. VHI should stay on VOUT whenever VOUT is above VIN, in sleep and during ratio changes.
-     - None yet; listed in ``signoff/pending``.
+     - A passive cross-coupled selector holds VHI within its subthreshold drop of max(VIN, VOUT) while nothing switches; the switched rail follows VOUT whenever the monitor sees VOUT above VIN.
+     - ``sleep`` bench, rows ``sleep_vhi_margin`` (at least -50 mV with the pin falling below VOUT) and ``well_forward_sleep`` (at most 300 mV). At typical VHI stayed within 2.7 mV of VOUT, and the wells were forward-biased by at most 290 mV, by a pin rising 0.4 V above VOUT (``signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1,2``).
    * - 17
      - A wake bench with EN only just after an edge passes analog blocks that settle too late for the 2 us case.
      - Serious
@@ -100,10 +103,63 @@ The plan was reviewed before any circuit was designed, by reviewers who got only
    * - 18
      - A cold start with the rectifier's 10 nF empty: the third edge samples a half-charged input, chooses 3/2, and the converter then holds the pin near 1.3 V against a 1.8 V source through 1 kohm.
      - Serious
-     - *Open*: the benches start the pin at its working voltage. A start from an empty pin needs the same precharge and ratio hold-off as row 14.
-     - Seen in a first converter run at typical and 1.8 V; listed in ``signoff/pending``.
+     - The same precharge and start check as row 14; the logic samples the pin again every period and changes ratio as the pin comes up.
+     - ``start`` bench with the pin's 10 nF empty, which prints the lowest pin voltage once switching has started.
    * - 19
      - In ratio 1 the phase gating opens every switch for the dead time twice a cycle, so the drivers switch the six large gates for nothing.
      - Minor
-     - *Open*: costs efficiency only (90.6 % at typical, 1.8 V). Holding the enables through the dead time in ratio 1 is the fix.
-     - ``efficiency`` row.
+     - A latch in the logic holds the ratio 1 switches closed through the dead times.
+     - ``efficiency`` row: 94.2 % at typical, 1.8 V (``signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.8 --at iload=0.0002``).
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 14
+     - The range bench measured its own presets at the wrong inputs: holds sat in 1/2 at 3.5 V where 2/3 was meant, outputs were read 2.5 to 7.5 us after the preset's release against time constants of 40 to 280 us, and the stretch row ``peak_efficiency`` was reported met at 114.8 %.
+     - Serious
+     - Holds and crossings are short runs. A hold trims the source to its target, settles the output from two output levels (``scripts/settled.py``), counts the energy in the flying capacitors and on VHI, and prints nothing when its settled pin is more than 10 mV from its target, its ratio code is wrong, or efficiency leaves 0 to 100 %.
+     - ``range`` bench with ``hold`` 1 to 8; unit tests ``tests/test_settled.py``. Hold 1 at typical: 1.4628 V settled, pin 2.9833 V, 72.4 % (``signoff sim signoff/rolling_ratio.toml range --corner typical --at hold=1 --at iload=0.0002``).
+   * - 15
+     - Converter figures carried the start estimate: the output still rose 5.5 to 8.3 mV in each window, 14 to 21 % of the load.
+     - Serious
+     - The converter bench settles the output from two output levels, prints ``rout_ohm``, and the row ``converter_drift`` holds the net output current in the first window within 5 % of the load.
+     - ``converter`` bench, rows ``converter_drift``, ``function``, ``efficiency``. At typical and 1.8 V: 1.7966 V, 94.2 %, drift 0.47 %. A start 0.1 V from balance: see ``doc/design_notes.md``.
+   * - 16
+     - Reverse pumping after a change to a lower ratio: the pin reached 3.50 to 3.55 V after 2/3 to 1/2.
+     - Serious
+     - GUARD in the logic: after a change to a lower ratio every switch stays open, and the phase generator idles, until the monitor sees VOUT below the new k VIN.
+     - ``crossing`` bench, crossings 1 to 3 at every corner, rows ``vin_peak`` (at most 3.3 V), ``crossing_changes`` and ``crossing_switching``. At typical the pin peaked at 1.878, 2.705 and 3.263 V, each the source's own level, and the converter switched again in the new ratio (``signoff sim signoff/rolling_ratio.toml crossing --corner typical --at cross=1,2,3 --at iload=0.0002``).
+   * - 17
+     - Comparator outputs entered the state machine unsynchronised, so a capture in the aperture could register 3/2 or 1/2 at the 2.4 V trip.
+     - Serious
+     - CMP and the monitor's output are registered on the falling CLK edge and only that copy is decoded.
+     - *Open*: the logic bench case that moves CMP at the clock edge comes with the logic bench, listed in ``signoff/pending``.
+   * - 18
+     - S5 loses its drive when B1 rises under it in the first 2/3 phase B after ratio 1.
+     - Serious
+     - No circuit change: the kicked on level holds long enough, and a row shows that the transfer completes.
+     - ``s5_switch`` rising-B1 case at every corner, row ``s5_rise_residual`` (at most 50 mV): 0.0025 mV at typical with 0.92 V of drive (``signoff sim signoff/rolling_ratio.toml s5_switch --corner typical``). B1 dips to about -0.71 V for a few ns at the start of that phase, clamped by the junctions.
+   * - 19
+     - Possible gate-oxide stress in the S5 shifter, 3.5 to 3.8 V by hand estimate.
+     - Serious
+     - Measured: ``scripts/stress.py`` takes the highest voltage across any two terminals of the eleven switches and of the shifter's two hv devices (its inner gate is a pin, GB5).
+     - Rows ``stress_converter``, ``stress_crossing``, ``stress_start`` and ``stress_start_slow`` (at most 3.6 V). Highest at typical: 3.448 V, S11 drain to source, after the change to 1/2 (crossing 3).
+   * - 20
+     - No start from an empty output, the normal case at every power-up of a battery-less tag.
+     - Serious
+     - Precharge and start check (first table, row 14), and the phase generator runs only while the logic switches, which makes the start simulable.
+     - ``start`` bench, rows ``startup``, ``startup_slow``, ``start_vin_peak``. At typical: 292.0 us at 1.8 V and 315.5 us at 3.3 V, pin at most 2.84 V (``signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8,3.3``).
+   * - 21
+     - CI's critical path was the range bench, 33 to 40 CPU minutes a corner in one transient.
+     - Serious
+     - Holds and crossings are separate runs, and the whole-converter decks run at reltol 1e-3.
+     - CPU time of each bench in the README.
