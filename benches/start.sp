@@ -48,13 +48,20 @@ xdut vin vout vdd 0 en clk vref rolling_ratio
 * stress counted over the whole start
 vstage stage 0 1
 
+* test set: time with S1 closed and VOUT over 1.45 V (us)
+* The run stops once the converter has switched for about 20 us with the
+* output inside the window, or at the stop time.
+bdone 0 done i = 1e-3*u(v(vout) - 1.45)*u(v(xdut.vhi) - v(xdut.g1) - v(xdut.vhi)/2)
+cdone done 0 1n
+
 .ic v(vin)=0 v(vout)=0 v(xdut.vhi)=0 v(xdut.t1)=0 v(xdut.b1)=0 v(xdut.t2)=0 v(xdut.b2)=0
 
 .control
 set num_threads=1
-save v(voc) v(vin) v(vout) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(vdd) v(stage)
+save v(voc) v(vin) v(vout) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(vdd) v(stage) v(done)
 + v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.g4)
 + v(xdut.g5) v(xdut.g6) v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v(xdut.xcore.gb5)
+stop when v(done) > 10
 tran 20n $&stop_time
 
 * record for the start time and the device stress

@@ -10,15 +10,18 @@ The floating switch S5 between the two flying capacitors is what sets the design
  VREF 0.6 V --> ref_buffer --VREFB--+
                (own bias, start-up) v
  VIN --> input_divider --taps--> comparator x3 --CMP1..3--+
-        (gated rppd string)                                v
+        (gated rppd string)                                |
+ VIN, VOUT --> vout_monitor (VOUT against k VIN) --CMPO---+
+                                                           v
  EN -------------------------------------------------> ratio_fsm (SystemVerilog, d_cosim)
- CLK 1 MHz --> nonoverlap_clock --PHA, PHB--------------> |  SW1..SW11, VHISEL
-                                                          v
-                                 level_shifter --> gate_driver  (x12)
-                                                          v
- VIN ======================> power_stage (S1..S11, C1, C2) =====> VOUT
-                               ^                  ^
-          float_gate_shifter (gate of S5)    vhi_switch (VHI from VIN or VOUT)
+ CLK 1 MHz --> nonoverlap_clock (enabled by PHEN) ----> |  SW1..SW11, VHIIN, VHIOUT, PRE
+                                                         v
+ +---------------------- power_core (drawn, extracted) ------------------------+
+ |  level_shifter --> gate_driver (x14)       float_gate_shifter (gate of S5)  |
+ |  vhi_switch (VHI from VIN or VOUT, passive selector in sleep)               |
+ |  precharge (VIN to VOUT, current-limited, at a start from empty)            |
+ VIN ===========> power_stage (S1..S11, C1, C2) ==============================> VOUT
+ +-----------------------------------------------------------------------------+
 ```
 
 ## Ports
@@ -65,7 +68,7 @@ Rows still unmet, and every part not built yet, stand in `signoff/pending`, whic
 
 ## Getting started
 
-You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Magic, netgen, KLayout, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which the project needs for every check. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something failed that is not.
 
 Two commands cover the daily work:
 
@@ -79,28 +82,49 @@ make test                 # unit tests, signoff run on every configuration, then
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every xschem leaf cell into `build/spice` |
-| `make build` | netlists and compiles the logic for co-simulation |
+| `make build` | netlists, compiles the logic for co-simulation, and draws the power core into `build/layout/power_core.gds` |
 | `make sim CORNER=typ VIN=1.8 ILOAD=200u` | runs the whole converter and prints output voltage, ratio and efficiency |
 | `make wake CORNER=slow TEMP=-20` | steps EN just before and just after a clock edge and prints the worse wake-up time |
+| `make layout` | draws the power core with Magic (`layout/power_core.tcl`), prints its size and extracts its netlist |
+| `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
+| `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
+| `make crossings` | runs each block's shortest bench at six corner crossings off the sign-off corners (`scripts/crossings.sh`) |
 | `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. `make sweep`, `make layout lvs pex`, `make model`, `make logic` and `make datasheet` are not built yet and stand in `signoff/pending`.
+CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. `make sweep`, `make model`, `make logic` and `make datasheet` are not built yet and stand in `signoff/pending`.
+
+To run one bench yourself, name it and a corner, and set the bench's parameters with `--at`:
+
+```
+signoff sim signoff/rolling_ratio.toml range --corner typical --at hold=4 --at iload=0.0002
+signoff sim signoff/rolling_ratio.toml crossing --corner slow_cold --at cross=3 --at iload=0.0002
+signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=3.3
+```
+
+Every whole-converter run uses the extracted core unless you add `--schematic`.
 
 ## How the benches run
 
-Every bench is a plain ngspice deck in `benches/`. It feeds VDD from the corner's supply, VIN from the rectifier's open-circuit voltage behind 1 kohm with 10 nF at the pin, and the clock and enable through 100 ohm with 2 ns edges. VOUT carries 100 nF and the load. The whole-converter benches start the flying and output capacitors at their charge-balance voltages and judge efficiency as an energy balance over 20 cycles, corrected for the change of energy stored in the output capacitor. Both supplies count as input power.
+Every bench is a plain ngspice deck in `benches/`. It feeds VDD from the corner's supply, VIN from the rectifier's open-circuit voltage behind 1 kohm with 10 nF at the pin, and the clock and enable through 100 ohm with 2 ns edges. VOUT carries 100 nF and the load. A bench prints its figures only at the operating point that its row names; otherwise it prints why and no figure.
 
-| Bench | What it prints |
-|---|---|
-| converter | vout, efficiency_pct, pq_uw, ratio, vin_pin, vhi_margin_mv, dead_time_ns (by `scripts/dead_time.py` from the gate voltages) |
-| range | vout_min, vout_max, efficiency_peak_pct, vin_peak, vhi_peak over holds beside every trip and crossings both ways |
-| wake | wake_us, the worse of EN 5 ns before an edge from cold and 5 ns after an edge after a sleep, and ref_settle_us |
-| powerdown | iin_na with EN low |
-| buffer_loop | phase_margin_deg of the reference buffer with its comparator load |
-| trip | rising trips and hysteresis of the three comparators |
-| s5_switch | drive, on-resistance and off level of S5 with its coupled gate shifter |
+The converter and range benches wake the converter with the output preset near its balance, trim the source so that the pin settles on its target, release the preset, and read two 5 us windows with a 60 mV charge step on the output between them. `scripts/settled.py` takes each figure where the net output current is zero, so the output is the settled one and not the preset; the pin must be within 10 mV of its target and the ratio code the expected one. Efficiency is an energy balance of both supplies, less the change of energy in the flying capacitors and on VHI, and a figure outside 0 to 100 % is a bench fault that prints nothing.
 
-The range bench runs as one transient, because the co-simulated logic cannot be restarted within a deck. It presets the output to its estimated balance voltage through a switch in the bench at the start of each hold, since the output settles with about 50 us in ratio 3/2.
+| Bench | Parameters | What it prints |
+|---|---|---|
+| converter | vin, iload, start_offset | vout, efficiency_pct or pq_uw, rout_ohm, drift_pct, vin_pin, ratio, vhi_margin_mv, dead_time_ns (`scripts/dead_time.py`), stress_v (`scripts/stress.py`) |
+| range | hold 1 to 8, iload | the same as converter and vout_min, vout_max, efficiency_peak_pct; holds 1.2 V (2), below 1.6 V (3), below 2.4 V (4), below 3.0 V (5), 3.3 V (6), above 2.36 V (7), above 1.56 V (8), above 2.96 V (1) |
+| crossing | cross 1 to 6, iload | vin_peak, vhi_peak, vin_min, changes, vout_min, vout_max, switching_us, stress_v; crossings 1 to 3 step the source up across 1.6, 2.4 and 3.0 V, 4 to 6 down across 2.96, 2.36 and 1.56 V |
+| start | vin | startup_us, vin_min, vin_peak, stress_v from an empty pin and output (`scripts/start_time.py`) |
+| sleep | case 1 or 2 | sleep_margin_mv and well_forward_mv while the pin falls below (1) or rises above (2) VOUT in sleep |
+| wake | vin | wake_us, the worse of EN 5 ns before an edge from cold and 5 ns after an edge after a sleep, and ref_settle_us |
+| powerdown | vin | iin_na with EN low |
+| buffer_loop | | phase_margin_deg of the reference buffer with its comparator load |
+| trip | | rising trips and hysteresis of the three comparators |
+| vout_monitor | | threshold errors, settling, enable time, power and power-down currents of the output monitor |
+| precharge | vin | ipre_empty_ua, the precharge current into an empty output |
+| switch_body | | s3_ron_ohm, S3 in 1/2 at 2.91 V with its well on VIN |
+| s5_switch | | drive, on-resistance and off level of S5, and the residual after B1 rises under it |
+| core_switch (power_core.toml) | | on-resistance of S1 and S5 in the drawn core |
 
 ## CPU time
 
@@ -116,15 +140,22 @@ CPU time was read from single-threaded runs on this machine (8 cores). It is rec
 | s5_switch, one corner | 10 seconds |
 | whole CI run, run A | 44 minutes of wall time on 8 cores; the range runs were stopped there by the 30-minute limit, which is now 60 minutes for that bench |
 
+## Layout of the power core
+
+![Power core layout](doc/power_core.png)
+
+The power core holds the eleven switches, the two flying capacitors, the fourteen level shifters and drivers, S5's gate shifter, the gate-drive rail and the precharge. It is 1574.0 by 1562.3 um (2.459 mm2), drawn by `layout/power_core.tcl` in Magic, and `signoff/power_core.toml` checks it: LVS matches 250 devices and 35 ports, extraction adds 36.5 pF of wiring capacitance, and the planted fault `swapped_centroid_unit` is caught by LVS. DRC is clean but for the recommended rule MIM.gR (at most 174,800 um2 of MIM a chip), which the specification's two 1 nF flying capacitors cannot meet on MIM; it stands in `signoff/pending`.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | xschem leaf cells |
-| `spice/` | hand-written levels above the leaves: the top cell `rolling_ratio` and the banks |
+| `spice/` | hand-written levels above the leaves: the top cell `rolling_ratio`, the banks and `power_core` |
 | `rtl/` | the ratio state machine |
+| `layout/` | the Magic script of the power core and its extraction script |
 | `benches/` | ngspice benches |
-| `signoff/` | sign-off configuration, the copy of the locked limits, and the pending list |
-| `scripts/` | the dead-time measurement and the argument check of the make targets |
-| `tests/` | unit tests of the measurements and the planted fault |
-| `doc/` | review table and design notes |
+| `signoff/` | sign-off configurations, the copy of the locked limits, and the pending list |
+| `scripts/` | the measurement scripts of the benches, the corner-crossing script, the layout picture and the argument check of the make targets |
+| `tests/` | unit tests of the measurements and the planted faults |
+| `doc/` | review table, design notes and the layout picture |

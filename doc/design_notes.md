@@ -44,7 +44,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The range bench read back its own presets.** Its holds ended 2.5 to 7.5 us after the output preset was released, against output time constants of 40 to 280 us, and one hold sat in 1/2 at 3.5 V where it meant 2/3 below 3.0 V, so it printed 113.5 to 116.7 % efficiency. The holds and crossings are now separate short runs (`benches/range.sp` with `hold`, `benches/crossing.sp` with `cross`). A hold trims the source to its target, presets the output to its estimated balance, releases it, and reads two 5 us windows, the second after a 60 mV charge step on the output; `scripts/settled.py` takes the output where the net output current is zero, counts the energy in the flying capacitors and on VHI, and prints nothing when the settled pin is more than 10 mV from its target, the ratio code is not the expected one, or efficiency falls outside 0 to 100 %.
 
-**A start 100 mV away from balance.** The converter bench's `start_offset` moves the output preset. At typical and 1.3 V, schematic core, a preset 0.1 V high gave 1.849 V against 1.8481 V from the balanced preset, within 1 mV (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.3 --at iload=0.0002 -D start_offset=0.1`, from the bench work before the guard; the guard does not act in a settled run).
+**A start 100 mV away from balance.** The converter bench's `start_offset` moves the output preset. At typical and 1.3 V a preset 0.1 V high gave 1.8499 V against 1.8491 V from the balanced preset, 0.8 mV apart, with efficiency 82.86 against 83.06 % (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.3 --at iload=0.0002 --at start_offset=0,0.1`, extracted core). The offset run's first window still carries 29 % of the load into the output, which is why the drift row holds the balanced run only.
 
 **Whole-converter runs at reltol 1e-4 took 7 CPU minutes.** A range hold in 1/2 at typical took 7 minutes for 22 us, about 730 time points a clock period (19 s a microsecond). The converter, range and crossing decks set reltol 1e-3; a 10 us copy of that hold then took 82 s (8 s a microsecond), and at typical and 1.3 V the output moved 0.3 mV and efficiency 0.1 points.
 
@@ -53,6 +53,10 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **The converter never started from an empty output.** In 3/2 the rail moves to VOUT, which is 0 V at power-up, and the drivers lose their supply. The `precharge` leaf charges VOUT from VIN through an hv current mirror of about 0.27 to 0.53 mA (`precharge` bench, every corner and 1.2, 1.8, 3.3 V) while the output monitor says VOUT is below 0.8 k VIN, and the logic starts switching only after that; VHI stays on the higher rail through the passive selector.
 
 **The first power-up was too slow to simulate.** The start runs stopped at a power-up node (a shifter latch at VHI near 0) and then spent about 5 CPU seconds a microsecond while nothing switched, because the phase generator ran from the first clock edge and its delay lines took about 95 time points an edge. The start deck sets reltol 1e-3 and a 1 nS shunt at every node, and the logic now enables the phase generator only while it switches (PHEN, high only in RUN), so a quiet microsecond takes about 0.6 s. The start at typical and 3.3 V then took 7 CPU minutes for 360 us.
+
+**A start at 1.8 V ends in 3/2.** The precharge draws up to 0.53 mA through the source's 1 kohm, so at typical and 1.8 V (2.05 V open-circuit) the pin sags below the 1.6 V trip and the logic, sampling the pin as it is, starts in 3/2; the pin fell to 1.10 V and the output reached the window at 292 us with the pin at 1.23 V (`signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8,3.3`, extracted core). That is the right ratio for the pin, and the row counts it so. The later change to ratio 1, once the output has filled and the pin has come back over 1.6 V, lies after the end of the run and is not simulated. At slow_cold and 1.2 V the start took 447 us with the pin down to 0.93 V, and at typical and 3.3 V 315.5 us.
+
+**The slow_cold start took 29 CPU minutes.** It ran to a fixed 620 us although the output was in the window at 447 us. The start deck now stops once S1 has been closed for 10 us with the output above 1.45 V, about 20 us of switching in the window.
 
 **The first switching period took its rail from a derated check.** The logic chose VOUT or VIN for VHI from the monitor's last decision, which at the start is the derated one (0.8 k VIN), so at a wake the first period could put VHI on VOUT with VOUT below VIN; the pin fell from 3.2 to 2.27 V at one wake. The logic now keeps the decision against VIN (`vin_compare_q`) apart from the start check.
 
@@ -105,7 +109,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 | Cell | Planned ports | Ports as built | Reason |
 |---|---|---|---|
 | power_stage | VIN VOUT VSS G1..G11 T1 B1 T2 B2 | VIN VOUT VHI VSS G1..G11 T1 B1 T2 B2 | the PMOS wells and S5's isolation sit on VHI |
-| float_gate_shifter | PH VDD B1 T2 G5 | X XB B1 VHI VSS G5 | the coupling edges come from a VHI shifter and drivers, so the cell takes both edges and needs VHI and VSS for its isolation |
+| float_gate_shifter | PH VDD B1 T2 G5 | X XB B1 VHI VSS G5 GB | the coupling edges come from a VHI shifter and drivers, so the cell takes both edges and needs VHI and VSS for its isolation; GB, the inner gate, is a pin only so that the stress script can read it (GB5 in the core) |
 | vhi_switch | (not planned as a cell) | VIN VOUT VHI GVIN GVOUT VSS | the two VHI switches and the rail capacitor |
 | ref_buffer | VREF EN VDD VSS VREFB IBIAS1..3 | the same and VFB | the feedback input is a port so that the loop bench can break the loop; sense_bank ties VFB to VREFB |
-| ratio_fsm | CLK EN_N CMP[2:0] | clk en pha phb cmp[3:1], sw[11:1] vhisel ratio[1:0] | the switch enables are gated by the two clock phases inside the logic |
+| ratio_fsm | CLK EN_N CMP[2:0] | clk en pha phb cmp[3:1] cmpo, sw[11:1] vhiin vhiout pre sel1 sel23 sel12 der phen ratio[1:0] | the switch enables are gated by the two clock phases inside the logic; it reads the output monitor (cmpo), selects its threshold (sel1, sel23, sel12, der), drives the two rail switches and the precharge, and enables the phase generator (phen) only while it switches |
+| ref_buffer (second cut) | VREF EN VDD VSS VREFB IBIAS1..3 VFB | the same and IBIAS4 IBIAS5 | bias currents for the output monitor and the precharge |
+| vout_monitor | (not planned as a cell) | VIN VOUT EN SEL1 SEL23 SEL12 DER IBIAS VDD VSS OUT | compares VOUT with k VIN (k = 1, 2/3, 1/2) or 0.8 k VIN, for the start and the guard after a ratio change |
+| precharge | (not planned as a cell) | VIN VOUT VHI VSS ON IB | current-limited charge of an empty output from VIN |
+| hv_inverter | (not planned as a cell) | IN VHI VLO OUT | makes S5's X edge from X5B, so the kick always follows the release |
+| power_core | (not planned as a level) | VIN VOUT VDD VSS SW1..SW11 VHIIN VHIOUT PRE IBPRE VHI G1..G11 T1 B1 T2 B2 | the drawn part: power stage, shifters, drivers, S5's shifter, the rail and the precharge; the internal nodes are ports so that the benches can read them |
+| sense_bank | (not planned as a level) | VIN VOUT VREF EN VDD VSS SEL1 SEL23 SEL12 DER CMP1 CMP2 CMP3 CMPO VREFB IBPRE | reference buffer, divider, comparators and output monitor |
