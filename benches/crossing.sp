@@ -10,13 +10,16 @@
 .options reltol=1e-3
 
 * crossing: start pin, old and new ratio codes, wake level and source step
-* Every crossing starts 15 mV inside its trip. Crossings 4, 5 and 6 start in the
-* lower ratio, so the logic wakes above the rising trip and the source is lowered
-* into the hysteresis. The step leaves the pin 100 mV beyond the trip while the old
+* A comparator wakes with either tap, so a pin inside the hysteresis can wake
+* in either ratio: at slow_hot a wake at 1.585 V chose ratio 1. Every crossing
+* therefore wakes outside the hysteresis and moves the source into it.
+* Crossings 1 to 3 wake 40 mV below their falling trip and start 30 mV below
+* their rising trip. Crossings 4 to 6 wake 60 mV above their rising trip and
+* start 15 mV above their falling trip. The step leaves the pin 100 mV beyond the trip while the old
 * ratio's current is still drawn. In ratio 1 the pin drives the 100 nF output and
 * moves about 1 mV/us for each 100 mV of step, so crossings 2 and 6 step 300 mV.
 .param cross = 1
-.param start0 = {cross == 1 ? 1.585 : cross == 2 ? 2.385 : cross == 3 ? 2.985 : cross == 4 ? 2.975
+.param start0 = {cross == 1 ? 1.57 : cross == 2 ? 2.37 : cross == 3 ? 2.97 : cross == 4 ? 2.975
 + : cross == 5 ? 2.375 : 1.575}
 .param code0 = {cross == 1 ? 0 : cross == 2 ? 1 : cross == 3 ? 2 : cross == 4 ? 3 : cross == 5 ? 2 : 1}
 .param code1 = {cross == 1 ? 1 : cross == 2 ? 2 : cross == 3 ? 3 : cross == 4 ? 2 : cross == 5 ? 1 : 0}
@@ -24,7 +27,8 @@
 .param old1 = {code0 >= 2 ? 1 : 0}
 .param new0 = {code1 == 1 || code1 == 3 ? 1 : 0}
 .param new1 = {code1 >= 2 ? 1 : 0}
-.param approach = {cross == 4 ? 3.06 : cross == 5 ? 2.46 : cross == 6 ? 1.66 : start0}
+.param approach = {cross == 1 ? 1.52 : cross == 2 ? 2.32 : cross == 3 ? 2.92 : cross == 4 ? 3.06
++ : cross == 5 ? 2.46 : 1.66}
 .param trip = {cross == 1 ? 1.6 : cross == 2 ? 2.4 : cross == 3 ? 3.0 : cross == 4 ? 2.96
 + : cross == 5 ? 2.36 : 1.56}
 .param step_v = {cross == 2 ? 0.3 : cross == 6 ? -0.3 : cross <= 3 ? trip + 0.1 - start0 : trip - 0.1 - start0}

@@ -10,14 +10,17 @@
 .options reltol=1e-3
 
 * hold: pin target, ratio code and the level the logic wakes at
-* Holds 1, 7 and 8 wake above the rising trip and then lower the source into the
-* hysteresis, so that the logic holds the lower ratio.
+* A comparator wakes with either tap, so a pin inside the hysteresis can wake
+* in either ratio. Holds 1, 7 and 8 wake above the rising trip and then lower
+* the source into the hysteresis, so that the logic holds the lower ratio;
+* holds 3, 4 and 5 wake 40 mV below the falling trip and raise it.
 .param hold = 1
 .param target0 = {hold == 1 ? 2.985 : hold == 2 ? 1.2 : hold == 3 ? 1.58 : hold == 4 ? 2.38
 + : hold == 5 ? 2.98 : hold == 6 ? 3.3 : hold == 7 ? 2.38 : 1.58}
 .param code0 = {hold == 1 ? 3 : hold <= 3 ? 0 : hold == 4 ? 1 : hold == 5 ? 2 : hold == 6 ? 3
 + : hold == 7 ? 2 : 1}
-.param approach = {hold == 1 ? 3.06 : hold == 7 ? 2.46 : hold == 8 ? 1.66 : target0}
+.param approach = {hold == 1 ? 3.06 : hold == 7 ? 2.46 : hold == 8 ? 1.66 : hold == 3 ? 1.52
++ : hold == 4 ? 2.32 : hold == 5 ? 2.92 : target0}
 
 * ratio, output resistance and start voltages
 .param ratio0 = {code0 == 0 ? 1.5 : code0 == 1 ? 1 : code0 == 2 ? 2/3 : 0.5}

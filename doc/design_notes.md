@@ -44,6 +44,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The range bench read back its own presets.** Its holds ended 2.5 to 7.5 us after the output preset was released, against output time constants of 40 to 280 us, and one hold sat in 1/2 at 3.5 V where it meant 2/3 below 3.0 V, so it printed 113.5 to 116.7 % efficiency. The holds and crossings are now separate short runs (`benches/range.sp` with `hold`, `benches/crossing.sp` with `cross`). A hold trims the source to its target, presets the output to its estimated balance, releases it, and reads two 5 us windows, the second after a 60 mV charge step on the output; `scripts/settled.py` takes the output where the net output current is zero, counts the energy in the flying capacitors and on VHI, and prints nothing when the settled pin is more than 10 mV from its target, the ratio code is not the expected one, or efficiency falls outside 0 to 100 %.
 
+**A crossing woke in the wrong ratio at slow_hot.** Crossing 1 woke at 1.585 V, 15 mV below the 1.6 V rising trip, and the logic chose ratio 1 at the first sample, so the bench printed no figure (`signoff run`, slow_hot). A comparator wakes with either of its taps, so a pin inside the hysteresis may wake in either ratio; both are right there. The crossings and the holds inside a hysteresis band now wake outside it, 40 mV below the falling trip or 60 mV above the rising trip, and move the source into the band before the first window.
+
 **A start 100 mV away from balance.** The converter bench's `start_offset` moves the output preset. At typical and 1.3 V a preset 0.1 V high gave 1.8499 V against 1.8491 V from the balanced preset, 0.8 mV apart, with efficiency 82.86 against 83.06 % (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.3 --at iload=0.0002 --at start_offset=0,0.1`, extracted core). The offset run's first window still carries 29 % of the load into the output, which is why the drift row holds the balanced run only.
 
 **Whole-converter runs at reltol 1e-4 took 7 CPU minutes.** A range hold in 1/2 at typical took 7 minutes for 22 us, about 730 time points a clock period (19 s a microsecond). The converter, range and crossing decks set reltol 1e-3; a 10 us copy of that hold then took 82 s (8 s a microsecond), and at typical and 1.3 V the output moved 0.3 mV and efficiency 0.1 points.
