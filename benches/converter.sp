@@ -8,7 +8,11 @@
 * A relative tolerance of 1e-3 in place of the configuration's 1e-4 takes the run
 * well under 5 CPU minutes. At typical and 1.3 V the figures moved by 0.3 mV and
 * 0.1 points of efficiency.
-.options reltol=1e-3
+* A truncation factor of 1 in place of 7 keeps the step small into the switch
+* edges: at slow_cold and 3.2 V the step into a phase edge stopped on timestep
+* too small at S5's p-well junction, also with gmin 1e-11, gear or itl4 100.
+* With it the run gives the figures of reltol 1e-4 within 0.2 mV.
+.options reltol=1e-3 trtol=1
 
 * output start away from the estimated balance
 .param start_offset = 0

@@ -94,7 +94,7 @@ Findings of the review of the plan
      - VHI and the PMOS wells return to VIN in sleep while VOUT is far above VIN, which forward-biases S3's well.
      - Serious
      - A passive cross-coupled selector holds VHI within its subthreshold drop of max(VIN, VOUT) while nothing switches; the switched rail follows VOUT whenever the monitor sees VOUT above VIN.
-     - ``sleep`` bench, rows ``sleep_vhi_margin`` (at least -50 mV with the pin falling below VOUT) and ``well_forward_sleep`` (at most 300 mV). At typical VHI stayed within 2.7 mV of VOUT, and the wells were forward-biased by at most 290 mV, by a pin rising 0.4 V above VOUT (``signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1,2``).
+     - ``sleep`` bench, rows ``sleep_vhi_margin`` (at least -50 mV with the pin falling below VOUT) and ``well_forward_sleep`` (at most 300 mV). At typical VHI stayed within 2.7 mV of VOUT, and the wells were forward-biased by at most 290 mV, by a pin rising 0.4 V above VOUT (``signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1,2``, extracted core). At slow_cold the bias reaches 344 mV (pin falling) and 331 mV (pin rising), so ``well_forward_sleep`` is unmet; three recorded attempts on the selector and the rail capacitor moved it by under 10 mV, and it stays in ``signoff/pending`` (design notes, Transitions).
    * - 17
      - A wake bench with EN only just after an edge passes analog blocks that settle too late for the 2 us case.
      - Serious

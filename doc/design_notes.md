@@ -50,6 +50,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **Whole-converter runs at reltol 1e-4 took 7 CPU minutes.** A range hold in 1/2 at typical took 7 minutes for 22 us, about 730 time points a clock period (19 s a microsecond). The converter, range and crossing decks set reltol 1e-3; a 10 us copy of that hold then took 82 s (8 s a microsecond), and at typical and 1.3 V the output moved 0.3 mV and efficiency 0.1 points.
 
+**Two slow_cold runs stopped at a phase edge.** In the first whole run with the extracted core, the converter at slow_cold and 3.2 V stopped at 11.53 us and crossing 3 at slow_cold at 180.03 us, both on timestep too small at the junctions of S5's isolated p-well (the kit's `isolbox` on B1), at the edge where the top switches close in 1/2. gmin 1e-11, gear integration and 100 iterations a step each left the converter stopping at the same edge; a 100 pA/V shunt at every node moved the stop to 19.53 us, and leaving out the `isolbox` let it finish, so the sharp edge on B1 with that junction's capacitance is where Newton fails after a long step. A truncation factor of 1 in place of 7 (`trtol=1`) keeps the steps short into the edges: the converter then gave 1.5716 V, 72.78 % and 134.7 ohm at slow_cold and 3.2 V against 1.5716 V, 72.64 % and 134.7 ohm from a copy of the deck at reltol 1e-4, crossing 3 at slow_cold gave vin_peak 3.261 V, and at typical and 1.8 V the figures stayed at 1.7966 V and 94.18 % (`signoff sim signoff/rolling_ratio.toml converter --corner slow_cold --at vin=3.2 --at iload=0.0002`, the same for crossing 3 and for typical at 1.8 V, extracted core; the reltol 1e-4 copy was run with ngspice in the run's folder). It costs about 1.6 to 1.8 times the CPU time of those runs.
+
 ## Transitions
 
 **The converter never started from an empty output.** In 3/2 the rail moves to VOUT, which is 0 V at power-up, and the drivers lose their supply. The `precharge` leaf charges VOUT from VIN through an hv current mirror of about 0.27 to 0.53 mA (`precharge` bench, every corner and 1.2, 1.8, 3.3 V) while the output monitor says VOUT is below 0.8 k VIN, and the logic starts switching only after that; VHI stays on the higher rail through the passive selector.
@@ -70,7 +72,15 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **B1 dips below ground for a few ns** on the first 2/3 phase B after ratio 1, to -0.70 to -0.74 V at the four corners (s5_switch, rising-B1 case). The junctions of S8 and of S5's isolated well clamp it, and the transfer still completes: the residual across S5 at the end of the phase is at most 0.1 mV.
 
-**The wells forward-bias slightly in sleep.** With all switches open, the passive selector holds VHI only within its subthreshold drop of max(VIN, VOUT), and the flying capacitors float with their charge. In the sleep bench at typical, a pin that rises 0.4 V above VOUT leaves VHI 277 mV below it, and a pin that falls below VOUT leaves the top plates of the flying capacitors 244 mV above VHI (`signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1,2`, extracted core). VHI itself stays within 3 mV of VOUT in the second case. A block deck of one 400 um output switch at ff and 85 C, drain and source 0.3 V above its well, passed 1.8 nA (0.68 nA at 0.25 V), so the four switches on the pin take under 8 nA at that bias against the 500 nA power-down budget. The junctions are forward-biased all the same, and the row `well_forward_sleep` holds the bias under 300 mV.
+**The wells forward-bias slightly in sleep.** With all switches open, the passive selector holds VHI only within its subthreshold drop of max(VIN, VOUT), and the flying capacitors float with their charge. Case 1 of the sleep bench puts the converter in 1/2 at 3.2 V and lets the pin fall to 1.3 V, below VOUT: the top plates float at the old pin, and as VHI follows the falling pin down, they shed their charge into VHI through the top switches' subthreshold channels and drain junctions, 244 mV above VHI at typical and 344 mV at slow_cold. Case 2 puts it in 3/2 at 1.3 V and lets the pin rise to 2.2 V, above VOUT: within a threshold of VOUT the selector is dead, and the rail's 197 pF is charged from the pin through the subthreshold channels of the 1.6 mm of PMOS on VIN, 290 mV below the pin at typical and 331 mV at slow_cold (`signoff sim signoff/rolling_ratio.toml sleep --corner typical,slow_cold --at case=1,2`, extracted core). A block deck of one 400 um output switch at ff and 85 C, drain and source 0.3 V above its well, passed 1.8 nA (0.68 nA at 0.25 V), so the four switches on the pin take under 8 nA at that bias against the 500 nA power-down budget. The junctions are forward-biased all the same, and the row `well_forward_sleep` holds the bias under 300 mV; it stays unmet after three attempts, each run as `signoff sim signoff/rolling_ratio.toml sleep --schematic --corner slow_cold --at case=1,2` on the schematic, where the unchanged circuit gives 257.6 and 326.4 mV:
+
+| Attempt | Case 1 | Case 2 |
+|---|---|---|
+| 1. Selector MPA and MPB 100 um in place of 10 um, to charge VHI faster | 261.7 mV | 321.7 mV |
+| 2. Selector at L = 2 um in place of 0.45 um, to slow VHI's fall through it | 250.8 mV | 326.9 mV |
+| 3. Rail capacitor of 98 pF in place of 197 pF, to halve the charge the pin must supply | 259.4 mV | 317.4 mV |
+
+None moves either case by more than 10 mV, because neither drop runs through the selector: in case 1 it is the top switches' channels carrying the floating plates' charge, and in case 2 it is the pin's switches charging the rail inside the selector's dead zone. The extracted core gives 86 mV more in case 1 than the schematic (344 against 257.6 mV), most likely from the wiring capacitance that the floating plates carry with them; that was not run apart. What would meet the row is a path that the plan does not have: a rail switch kept closed in sleep by a comparator of VIN against VOUT (sleep power), or top plates returned to VOUT at EN low (the plan opens every switch at once). The circuit keeps the first cut's selector, and the row stays in `signoff/pending` with its best figure, 344 mV.
 
 ## Layout of the power core
 
