@@ -5,8 +5,10 @@
 
 * Help the solver into each comparator edge after the long steps of the slow
 * ramp. Without these some mismatch samples stop with timestep too small.
-* The shunt is 1 pA/V at every node.
-.options chgtol=1e-16 rshunt=1e12
+* The shunt is 1 pA/V at every node. A truncation factor of 1 in place of 7
+* keeps the step short into each edge: without it the run at ff, 1.32 V and
+* -20 C stopped at 1.71 ms.
+.options chgtol=1e-16 rshunt=1e12 trtol=1
 
 * Supplies, enable and reference
 vdd vdd 0 {vdd}

@@ -40,7 +40,7 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **The power-down bench found a wrong operating point.** In the first CI run at typical the operating point failed through gmin and source stepping, the transient started from a pin far below 3.3 V, and the bench printed 3.95 uA of charging current; at slow_cold the transient operating point stopped with timestep too small. The same deck in the work tree converged and gave 0.84 nA. The bench now gives the operating point the pin, the gate-drive rail, the output and the flying capacitors as initial conditions, as the other whole-converter benches do.
 
-**Trip samples stopped on timestep too small.** A few per cent of the trip bench's runs stopped at a comparator edge on the slow input ramp, and the cause is not found. Smaller steps, backward Euler, trapezoidal integration, more iterations and KLU each helped single runs and cured none; one probe that turned off the kit's gate-current model avoided it, which points weakly at the device model. The bench sets a smaller charge tolerance, a 1 pA/V shunt at every node and a 200 ns step; the first CI run then gave all 30 samples and the four corners. It still stops at two points off the corners (fast at 1.08 V and 85 C, fast at -20 C), so the setting is fragile, and a bench that slows the ramp only near each trip is the next step.
+**Trip samples stopped on timestep too small.** A few per cent of the trip bench's runs stopped at a comparator edge on the slow input ramp. Smaller steps, backward Euler, trapezoidal integration, more iterations and KLU each helped single runs and cured none; one probe that turned off the kit's gate-current model avoided it. The bench set a smaller charge tolerance, a 1 pA/V shunt at every node and a 200 ns step, and the first CI run then gave all 30 samples and the four corners, but it still stopped at fast_cold, off the corners. A truncation factor of 1 (`trtol=1`) cured that point (Corner crossings below) and costs about 20 % more time a run.
 
 **The range bench read back its own presets.** Its holds ended 2.5 to 7.5 us after the output preset was released, against output time constants of 40 to 280 us, and one hold sat in 1/2 at 3.5 V where it meant 2/3 below 3.0 V, so it printed 113.5 to 116.7 % efficiency. The holds and crossings are now separate short runs (`benches/range.sp` with `hold`, `benches/crossing.sp` with `cross`). A hold trims the source to its target, presets the output to its estimated balance, releases it, and reads two 5 us windows, the second after a 60 mV charge step on the output; `scripts/settled.py` takes the output where the net output current is zero, counts the energy in the flying capacitors and on VHI, and prints nothing when the settled pin is more than 10 mV from its target, the ratio code is not the expected one, or efficiency falls outside 0 to 100 %.
 
@@ -51,6 +51,25 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Whole-converter runs at reltol 1e-4 took 7 CPU minutes.** A range hold in 1/2 at typical took 7 minutes for 22 us, about 730 time points a clock period (19 s a microsecond). The converter, range and crossing decks set reltol 1e-3; a 10 us copy of that hold then took 82 s (8 s a microsecond), and at typical and 1.3 V the output moved 0.3 mV and efficiency 0.1 points.
 
 **Two slow_cold runs stopped at a phase edge.** In the first whole run with the extracted core, the converter at slow_cold and 3.2 V stopped at 11.53 us and crossing 3 at slow_cold at 180.03 us, both on timestep too small at the junctions of S5's isolated p-well (the kit's `isolbox` on B1), at the edge where the top switches close in 1/2. gmin 1e-11, gear integration and 100 iterations a step each left the converter stopping at the same edge; a 100 pA/V shunt at every node moved the stop to 19.53 us, and leaving out the `isolbox` let it finish, so the sharp edge on B1 with that junction's capacitance is where Newton fails after a long step. A truncation factor of 1 in place of 7 (`trtol=1`) keeps the steps short into the edges: the converter then gave 1.5716 V, 72.78 % and 134.7 ohm at slow_cold and 3.2 V against 1.5716 V, 72.64 % and 134.7 ohm from a copy of the deck at reltol 1e-4, crossing 3 at slow_cold gave vin_peak 3.261 V, and at typical and 1.8 V the figures stayed at 1.7966 V and 94.18 % (`signoff sim signoff/rolling_ratio.toml converter --corner slow_cold --at vin=3.2 --at iload=0.0002`, the same for crossing 3 and for typical at 1.8 V, extracted core; the reltol 1e-4 copy was run with ngspice in the run's folder). It costs about 1.6 to 1.8 times the CPU time of those runs.
+
+## Corner crossings
+
+`make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
+
+| Bench | Rows and figures over the six crossings | Result |
+|---|---|---|
+| trip | rising trips 1.5986 to 1.5996, 2.3973 to 2.4002, 2.9968 to 3.0034 V; hysteresis 40.5 to 42.3 mV | met; fast_cold first stopped at 1.71 ms on timestep too small, and with `trtol=1` it gives 3.0009 V and 41.8 mV |
+| buffer_loop | phase margin 65.8 to 74.1 deg | met |
+| vout_monitor | thresholds within -0.44 to +0.57 %, settling 0.15 to 0.19 us, enable 0.73 to 1.00 us, VDD current 0.70 to 0.98 uA, power-down currents at most 11.6 nA | met |
+| vout_monitor | input power 4.05 to 5.03 uW | 5.03 uW at fast_cold and at ss with bcs passives (both with bcs passives), over the 5 uW that the project row sets at typical only |
+| precharge | current into an empty output 269 to 529 uA, bias headroom at least 0.28 V | met |
+| switch_body | S3 at 2.91 V with its well on VIN, 61 to 111 ohm | met (at most 150) |
+| s5_switch | drive 1.08 to 3.54 V, on-resistance 3.4 to 24.3 ohm, off level at most -0.012 V, residual after B1 rises at most 0.010 mV | met |
+| powerdown | 1.6 to 26.5 nA at 3.3 V | met |
+| core_switch | extracted S1 58 to 114 ohm, S5 15.6 to 31.9 ohm | met |
+| wake | 3.02 us at 1.8 V, reference 0.54 to 0.78 us | met; the stretch row of 2 us is missed as at the sign-off corners |
+
+The trip bench's stall was the same kind as the whole converter's below: the step into a comparator edge, after long steps on the slow ramp, failed to converge. With `trtol=1` the 30 mismatch samples at typical also ran through, 22 CPU minutes for the 31 runs (`signoff sim signoff/rolling_ratio.toml trip --corner typical`).
 
 ## Transitions
 
