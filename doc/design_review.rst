@@ -162,4 +162,4 @@ Findings of the review of the first cut
      - CI's critical path was the range bench, 33 to 40 CPU minutes a corner in one transient.
      - Serious
      - Holds and crossings are separate runs, and the whole-converter decks run at reltol 1e-3.
-     - CPU time of each bench in the README.
+     - CPU time of each bench in the README. ``.ci/run`` on a clean clone (2026-12-23): 258.5 CPU minutes and 45 minutes of wall time on 8 cores; the longest run is the slow_cold start, 17.4 minutes, and no hold or crossing takes over 7.6 minutes.

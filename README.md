@@ -38,33 +38,51 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 ## Results
 
-Every figure below comes from schematic simulations in ngspice with the kit's models, with estimated wire loads. None comes from an extracted layout, because no layout is drawn yet, and none from the model, which is not built yet. The run that made each figure is named in the last column.
+Every figure below comes from ngspice with the kit's models. None comes from the model, which is not built yet. Two kinds of netlist are used, named in the last column:
 
-Run A is `.ci/run` on a clean clone (2026-12-22), which runs `signoff run signoff/rolling_ratio.toml` at every corner and 30 mismatch samples. Runs B are single benches in the work tree with `signoff sim signoff/rolling_ratio.toml BENCH --corner CORNER`, made after fixes to the wake, power-down and range benches that run A showed to be needed.
+- **extracted core**: the whole-converter benches (converter, range, crossing, start, sleep, wake, powerdown) run the drawn and extracted power core with the sensing blocks and the logic as schematics with estimated wire loads. `signoff` labels these rows "on the schematic" because the sensing blocks are schematics.
+- **schematic**: the block benches (trip, buffer_loop, vout_monitor, precharge, switch_body, s5_switch).
 
-| Figure | Specification | Result | Run (schematic) |
+Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23: `signoff run` of both configurations at the four corners, with 30 mismatch samples at typical for the trip and monitor rows. It took 45 minutes of wall time on 8 cores and exited 0 with SIGNOFF OPEN, every failure being on the pending list.
+
+| Figure | Specification | Result | Run, netlist |
 |---|---|---|---|
-| Output at 1.8 V and 200 uA, typical | 1.35 to 2.5 V | 1.794 V | A |
-| Output at 1.3, 1.8, 2.6 and 3.2 V, 200 uA, every corner | 1.35 to 2.5 V | 1.564 to 1.848 V | A |
-| Efficiency at the same inputs, every corner, both rails | at least 55 % | 74.1 % worst (fast_hot, 3.2 V) to 90.9 % | A |
-| Power of both rails at 3.3 V with no load, typical | at most 180 uW | 122 uW | A |
-| Least margin of VHI over max(VIN, VOUT) | at least -50 mV (project row) | -46 mV worst (fast_hot, 3.2 V) | A |
-| Least dead time at the switch gates | at least 5 ns (plan) | 22.3 ns typical, 29.0 ns slow_cold | A, `scripts/dead_time.py` |
-| Rising trips over corners | within 40 mV of 1.6, 2.4, 3.0 V | 1.5985 to 1.5995, 2.3974 to 2.3999, 2.9962 to 3.0027 V | A |
-| Rising trips, 3 sigma of 30 samples | within 40 mV | 1.587 to 1.611, 2.378 to 2.419, 2.975 to 3.021 V | A |
-| Hysteresis over corners and 3 sigma of 30 samples | 30 to 50 mV | 40.4 to 42.5 mV | A |
-| Buffer phase margin | at least 55 deg | 66.1 deg worst (fast_hot) | A |
-| S5 drive and on-resistance at a 1.2 V input | 1.0 V and 40 ohm (project rows) | 1.44 V and 20.9 ohm worst (slow_hot) | A |
-| Wake-up, worse of EN before and after an edge | at most 5 us | 3.01 to 3.03 us at 1.3, 1.8 and 2.6 V (A); 3.02 us at 3.2 V, typical (B) | A, B |
-| Reference settling to 1 mV | at most 2 us | 0.56 to 0.73 us (A); 0.64 us at 3.2 V, typical (B) | A, B |
-| Power-down input current at 3.3 V | at most 500 nA | 0.40 nA typical, 0.055 nA slow_cold (B); 1.7 nA slow_hot (A) | A, B |
-| Lowest and highest output over the range, typical, slow_cold, fast_hot | 1.35 to 2.5 V | 1.464 to 2.408 V (slow_hot not run yet) | B, range |
-| Highest input during ratio changes, typical, slow_cold, fast_hot | 3.3 V (no row yet) | 3.50 to 3.54 V | B, range |
-| Peak efficiency, typical | at least 75 % (stretch) | 94.9 % | B, range at typical |
+| Output at 1.8 V and 200 uA, typical | 1.35 to 2.5 V | 1.7966 V | C, extracted core |
+| Output at 1.3, 1.8, 2.6 and 3.2 V, 200 uA, every corner | 1.35 to 2.5 V | 1.5675 V (fast_hot, 3.2 V) to 1.8540 V (slow_cold, 1.3 V) | C, extracted core |
+| Efficiency at the same inputs, every corner, both rails | at least 55 % | 69.6 % (fast_hot, 3.2 V) to 95.2 % (slow_cold, 1.8 V) | C, extracted core |
+| Output resistance at typical, 1.3, 1.8, 2.6 and 3.2 V (3/2, 1, 2/3, 1/2) | (for the model) | 518, 22.6, 249, 143 ohm | C, extracted core |
+| Net output current in the first window | within 5 % of the load (project row) | -2.28 to +0.75 % | C, extracted core |
+| Power of both rails at 3.3 V with no load, typical | at most 180 uW | 127.3 uW | C, extracted core |
+| Least margin of VHI over max(VIN, VOUT) while switching | at least -50 mV (project row) | -45.9 mV (fast_hot, 3.2 V) | C, extracted core |
+| Least dead time at the switch gates | at least 5 ns (plan) | 19.9 ns (fast_hot) to 33.0 ns (slow_hot) | C, extracted core |
+| Output at hold 1 (1/2 just above 2.96 V, the 3.0 V trip's falling edge), every corner | 1.35 to 2.5 V | 1.4602 to 1.4639 V | C, extracted core |
+| Highest output, hold 4 (ratio 1 just below 2.4 V) at every corner | at most 2.5 V | 2.3773 V | C, extracted core |
+| Output at the other six holds, typical | 1.35 to 2.5 V | 1.5368 to 2.2659 V | C, extracted core |
+| Efficiency at the holds, typical | at least 75 % (stretch) | 70.99 % (3.3 V) to 94.85 % (ratio 1 below 2.4 V); missed | C, extracted core |
+| Highest pin voltage after a change to a lower ratio, every corner | at most 3.3 V (project row) | 2.033 to 2.036, 2.872, 3.261 to 3.263 V for the 1.6, 2.4 and 3.0 V trips | C, extracted core |
+| Output during a crossing of one trip, rising crossings at every corner, falling at typical | 1.35 to 2.5 V | 1.4571 to 2.3962 V, one ratio change each, 9.5 to 10 us of switching in the new ratio | C, extracted core |
+| Start from an empty output and input to the window, right ratio | at most 700 us (project row) | 292.0 us (typical, 1.8 V), 315.5 us (typical, 3.3 V), 447.1 us (slow_cold, 1.2 V) | C, extracted core |
+| Highest pin voltage in a start | at most 3.3 V (project row) | 2.768 V (typical, 3.3 V) | C, extracted core |
+| Highest voltage across two terminals of an hv switch or the S5 shifter | at most 3.6 V (project row) | 3.451 V (slow_hot, crossing 3) | C, extracted core |
+| Least margin of VHI over VOUT in sleep, pin falling below VOUT | at least -50 mV (project row) | -4.7 mV (slow_hot) | C, extracted core |
+| Highest forward bias of a switch terminal over the wells in sleep | at most 300 mV (project row) | 174.6 to 344.0 mV; missed at slow_cold (344.0 and 331.4 mV), pending | C, extracted core |
+| Wake-up, worse of EN before and after an edge | at most 5 us | 3.016 to 3.031 us | C, extracted core |
+| Wake-up, stretch | at most 2 us | 3.031 us; missed | C, extracted core |
+| Reference settling to 1 mV | at most 2 us | 0.654 to 0.832 us | C, extracted core |
+| Power-down input current at 3.3 V | at most 500 nA | 1.75 to 26.5 nA | C, extracted core |
+| Rising trips over corners | within 40 mV of 1.6, 2.4, 3.0 V | 1.5985 to 1.5995, 2.3974 to 2.3999, 2.9962 to 3.0029 V | C, schematic |
+| Rising trips, 3 sigma of 30 samples | within 40 mV | 1.5887 to 1.6084, 2.3822 to 2.4163, 2.9789 to 3.0243 V | C, schematic |
+| Hysteresis over corners and 3 sigma of 30 samples | 30 to 50 mV | 40.2 to 43.0 mV | C, schematic |
+| Buffer phase margin | at least 55 deg | 66.1 deg (fast_hot) | C, schematic |
+| S5 drive and on-resistance at a 1.2 V input | at least 1.0 V, at most 40 ohm (project rows) | 1.17 V (slow_cold), 21.5 ohm (slow_hot) | C, schematic |
+| S5 after B1 rises under it | at most 50 mV left across it (project row) | 0.090 mV | C, schematic |
+| S3 with body effect, 1/2 at 2.91 V, well on VIN | at most 150 ohm (project row) | 110.9 ohm (slow_cold) | C, schematic |
+| S1 and S5 in the drawn core at a 1.2 V input | at most 150 and 40 ohm (project rows) | 114.7 ohm (slow_cold), 31.7 ohm (slow_hot) | C, extracted core alone (`core_switch`) |
+| Output monitor thresholds, corners and 3 sigma | within 2 % | -0.86 to +1.72 % | C, schematic |
 
-The whole set at every corner and under mismatch is judged by `make test`, which leaves its table in `build/signoff/rolling_ratio/spec/table.md`.
+The locked rows "lowest" and "highest output over the input range" run the range bench at its default hold, hold 1; the project rows `output_max_hold`, `output_min_holds` and `output_max_holds` carry the other holds. The range and crossing runs report that their operating point converged only through ngspice's transient fallback; the benches then read only settled windows after the output preset is released.
 
-Rows still unmet, and every part not built yet, stand in `signoff/pending`, which CI prints.
+The whole set is judged by `make test`, which leaves its table in `build/signoff/rolling_ratio/spec/table.md`. Rows still unmet, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
 ## Getting started
 
@@ -128,17 +146,22 @@ The converter and range benches wake the converter with the output preset near i
 
 ## CPU time
 
-CPU time was read from single-threaded runs on this machine (8 cores). It is recorded as a benchmark, not held by a test.
+The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run), within the 360 that a later machine with fewer cores allows, and 45 minutes of wall time. Its longest single run is the slow_cold start, 17.4 minutes.
 
-| Run | CPU time |
-|---|---|
-| converter, one input, 26 us | about 4 to 5 minutes |
-| wake, one input, 18 us | about 2 to 3 minutes |
-| range, one corner, 154 us | about 33 to 40 minutes |
-| powerdown, one corner | about 1 minute |
-| trip, one corner or sample | 15 seconds |
-| s5_switch, one corner | 10 seconds |
-| whole CI run, run A | 44 minutes of wall time on 8 cores; the range runs were stopped there by the 30-minute limit, which is now 60 minutes for that bench |
+| Bench | Runs | CPU time | Longest run |
+|---|---|---|---|
+| crossing | 15 | 83.1 min | 7.6 min |
+| converter | 17 | 43.0 min | 3.0 min |
+| range | 14 | 33.5 min | 3.1 min |
+| start | 3 | 27.8 min | 17.4 min (slow_cold, 1.2 V) |
+| trip | 34 | 24.3 min | 0.7 min |
+| wake | 16 | 20.1 min | 1.6 min |
+| vout_monitor | 34 | 14.1 min | 0.4 min |
+| sleep | 8 | 9.1 min | 1.3 min |
+| powerdown | 4 | 2.9 min | 0.8 min |
+| buffer_loop, s5_switch, precharge, switch_body | 24 | under 0.2 min | |
+| core_switch (`signoff/power_core.toml`) | 4 | 0.3 min | 0.1 min |
+| layout, DRC, LVS and extraction of the core | | about 1 min | |
 
 ## Layout of the power core
 
