@@ -5,12 +5,8 @@
 .include $ROOT/spice/logic_bank.spice
 .include $ROOT/spice/power_core.spice
 
-* A relative tolerance of 1e-3 in place of the configuration's 1e-4, as in
-* the converter bench, takes a run to a few CPU minutes.
-* A truncation factor of 1 in place of 7 keeps the step small into the switch
-* edges: at slow_cold and 3.2 V the step into a phase edge stopped on timestep
-* too small at S5's p-well junction, also with gmin 1e-11, gear or itl4 100.
-* With it the run gives the figures of reltol 1e-4 within 0.2 mV.
+* Tolerances as in the converter bench, which gives the reasons: reltol 1e-3
+* for a run of a few CPU minutes, trtol 1 against stalls at the phase edges.
 .options reltol=1e-3 trtol=1
 
 * crossing: start pin, old and new ratio codes, wake level and source step

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan, and a second pass over the plan added four more cases (the first table). The first cut was then reviewed the same way, which gave findings 14 to 21 (the second table). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* stand in ``signoff/pending`` with their reason. Figures are from ngspice; each names the run that made it and whether the power core in it was the schematic or the extracted layout. Run A is the first CI run (2026-12-22, schematic); the runs named by a ``signoff sim`` command were made in the work tree on 2026-12-23 with the extracted core.
+The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan, and a second pass over the plan added four more cases (the first table). The first cut was then reviewed the same way, which gave findings 14 to 21 (the second table). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Rows marked *open* stand in ``signoff/pending`` with their reason. Figures are from ngspice; each names the run that made it and whether the power core in it was the schematic or the extracted layout. Run A is the first CI run (2026-12-22, schematic). Run C is ``.ci/run`` on a clean clone of commit 2a86511 (2026-12-23), with the extracted core in the whole-converter benches. The runs named by a ``signoff sim`` command were made in the work tree on 2026-12-23, with the extracted core where the bench is a whole-converter one; ``trip``, ``switch_body`` and ``s5_switch`` are schematic block benches in every run. "The first CI run" below is run A.
 
 Findings of the review of the plan
 ----------------------------------
@@ -39,7 +39,7 @@ Findings of the review of the plan
      - S5's coupled path was tens of ns faster than the other gates, so S5 closed before S2 and S6 opened.
      - Serious
      - S5's coupling edges come from a level shifter and two gate drivers of the same cells as every other switch, so its delay matches by construction.
-     - ``converter`` prints ``dead_time_ns`` at the gates (``scripts/dead_time.py``, with unit tests): 22.3 ns at typical and 29.0 ns at slow_cold.
+     - ``converter`` prints ``dead_time_ns`` at the gates (``scripts/dead_time.py``, with unit tests): 22.3 ns at typical and 29.0 ns at slow_cold in run A; 24.4 ns at typical and 19.9 to 33.0 ns over the corners in run C.
    * - 6
      - A ratio change can push the old capacitor charge onto VIN (about 4.85 V from 1 to 2/3).
      - Serious

@@ -167,7 +167,7 @@ The times below are the sums over the run folders of run C (from each deck's sta
 
 ![Power core layout](doc/power_core.png)
 
-The power core holds the eleven switches, the two flying capacitors, the fourteen level shifters and drivers, S5's gate shifter, the gate-drive rail and the precharge. It is 1574.0 by 1562.3 um (2.459 mm2), drawn by `layout/power_core.tcl` in Magic, and `signoff/power_core.toml` checks it: LVS matches 250 devices and 35 ports, extraction adds 36.5 pF of wiring capacitance, and the planted fault `swapped_centroid_unit` is caught by LVS. DRC is clean but for the recommended rule MIM.gR (at most 174,800 um2 of MIM a chip), which the specification's two 1 nF flying capacitors cannot meet on MIM; it stands in `signoff/pending`.
+The power core holds the eleven switches, the two flying capacitors, the fourteen level shifters and drivers, S5's gate shifter, the gate-drive rail and the precharge. In run C it is 1574.0 by 1562.3 um (2.459 mm2), drawn by `layout/power_core.tcl` in Magic, and `signoff/power_core.toml` checks it: LVS matches 250 devices and 35 ports, extraction adds 36.5 pF of wiring capacitance, and the planted fault `swapped_centroid_unit` is caught by LVS. DRC is clean but for the recommended rule MIM.gR (at most 174,800 um2 of MIM a chip), which the specification's two 1 nF flying capacitors cannot meet on MIM; it stands in `signoff/pending`.
 
 ## Layout of the repository
 

@@ -8,11 +8,13 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 
 **A cold start at the pin voltage chose the wrong ratio.** The first converter run started the rectifier's 10 nF at 0 V. The third clock edge sampled the input while it was still charging through 1 kohm, chose 3/2, and the converter then held the pin near 1.3 V with a 1.8 V target, drawing 1.5 times the load through the source resistance. The benches now start the pin at its working voltage. The case itself is a real start-up hazard, listed under the review findings.
 
-**The whole-converter transient was too slow for CI.** At reltol 1e-4 and a 2 ns print step, 8 us took 96 s of CPU (11,382 time points). With reltol 1e-3 and a 20 ns print step it took 41 s with the same output voltage to 10 uV, but at a 1.3 V input the step to 3/2, where VHI moves from VIN to VOUT, then stopped on 'timestep too small'. The whole-converter decks keep reltol 1e-4 and use the 20 ns print step alone, which takes 55 s for the same 8 us.
+**The whole-converter transient was too slow for CI.** At reltol 1e-4 and a 2 ns print step, 8 us took 96 s of CPU (11,382 time points). With reltol 1e-3 and a 20 ns print step it took 41 s with the same output voltage to 10 uV, but at a 1.3 V input the step to 3/2, where VHI moves from VIN to VOUT, then stopped on 'timestep too small'. The whole-converter decks then kept reltol 1e-4 with the 20 ns print step alone, which took 55 s for the same 8 us; they later moved to reltol 1e-3 with trtol 1 (Benches). These figures come from copies of the converter deck at typical while designing, with the schematic core.
 
 **VHI sagged below VIN at the switching edges.** With a 100 um VHI switch and 50 pF on the rail, the converter bench printed vhi_margin_mv of -139 mV at slow_cold and 3.2 V, and -105 mV at typical and 2.6 V, because the drivers take about 20 pC from the rail at each edge. The switches grew to 300 um and the rail capacitor to 200 pF; the margin at typical and 3.2 V is now -42 mV (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=3.2 --at iload=0.0002`, schematic).
 
 ## Sensing
+
+The figures in this section come from the sensing blocks' own benches run on the schematic while designing, before the first CI run; the committed benches of these blocks (`trip`, `buffer_loop`, `vout_monitor`) give the current figures in the README.
 
 **The bias core ran at 3 uA instead of 0.5 uA.** Its devices sit in moderate inversion, so the resistor saw more voltage than the square law gives. The bias resistor is 180 kohm.
 
@@ -51,6 +53,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 **Whole-converter runs at reltol 1e-4 took 7 CPU minutes.** A range hold in 1/2 at typical took 7 minutes for 22 us, about 730 time points a clock period (19 s a microsecond). The converter, range and crossing decks set reltol 1e-3; a 10 us copy of that hold then took 82 s (8 s a microsecond), and at typical and 1.3 V the output moved 0.3 mV and efficiency 0.1 points.
 
 **Two slow_cold runs stopped at a phase edge.** In the first whole run with the extracted core, the converter at slow_cold and 3.2 V stopped at 11.53 us and crossing 3 at slow_cold at 180.03 us, both on timestep too small at the junctions of S5's isolated p-well (the kit's `isolbox` on B1), at the edge where the top switches close in 1/2. gmin 1e-11, gear integration and 100 iterations a step each left the converter stopping at the same edge; a 100 pA/V shunt at every node moved the stop to 19.53 us, and leaving out the `isolbox` let it finish, so the sharp edge on B1 with that junction's capacitance is where Newton fails after a long step. A truncation factor of 1 in place of 7 (`trtol=1`) keeps the steps short into the edges: the converter then gave 1.5716 V, 72.78 % and 134.7 ohm at slow_cold and 3.2 V against 1.5716 V, 72.64 % and 134.7 ohm from a copy of the deck at reltol 1e-4, crossing 3 at slow_cold gave vin_peak 3.261 V, and at typical and 1.8 V the figures stayed at 1.7966 V and 94.18 % (`signoff sim signoff/rolling_ratio.toml converter --corner slow_cold --at vin=3.2 --at iload=0.0002`, the same for crossing 3 and for typical at 1.8 V, extracted core; the reltol 1e-4 copy was run with ngspice in the run's folder). It costs about 1.6 to 1.8 times the CPU time of those runs.
+
+**The switch_body row stopped a CI run.** A CI run of an earlier state of this work ended with exit code 2 after 1917 s, because `signoff` reported an error, not a miss, for `switch_body_ron`: the corners set VDD, and the deck of a lone switch never uses it. The row now gives its reason (the bench holds S3 alone, with no VDD supply), and run C of the README ran it at every corner.
 
 ## Corner crossings
 
@@ -109,13 +113,15 @@ None moves either case by more than 10 mV, because neither drop runs through the
 
 **MIM.gR is missed.** The kit recommends at most 174,800 um2 of MIM on a chip; the core holds 1,548,656 um2, because the specification's two 1 nF flying capacitors alone need about 1.4 mm2 of MIM at the kit's density. No layout can meet it with those capacitors on MIM; the row stays in `signoff/pending`.
 
-**Extraction wrote every finger.** Magic's extraction kept each finger of the large switches as a device, which made the whole converter 2.5 times slower. `layout/extract.tcl` merges parallel devices and drops coupling capacitors under 0.1 fF, and the MIM units merge into one device with m; the converter run on the extracted core takes about 1.04 times the CPU of the schematic.
+**Extraction wrote every finger.** Magic's extraction kept each finger of the large switches as a device, which made the whole converter 2.5 times slower. `layout/extract.tcl` merges parallel devices and drops coupling capacitors under 0.1 fF, and the MIM units merge into one device with m; a copy of the converter deck at typical then took about 1.04 times the CPU on the extracted core that it took on the schematic.
 
 **S5's shifter raced in the drawn core.** With X and XB from two drivers, the wiring let X rise before XB fell, so the holding device fought the kick. X5 is now the inverse of X5B from an `hv_inverter`, so the kick always follows.
 
 **S5's inner gate is labelled.** The shifter's node GB is a pin of `float_gate_shifter` and carries the label GB5 in the layout, so that the stress script reads the same node in the schematic and the extracted core.
 
 ## Logic and clock
+
+The figures in this section come from the phase generator's bench and copies of the converter deck run on the schematic while designing.
 
 **Phases overlapped at start-up.** With EN rising 5 ns before a CLK edge, PHA and PHB both sat at 0.645 V, because the delayed copies of the phases started low and released the first phase with no wait. The delay drivers became NOR2 gates on inverted EN, which preset the copies high. The peak overlap is now 1.5 mV.
 
@@ -128,6 +134,8 @@ None moves either case by more than 10 mV, because neither drop runs through the
 **Yosys rejected `return` inside functions.** The switch sets became constant tables.
 
 ## Level shifters and drivers
+
+The figures in this section come from a bench of one shifter and driver and of the bank of fourteen, run on the schematic while designing; neither bench is committed.
 
 **Too slow at low VHI.** The first latch charged its output through a 0.3/1 um PMOS sized for the fight at 3.3 V, which gave up to 14.6 ns of spread at ss and 1.15 V. The pull-ups became 0.5/0.5 um against 4 um pull-downs, with a smaller first driver stage.
 
