@@ -20,3 +20,20 @@ $(RATIO_FSM_VVP): rtl/ratio_fsm.sv
 	  echo "error: $(IVERILOG) is Icarus $$version, which the libvvp of ngspice cannot run. Set IVERILOG to the matching iverilog."; exit 1; }
 
 EXTRA_BUILD += $(RATIO_FSM_VVP)
+
+# Logic bench and stock flow
+.PHONY: logic logic-bench
+
+## logic-bench  runs the self-checking logic bench and the reset test in Icarus
+logic-bench:
+	@echo "logic bench: ratio_fsm against the cases in tests/cases/logic"
+	@mkdir -p $(BUILD)
+	@signoff sim $(CONFIG) logic --corner typical --out $(BUILD)/logic >$(BUILD)/logic.out 2>&1; \
+	  status=$$?; scripts/report_line.sh logic failures reset_unknowns <$(BUILD)/logic.out || status=1; \
+	  grep -h '^FAIL' $(BUILD)/logic/spec/logic/typical/command.log 2>/dev/null | head -n 20; \
+	  if grep -q '^row .*missed' $(BUILD)/logic.out; then grep '^row ' $(BUILD)/logic.out; status=1; fi; \
+	  exit $$status
+
+## logic  runs the logic bench and the stock flow
+logic: logic-bench
+	$(MAKE) --no-print-directory flow
