@@ -68,19 +68,24 @@ module ratio_fsm (
 
   assign live = en_sync[1];
 
-  // Register the output monitor half a period ahead
-  // The monitor is asynchronous to the clock, so every register reads
-  // this one copy, taken on the falling edge together with what the
-  // monitor was comparing at the time.
+  // Register the comparators half a period ahead
+  // The comparators and the monitor are asynchronous to the clock. At the
+  // 2.4 V trip one comparator edge moves both ratio bits, so a raw code
+  // caught at a rising edge could decode to 3/2 or 1/2. Every register
+  // reads this one copy, taken on the falling edge, which leaves half a
+  // period for a marginal flop to resolve.
+  logic [3:1] cmp_q;
   logic cmpo_q;
   logic vin_compare;
   logic vin_compare_q;
 
   always_ff @(negedge clk or negedge en)
     if (!en) begin
+      cmp_q         <= '0;
       cmpo_q        <= 1'b0;
       vin_compare_q <= 1'b0;
     end else begin
+      cmp_q         <= cmp;
       cmpo_q        <= cmpo;
       vin_compare_q <= vin_compare;
     end
@@ -91,7 +96,7 @@ module ratio_fsm (
 
   always_comb begin
     sample_valid = 1'b1;
-    case (cmp)
+    case (cmp_q)
       3'b000:  sample_ratio = RATIO_3_2;
       3'b001:  sample_ratio = RATIO_1;
       3'b011:  sample_ratio = RATIO_2_3;
@@ -217,14 +222,16 @@ module ratio_fsm (
   // Hold the ratio-1 set through the dead times
   // Both phases of ratio 1 close the same switches, so they stay closed
   // from the first PHA on. The set drops at the CLK edge that leaves
-  // ratio 1, before the next phase can close anything else.
+  // ratio 1, before the next phase can close anything else. The latch is
+  // cleared outside a run, so a run that resumes in ratio 1 after a guard
+  // closes the set at its first PHA again and not at the CLK edge.
   logic ratio_one;
   logic static_one;
 
   assign ratio_one = mode == RUN && ratio_q == RATIO_1;
 
   always_latch
-    if (!live)    static_one <= 1'b0;
+    if (!live || mode != RUN) static_one <= 1'b0;
     else if (pha) static_one <= ratio_one;
 
   // Run the phase generator only while switching
