@@ -21,11 +21,22 @@ TEMP ?=
 EXTRA_BUILD :=
 -include mk/*.mk
 
-.PHONY: all build netlist sim wake test check-args crossings
+.PHONY: all build netlist sim wake test check-args crossings help clean
 all: build
 
+## help  lists the daily commands
+help:
+	@grep -h '^## ' Makefile mk/*.mk | sed 's/^## //' | sort | awk -F '  ' '{ printf "  make %-36s %s\n", $$1, $$2 }'
+
+## clean  removes build/, every generated netlist, layout and run
+clean:
+	@echo "removing $(BUILD)/"
+	@rm -rf $(BUILD)
+
+## build  netlists the leaf cells, compiles the logic and draws the power core
 build: netlist $(EXTRA_BUILD)
 
+## netlist  netlists every xschem leaf cell into build/spice
 netlist: $(NETLISTS)
 
 $(BUILD)/spice/%.spice: cells/%.sch xschemrc
@@ -39,6 +50,7 @@ $(BUILD)/spice/%.spice: cells/%.sch xschemrc
 check-args:
 	@scripts/check_args.sh "$(CORNER)" "$(VIN)" "$(ILOAD)" "$(TEMP)"
 
+## sim CORNER= VIN= ILOAD= [TEMP=]  runs the whole converter and prints output, ratio and efficiency
 sim: check-args
 	@$(MAKE) --no-print-directory build
 	@echo "converter at $(CORNER), VIN $(VIN) V, ILOAD $(ILOAD)A"
@@ -46,6 +58,7 @@ sim: check-args
 	  $$(scripts/check_args.sh --signoff "$(CORNER)" "$(VIN)" "$(ILOAD)" "$(TEMP)") \
 	  | scripts/report_line.sh converter vout ratio efficiency_pct
 
+## wake CORNER= [TEMP=]  steps EN before and after a clock edge and prints the worse wake-up
 wake: check-args
 	@$(MAKE) --no-print-directory build
 	@echo "wake-up at $(CORNER)$(if $(TEMP), $(TEMP) C)"
@@ -53,10 +66,12 @@ wake: check-args
 	  $$(scripts/check_args.sh --signoff "$(CORNER)" "" "" "$(TEMP)") \
 	  | scripts/report_line.sh wake wake_us ref_settle_us
 
+## crossings  runs each block's shortest bench at the corner crossings
 crossings: build
 	@echo "block benches at the corner crossings"
 	@scripts/crossings.sh 3
 
+## test  runs the unit tests, signoff run on every configuration, then signoff/pending
 test: build
 	@echo "== unit tests of the project's measurements"
 	@python3 tests/run_unit.py

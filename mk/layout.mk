@@ -10,6 +10,7 @@ CORE_PNG := doc/power_core.png
 .PHONY: layout drc lvs pex layout-png
 
 # Draw the core in batch, print its size and extract its netlist
+## layout  draws the power core with Magic, prints its size and extracts its netlist
 layout:
 	@mkdir -p $(dir $(CORE_GDS))
 	@echo "magic power_core"
@@ -26,19 +27,23 @@ $(CORE_GDS): layout/power_core.tcl layout/extract.tcl
 	@$(MAKE) --no-print-directory layout
 
 # Drawn checks through signoff on one core, KLayout's DRC included
+## drc  runs the DRC of the drawn core through signoff
 drc: layout netlist
 	@echo "drc of power_core"
 	@signoff run $(CORE_CONFIG) --only drc -j 1 -v --out $(BUILD)/signoff/power_core_drc
 
+## lvs  runs the LVS of the drawn core through signoff
 lvs: layout netlist
 	@echo "lvs of power_core"
 	@signoff run $(CORE_CONFIG) --only lvs -j 1 -v --out $(BUILD)/signoff/power_core_lvs
 
+## pex  runs the extraction of the drawn core through signoff
 pex: layout netlist
 	@echo "extraction of power_core"
 	@signoff run $(CORE_CONFIG) --only pex -j 1 -v --out $(BUILD)/signoff/power_core_pex
 
 # Picture of the layout for the documents
+## layout-png  draws doc/power_core.png from the GDS with KLayout
 layout-png: $(CORE_GDS)
 	@echo "picture of power_core"
 	@KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r scripts/layout_png.py \
