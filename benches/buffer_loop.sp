@@ -1,5 +1,10 @@
 * reference buffer loop gain
 
+* The loop is broken at the feedback input: 1 MH closes it for DC, so the
+* operating point is the closed loop's, and 1 F injects the AC drive there.
+* The loop gain is -V(VREFB)/V(VFB), and the phase margin is 180 degrees plus
+* its phase where its magnitude crosses 0 dB.
+
 * Drive the rail, the enable and the reference
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}

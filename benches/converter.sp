@@ -1,5 +1,15 @@
 * Converter at one input and load, settled from two output levels
 
+* The converter wakes at its input with the output preset near its balance,
+* then reads two windows of five periods at output levels 60 mV apart.
+* settled.py interpolates them to zero net output current, because the
+* output's own time constant (40 to 280 us) is far longer than a run, and the
+* slope between them is the output resistance. Efficiency is the load's power
+* over both rails' input power, less the change in the energy stored in the
+* flying capacitors and on VHI over the window. Nothing is printed unless the
+* pin settles within 10 mV of its target in the expected ratio, and an
+* efficiency outside 0 to 100 % is a bench fault.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice

@@ -1,5 +1,9 @@
 * power_core switches S1 and S5, ratio 3/2 phase A at a 1.2 V input
 
+* The drawn core's S1 and S5 in ratio 3/2 phase A at a 1.2 V input, with
+* VOUT and B1 held where the ratio puts them. Each on-resistance is the
+* voltage across the switch over its current at 450 ns.
+
 .param vtest=1.2
 .param vo={1.45*vtest}
 

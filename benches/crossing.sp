@@ -1,5 +1,11 @@
 * One trip crossing with the whole converter running
 
+* The converter wakes outside the hysteresis and settles on one side of a
+* trip, then the source steps across it. crossing.py counts the ratio changes
+* and reads the highest and lowest pin, output and VHI from the step to the
+* end of the run, which comes once the converter has switched in the new
+* ratio for 10 us.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice

@@ -1,5 +1,9 @@
 * Input current in power-down, enable low
 
+* EN is held low with the clock running, the pin at its open-circuit voltage
+* and VOUT on its 100 nF. The figure is the mean input current from 10 to
+* 30 us.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice

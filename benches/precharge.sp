@@ -1,5 +1,8 @@
 * Precharge current into an empty and a nearly charged output
 
+* The precharge cell alone, with its output held by sources at 0 V and at
+* 90 % of VIN. The figures are the currents that it delivers into them.
+
 * supplies and reference current
 vvin vin 0 {vin}
 vvhi vhi 0 {vin}

@@ -1,5 +1,10 @@
 * Output and efficiency at one hold beside a trip, settled from two output levels
 
+* As the converter bench, at one hold beside a trip. The pin wakes outside
+* the hysteresis and then moves into it, so the ratio is the one that the
+* input's direction gives. vout_min and vout_max add the worst ripple below and
+* above the period average to the settled output.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice

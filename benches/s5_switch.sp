@@ -1,5 +1,12 @@
 * S5 with its coupled gate shifter, ratio 3/2 phase A
 
+* S5 and its coupled gate shifter alone, with the coupled edges driven as the
+* drivers give them and every other switch open. The on-resistance is the
+* voltage across S5 over its current in phase A, and the off drive the
+* highest G5 - B1 while S5 is open. A second copy repeats the first 2/3
+* phase B after ratio 1, and its residual is T2 - B1 at the end of the
+* phase.
+
 * supplies
 vvdd vdd 0 {vdd}
 vvin vin 0 {vin}

@@ -1,5 +1,10 @@
 * Gate-drive rail and wells in sleep while the pin moves
 
+* The converter runs at its balance, EN falls at 9 us and the source then
+* moves so that the pin ends past VOUT. From 0.5 us after EN falls, the margin
+* is VHI less max(VIN, VOUT), and the forward bias is the highest of VIN,
+* VOUT and the four plates less VHI, which the PMOS wells follow.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice

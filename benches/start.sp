@@ -1,5 +1,10 @@
 * Start from an empty pin and an empty output
 
+* The source steps from 0 V with the pin and the output empty. start_time.py
+* reads the time from the step until VOUT is inside the window with the
+* converter switching in the expected ratio, and the lowest and highest pin
+* on the way.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice

@@ -1,5 +1,9 @@
 * Output switch resistance with body effect, ratio 1/2
 
+* S3 alone, closed, with 50 mV across it and its well on VIN as built and,
+* for comparison, on its own source. The on-resistance is 50 mV over the
+* current.
+
 * S3 closes T1 onto VOUT in 1/2 phase B, just above the falling 3.0 V trip
 .param vin_hold = 2.91
 .param vout_hold = {0.5*vin_hold}

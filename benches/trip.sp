@@ -1,4 +1,10 @@
 * trip points of the sense bank
+
+* The source behind 1 kohm ramps from 1.4 to 3.3 V and back in 2 ms each
+* way, slow beside the comparators' decision time. Each trip is the pin
+* voltage at which the comparator's output crosses half of VDD, and the
+* hysteresis is the rising less the falling trip.
+
 .include $ROOT/spice/sense_bank.spice
 
 .param ramp=2m

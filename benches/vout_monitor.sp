@@ -1,5 +1,11 @@
 * Output monitor thresholds, settling and supply currents
 
+* VOUT is driven across each threshold with VIN held behind 1 kohm. The
+* threshold error is the VOUT at which OUT crosses half of VDD, less k VIN
+* (0.8 k VIN when derated), in per cent of that threshold. Settling and
+* enable times are read from OUT's crossing after each step, and the supply
+* currents are means over holds.
+
 * Set the input points: k = 1 at both ends of its range and derated at the
 * low end, k = 2/3 and k = 1/2 at both ends of theirs
 .param vder=1.2 v1a=1.2 v1b=2.45 v23a=2.35 v23b=3.05 v12a=2.95 v12b=3.3

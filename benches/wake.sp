@@ -1,5 +1,11 @@
 * Wake-up from enable, EN just after and just before a clock edge
 
+* EN rises 5 ns before a clock edge from cold, then 5 ns after an edge after
+* a sleep, in one transient, because the co-simulated logic runs once a deck.
+* A wake-up ends when S1's gate closes with the ratio bits on the expected
+* code, and the figure is the worse of the two. The reference settling time
+* is the last time VREFB is 1 mV from its value at the end of the wake.
+
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
 .include $ROOT/spice/logic_bank.spice
