@@ -84,5 +84,10 @@ print wake1 wake2 ref1 ref2
 let wake_us = (wake1 + wake2 + abs(wake1 - wake2))/2
 let ref_settle_us = (ref1 + ref2 + abs(ref1 - ref2))/2
 print wake_us ref_settle_us
+
+* record for the datasheet's wake-up curve
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) v(xdut.vrefb) v(xdut.vhi) v(xdut.g1) v(xdut.r0) v(xdut.r1)
 .endc
 .end

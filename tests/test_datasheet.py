@@ -1,0 +1,80 @@
+"""datasheet.py error budget and inputs"""
+
+import os
+import sys
+import tempfile
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet  # noqa: E402
+from datasheet import DatasheetError  # noqa: E402
+
+TRIPS = {1: 1.6, 2: 2.4, 3: 3.0}
+SPREADS = {1: 0.01, 2: 0.02, 3: 0.03}
+HYSTERESIS = {1: 0.04, 2: 0.04, 3: 0.04}
+RESISTANCE = {"3/2": 500.0, "1": 25.0, "2/3": 250.0, "1/2": 150.0}
+
+
+class Budget(unittest.TestCase):
+    def test_known_edges(self):
+        print("budget: edges of each ratio from trips, spread, hysteresis and R")
+        edges = datasheet.budget_edges(TRIPS, SPREADS, HYSTERESIS, RESISTANCE)
+        low_in, low_out, high_in, high_out = edges["3/2"]
+        self.assertAlmostEqual(low_out, 1.5 * 1.2 - 0.1)
+        self.assertAlmostEqual(high_in, 1.61)
+        self.assertAlmostEqual(high_out, 1.5 * 1.61 - 0.1)
+        low_in, low_out, high_in, high_out = edges["1/2"]
+        self.assertAlmostEqual(low_in, 3.0 - 0.04 - 0.03)
+        self.assertAlmostEqual(low_out, 0.5 * 2.93 - 0.03)
+        self.assertAlmostEqual(high_out, 1.65 - 0.03)
+        low_in, low_out, high_in, high_out = edges["1"]
+        self.assertAlmostEqual(low_out, 1.55 - 0.005)
+        self.assertAlmostEqual(high_out, 2.42 - 0.005)
+
+    def test_spread_widens_both_ends(self):
+        print("budget: a wider spread lowers the lowest and raises the highest output")
+        narrow = datasheet.budget_edges(TRIPS, SPREADS, HYSTERESIS, RESISTANCE)
+        wide = datasheet.budget_edges(TRIPS, {k: 2 * v for k, v in SPREADS.items()}, HYSTERESIS, RESISTANCE)
+        for ratio in ("1", "2/3"):
+            self.assertLess(wide[ratio][1], narrow[ratio][1])
+            self.assertGreater(wide[ratio][3], narrow[ratio][3])
+
+    def test_missing_trip_fails(self):
+        print("budget: a missing trip must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.budget_edges({1: 1.6, 2: 2.4}, SPREADS, HYSTERESIS, RESISTANCE)
+
+    def test_missing_ratio_fails(self):
+        print("budget: a missing ratio's resistance must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.budget_edges(TRIPS, SPREADS, HYSTERESIS, {"3/2": 500.0, "1": 25.0, "2/3": 250.0})
+
+
+class Values(unittest.TestCase):
+    def write(self, text):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".csv", delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def test_rows_and_spread(self):
+        print("values: rows are read and their spread taken in both orders")
+        path = self.write('row,where,value,unit,netlist\ntrip_1v6,"typical, 3sigma",1.61,V,schematic\n'
+                          'trip_1v6,"typical, 3sigma",1.59,V,schematic\n')
+        rows = datasheet.read_values(path)
+        self.assertEqual(datasheet.spread(rows, "trip_1v6")[:2], (1.59, 1.61))
+
+    def test_garbled_value_fails(self):
+        print("values: a value that is not a number must fail")
+        path = self.write("row,where,value,unit,netlist\nfunction,typical,n/a,V,schematic\n")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_values(path)
+
+    def test_missing_file_fails(self):
+        print("values: a missing values.csv must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_values("/nonexistent/values.csv")
+
+
+if __name__ == "__main__":
+    unittest.main()
