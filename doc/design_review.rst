@@ -141,8 +141,8 @@ Findings of the review of the first cut
    * - 17
      - Comparator outputs entered the state machine unsynchronised, so a capture in the aperture could register 3/2 or 1/2 at the 2.4 V trip.
      - Serious
-     - CMP and the monitor's output are registered on the falling CLK edge and only that copy is decoded.
-     - *Open*: the logic bench case that moves CMP at the clock edge comes with the logic bench, listed in ``signoff/pending``.
+     - CMP and the monitor's output are registered on the falling CLK edge and only that copy is decoded. Until the logic bench ran, only the monitor's output was registered and CMP was decoded as it came, which the bench's case ``cmp_clock_edges`` caught (design notes, Logic and clock).
+     - ``logic`` bench, case ``cmp_clock_edges`` (CMP moving 2 ns after a falling edge and 1 ns before a rising edge), row ``logic_bench``: 0 failures with the copy decoded, 27 without it (``signoff sim signoff/rolling_ratio.toml logic --corner typical``, RTL). The wake bench keeps both EN placements: 2.03 and 3.02 us at typical and 1.8 V with the copy decoded (extracted core).
    * - 18
      - S5 loses its drive when B1 rises under it in the first 2/3 phase B after ratio 1.
      - Serious

@@ -133,6 +133,10 @@ The figures in this section come from the phase generator's bench and copies of 
 
 **Yosys rejected `return` inside functions.** The switch sets became constant tables.
 
+**CMP was decoded as it came.** The plan registers the comparators on the falling CLK edge, but only the monitor's output was registered, and the decode read CMP directly. The logic bench's case `cmp_clock_edges` moves CMP from 001 to 111 2 ns after a falling edge at the wake, and the first sample then took 1/2 where the registered copy says ratio 1. A move 1 ns before a rising edge also confirmed a change one edge early. CMP is now registered with the monitor's output on the falling edge and only that copy is decoded. The bench gave 27 failures before and 0 after (`signoff sim signoff/rolling_ratio.toml logic --corner typical`, RTL). The converter at typical and 1.8 V gave the same 1.7966 V and 94.18 % after the change (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.8 --at iload=0.0002`, extracted core).
+
+**Ratio 1 resumed at the clock edge.** The latch that holds ratio 1's switches through the dead times was cleared only while the logic was held in reset. A run in ratio 1, a change to 2/3, and a change back to 1 inside the guard left it set, so S1 to S4, S8 and S9 closed at the CLK edge when the run resumed instead of one dead time later (case `ratio_one`). No other switch was closed at that moment, so nothing shorted. The latch is now cleared whenever the logic is not running.
+
 ## Level shifters and drivers
 
 The figures in this section come from a bench of one shifter and driver and of the bank of fourteen, run on the schematic while designing; neither bench is committed.
