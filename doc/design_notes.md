@@ -137,6 +137,14 @@ The figures in this section come from the phase generator's bench and copies of 
 
 **Ratio 1 resumed at the clock edge.** The latch that holds ratio 1's switches through the dead times was cleared only while the logic was held in reset. A run in ratio 1, a change to 2/3, and a change back to 1 inside the guard left it set, so S1 to S4, S8 and S9 closed at the CLK edge when the run resumed instead of one dead time later (case `ratio_one`). No other switch was closed at that moment, so nothing shorted. The latch is now cleared whenever the logic is not running.
 
+## Model
+
+The real-number model (`model/rolling_ratio_model.sv`) runs the product's `ratio_fsm` against comparators at the fitted trips and hysteresis and an output monitor on k VIN. Its power stage is averaged: the output current is (M VIN - VOUT) / R(M), the input current M times that plus Csw(M) VHI^2 f / VIN, and VDD draws Idd(M) while enabled. Switching starts a fitted driver delay after the first phase A. The model has no precharge path, so it starts with the output near its balance, as the efficiency benches do.
+
+`scripts/model_bench.py` is one command bench. It runs the converter bench in each ratio, the trip bench and the wake bench at the row's corner in its own folder, fits the parameters and runs the model in Icarus at the row's input and load. R(M) is the slope between the converter bench's two output levels, not its settled point, so the agreement at 1.8 V measures how far the transistors' output at no load sits off that straight line. The driver delay is fitted on the worse EN placement of the wake bench, and the other placement is a check. On the first run it was 0.11 ns off.
+
+**A layout-only fault could not move the model.** The first cut of the planted fault drew the capacitor array with 12 columns in place of 16, and `signoff` refused to simulate the extracted core because its capacitors no longer matched the schematic, so the rows were not measured. The fault `small_flying_caps` sizes both views alike, as a wrong MIM density would. In a copy with the fault applied the model bench gave R(3/2) = 658.5 ohm against the row's 600 ohm, R(2/3) = 313 ohm and R(1/2) = 175 ohm, while the model still agreed with the transistors within 0.9 mV (`signoff sim signoff/rolling_ratio.toml model --corner typical`, extracted core of the faulty layout). Without the fault the same run gave 500.3 ohm.
+
 ## Level shifters and drivers
 
 The figures in this section come from a bench of one shifter and driver and of the bank of fourteen, run on the schematic while designing; neither bench is committed.
