@@ -95,3 +95,7 @@ The bench prints at most 40 failures a case. Among those printed, none is a forb
 ## Not checked
 
 The stock flow was not run on either variant. The clock of attempt 2 passes through a latch and an exclusive-OR, so the flow's timing would need a generated clock, and the first decision's path from the wake copy to the phase latches is a timing exception that the current constraints do not name. The monitor's enable time at the corner crossings (0.73 to 1.00 us) is close to the 1.0 us that attempt 2 gives the comparators with EN just before an edge, and that case was run only at typical and slow_cold.
+
+## Decision
+
+Attempt 2 is not taken into the product. It meets the row only because its first decision reads a copy of CMP registered on the edge that starts phase A, which gives a marginal flop about one dead time to resolve. That undoes, for the first sample, the half period that finding 17 of the design review asks for, and finding 17 is rated serious while this row is a stretch goal. The attempt also derives the machine's clock through a latch and an exclusive-OR, which needs its own review of glitches at EN and a generated clock in the flow, and it was not run at slow_hot or fast_hot. The logic keeps the sequence of the plan: the row stays unmet at 3.02 us (typical, EN just after an edge) and is printed as a stretch row, which gates nothing. It is not listed in `signoff/pending`, because `signoff` asks for a pending row under which nothing fails to be removed, and a missed stretch row does not fail.
