@@ -1,0 +1,31 @@
+# Stock flow of ratio_fsm and its gates in the wake bench
+
+FLOW_WORK := $(BUILD)/flow
+FLOW_NETLIST := $(FLOW_WORK)/results/ihp-sg13g2/ratio_fsm/base/6_final.v
+GATES_DIR := $(BUILD)/wake_gates
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.PHONY: flow wake-gates
+
+## flow  runs the stock OpenROAD flow on ratio_fsm and prints slack and violations
+flow:
+	@echo "stock flow of ratio_fsm through signoff sim"
+	@signoff sim $(CONFIG) flow --corner typical --out $(BUILD)/flow_sim \
+	  | scripts/report_line.sh flow setup_slack_ns hold_slack_ns route_violations
+
+# Route the logic once for its netlist
+$(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
+	@scripts/flow.sh
+
+## wake-gates  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
+wake-gates: build $(FLOW_NETLIST)
+	@echo "logic bank from $(FLOW_NETLIST)"
+	@python3 scripts/gates_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) $(GATES_DIR)/logic_bank_gates.spice
+	@echo "wake deck and configuration with the gate-level bank"
+	@sed 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' benches/wake.sp >$(GATES_DIR)/wake.sp
+	@grep -q 'logic_bank_gates.spice' $(GATES_DIR)/wake.sp || { echo "error: benches/wake.sp no longer includes the logic bank"; exit 1; }
+	@sed 's#^deck = "benches/wake.sp"#deck = "$(GATES_DIR)/wake.sp"#' $(CONFIG) >$(GATES_DIR)/rolling_ratio.toml
+	@grep -q '^deck = "$(GATES_DIR)/wake.sp"' $(GATES_DIR)/rolling_ratio.toml || { echo "error: $(CONFIG) has no wake bench deck"; exit 1; }
+	@echo "wake-up at typical with the gates"
+	@signoff sim $(GATES_DIR)/rolling_ratio.toml wake --corner typical -j 2 --out $(GATES_DIR)/sim \
+	  | scripts/report_line.sh wake wake_us ref_settle_us
