@@ -1,7 +1,8 @@
 # Stock flow of ratio_fsm and its gates in the wake bench
 
 FLOW_WORK := $(BUILD)/flow
-FLOW_NETLIST := $(FLOW_WORK)/results/ihp-sg13g2/ratio_fsm/base/6_final.v
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/ratio_fsm/base
+FLOW_NETLIST := $(FLOW_RESULTS)/6_final.v
 GATES_DIR := $(BUILD)/wake_gates
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -19,8 +20,9 @@ $(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
 
 ## wake-gates  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
 wake-gates: build $(FLOW_NETLIST)
-	@echo "logic bank from $(FLOW_NETLIST)"
-	@python3 scripts/gates_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) $(GATES_DIR)/logic_bank_gates.spice
+	@echo "logic bank from $(FLOW_NETLIST) and its extracted wires"
+	@python3 scripts/gates_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) $(GATES_DIR)/logic_bank_gates.spice \
+	  --spef $(FLOW_RESULTS)/6_final.spef
 	@echo "wake deck and configuration with the gate-level bank"
 	@sed 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' benches/wake.sp >$(GATES_DIR)/wake.sp
 	@grep -q 'logic_bank_gates.spice' $(GATES_DIR)/wake.sp || { echo "error: benches/wake.sp no longer includes the logic bank"; exit 1; }
