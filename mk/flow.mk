@@ -18,13 +18,17 @@ flow:
 $(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
 	@scripts/flow.sh
 
+# Relax the tolerances as the converter decks do
+# With reltol 1e-4 the gate-level deck stopped on a too small timestep at
+# the first phase edges at 1.3 and 1.8 V.
 ## wake-gates  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
 wake-gates: build $(FLOW_NETLIST)
 	@echo "logic bank from $(FLOW_NETLIST) and its extracted wires"
 	@python3 scripts/gates_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) $(GATES_DIR)/logic_bank_gates.spice \
 	  --spef $(FLOW_RESULTS)/6_final.spef
 	@echo "wake deck and configuration with the gate-level bank"
-	@sed 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' benches/wake.sp >$(GATES_DIR)/wake.sp
+	@sed -e 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' \
+	  -e '1a .options reltol=1e-3 trtol=1' benches/wake.sp >$(GATES_DIR)/wake.sp
 	@grep -q 'logic_bank_gates.spice' $(GATES_DIR)/wake.sp || { echo "error: benches/wake.sp no longer includes the logic bank"; exit 1; }
 	@sed 's#^deck = "benches/wake.sp"#deck = "$(GATES_DIR)/wake.sp"#' $(CONFIG) >$(GATES_DIR)/rolling_ratio.toml
 	@grep -q '^deck = "$(GATES_DIR)/wake.sp"' $(GATES_DIR)/rolling_ratio.toml || { echo "error: $(CONFIG) has no wake bench deck"; exit 1; }
