@@ -20,18 +20,20 @@ $(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
 
 # Relax the tolerances as the converter decks do
 # With reltol 1e-4 the gate-level deck stopped on a too small timestep at
-# the first phase edges at 1.3 and 1.8 V.
-## wake-gates  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
+# the first phase edges at 1.3 and 1.8 V, and with reltol 1e-3 and trtol 1
+# at 16.52 us on a node inside the logic. A 1 nS shunt at every node, as in
+# the start deck, holds the floating internal nodes of the gates.
+## wake-gates [VIN=1.8]  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
 wake-gates: build $(FLOW_NETLIST)
 	@echo "logic bank from $(FLOW_NETLIST) and its extracted wires"
 	@python3 scripts/gates_spice.py $(FLOW_NETLIST) $(STDCELL_SPICE) $(GATES_DIR)/logic_bank_gates.spice \
 	  --spef $(FLOW_RESULTS)/6_final.spef
 	@echo "wake deck and configuration with the gate-level bank"
 	@sed -e 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' \
-	  -e '1a .options reltol=1e-3 trtol=1' benches/wake.sp >$(GATES_DIR)/wake.sp
+	  -e '1a .options reltol=1e-3 trtol=1 rshunt=1e9' benches/wake.sp >$(GATES_DIR)/wake.sp
 	@grep -q 'logic_bank_gates.spice' $(GATES_DIR)/wake.sp || { echo "error: benches/wake.sp no longer includes the logic bank"; exit 1; }
 	@sed 's#^deck = "benches/wake.sp"#deck = "$(GATES_DIR)/wake.sp"#' $(CONFIG) >$(GATES_DIR)/rolling_ratio.toml
 	@grep -q '^deck = "$(GATES_DIR)/wake.sp"' $(GATES_DIR)/rolling_ratio.toml || { echo "error: $(CONFIG) has no wake bench deck"; exit 1; }
 	@echo "wake-up at typical with the gates"
-	@signoff sim $(GATES_DIR)/rolling_ratio.toml wake --corner typical -j 2 --out $(GATES_DIR)/sim \
+	@signoff sim $(GATES_DIR)/rolling_ratio.toml wake --corner typical --at vin=$(VIN) -j 1 --out $(GATES_DIR)/sim \
 	  | scripts/report_line.sh wake wake_us ref_settle_us

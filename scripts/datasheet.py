@@ -148,7 +148,7 @@ def wake_plot(report, png):
     time = [t * 1e6 for t in columns["time"]]
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     axes[0].plot(time, columns["v(en)"], label="EN")
-    axes[0].plot(time, [10 * (v - 0.55) for v in columns["v(xdut.vrefb)"]], label="10 x (VREFB - 0.55 V)")
+    axes[0].plot(time, columns["v(xdut.vrefb)"], label="VREFB")
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right", fontsize=8)
     axes[1].plot(time, columns["v(xdut.vhi)"], label="VHI")
@@ -205,7 +205,7 @@ def characteristics(rows):
     for label, names, bench, specification in items:
         present = [name for name in names if name in rows]
         if not present:
-            table.append((label, specification, "not run", "", "", "", netlist_of(bench)))
+            table.append((label, specification, "no value in the report", "", "", "", netlist_of(bench)))
             continue
         values = [value for name in present for _, value, _, _ in rows[name]]
         unit = rows[present[0]][0][2]
