@@ -2,6 +2,8 @@
 
 rolling-ratio is a switched-capacitor converter in IHP SG13G2 that feeds the LDO of a battery-less 2.4 GHz tag from its rectified input. It takes 1.2 to 3.3 V at VIN and holds VOUT between 1.35 and 2.5 V at 200 uA by choosing one of four series-parallel ratios (3/2, 1, 2/3 and 1/2) from three comparators on a divided copy of VIN. It has no output regulation loop and switches at the 1 MHz clock of the tag. Between bursts it sleeps with EN low.
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions, the electrical characteristics over the corners, the main curves and the output-voltage error budget. `make datasheet` writes it from the last sign-off run.
+
 The floating switch S5 between the two flying capacitors is what sets the design apart. Its gate is referred to the capacitor node B1 and lifted above it by a coupled edge, so S5 conducts well at a 1.2 V input where a gate swinging between capacitor nodes would get 0.6 V of drive.
 
 ## Block diagram
@@ -107,9 +109,15 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
 | `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
 | `make crossings` | runs each block's shortest bench at six corner crossings off the sign-off corners (`scripts/crossings.sh`) |
+| `make model` | runs the converter in each ratio, the trip and the wake benches at typical, fits the real-number model and prints its agreement with the transistors |
+| `make logic` | runs the logic bench and the reset test in Icarus (`make logic-bench`), then the stock flow (`make flow`) |
+| `make flow` | runs the stock OpenROAD flow on `ratio_fsm` at the slow and fast corners with a 5 % derate and prints slack and routing violations |
+| `make wake-gates VIN=1.8` | runs the wake bench at typical with the routed `ratio_fsm` as standard cells at transistor level |
+| `make datasheet` | writes `doc/datasheet.md` and `doc/wake_typ.png` from the last sign-off run in `build/signoff`, running `make test` first if there is none |
 | `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make help`, `make clean` | list the targets, remove `build/` |
 
-CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. `make sweep`, `make model`, `make logic` and `make datasheet` are not built yet and stand in `signoff/pending`.
+CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything.
 
 To run one bench yourself, name it and a corner, and set the bench's parameters with `--at`:
 
@@ -143,6 +151,9 @@ The converter and range benches wake the converter with the output preset near i
 | switch_body | | s3_ron_ohm, S3 in 1/2 at 2.91 V with its well on VIN |
 | s5_switch | | drive, on-resistance and off level of S5, and the residual after B1 rises under it |
 | core_switch (power_core.toml) | | on-resistance of S1 and S5 in the drawn core |
+| model | vin, iload | the model's fitted parameters, vout_model against vout_transistor, vout_error_mv (`scripts/model_bench.py`, a command bench) |
+| logic | | failures and reset_unknowns of `benches/logic/ratio_fsm_tb.sv` over the cases in `tests/cases/logic` (a command bench) |
+| flow | | setup_slack_ns, hold_slack_ns and route_violations of the stock flow (`scripts/flow.sh`, a command bench) |
 
 ## CPU time
 
@@ -176,9 +187,11 @@ The power core holds the eleven switches, the two flying capacitors, the fourtee
 | `cells/` | xschem leaf cells |
 | `spice/` | hand-written levels above the leaves: the top cell `rolling_ratio`, the banks and `power_core` |
 | `rtl/` | the ratio state machine |
+| `model/` | the real-number model of the converter and its testbench |
+| `flow/` | the stock flow's configuration, constraints and hooks for `ratio_fsm` |
 | `layout/` | the Magic script of the power core and its extraction script |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configurations, the copy of the locked limits, and the pending list |
 | `scripts/` | the measurement scripts of the benches, the corner-crossing script, the layout picture and the argument check of the make targets |
-| `tests/` | unit tests of the measurements and the planted faults |
-| `doc/` | review table, design notes and the layout picture |
+| `tests/` | unit tests of the measurements, the logic bench's cases (`tests/cases/logic`) and the planted faults |
+| `doc/` | datasheet, review table, design notes, the wake-up attempts and the pictures |
