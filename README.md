@@ -174,6 +174,17 @@ The times below are the sums over the run folders of run C (from each deck's sta
 | core_switch (`signoff/power_core.toml`) | 4 | 0.3 min | 0.1 min |
 | layout, DRC, LVS and extraction of the core | | about 1 min | |
 
+## Planted faults
+
+Each planted fault is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, rebuilds and runs against the row named below. A fault counts as caught when that row fails.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `small_coupling_cap` | the S5 shifter's coupling capacitor drawn 8 um square in place of 26 um | row `s5_drive` |
+| `swapped_centroid_unit` | one unit of the capacitor array's centroid pattern drawn as the other capacitor | LVS of `power_core` |
+| `one_sample_change` | the logic confirms a ratio change on one sample | row `logic_bench` |
+| `small_flying_caps` | both flying capacitors sized at 90 units in place of 120 in both views, as from a wrong MIM density | row `model_rout_3_2` (the model's output resistance in 3/2, at most 600 ohm) |
+
 ## Layout of the power core
 
 ![Power core layout](doc/power_core.png)
