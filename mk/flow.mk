@@ -18,11 +18,13 @@ flow:
 $(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
 	@scripts/flow.sh
 
-# Relax the tolerances as the converter decks do
+# Relax the tolerances as the converter decks do, and stop after the wake
 # With reltol 1e-4 the gate-level deck stopped on a too small timestep at
 # the first phase edges at 1.3 and 1.8 V, and with reltol 1e-3 and trtol 1
-# at 16.52 us on a node inside the logic. A 1 nS shunt at every node, as in
-# the start deck, holds the floating internal nodes of the gates.
+# at 16.52 us on a node inside the logic, after both wake-ups; a 1 nS shunt
+# at every node made it stop at 4.02 us. The copy therefore ends at 16.45 us,
+# after the second wake-up at about 16.03 us, and reads the reference's final
+# value at 16.4 us in place of 17.9 us.
 ## wake-gates [VIN=1.8]  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
 wake-gates: build $(FLOW_NETLIST)
 	@echo "logic bank from $(FLOW_NETLIST) and its extracted wires"
@@ -30,7 +32,10 @@ wake-gates: build $(FLOW_NETLIST)
 	  --spef $(FLOW_RESULTS)/6_final.spef
 	@echo "wake deck and configuration with the gate-level bank"
 	@sed -e 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' \
-	  -e '1a .options reltol=1e-3 trtol=1 rshunt=1e9' benches/wake.sp >$(GATES_DIR)/wake.sp
+	  -e '1a .options reltol=1e-3 trtol=1' -e 's/^tran 20n 18u$$/tran 20n 16.45u/' \
+	  -e 's/at=17.9u$$/at=16.4u/' benches/wake.sp >$(GATES_DIR)/wake.sp
+	@grep -q '^tran 20n 16.45u$$' $(GATES_DIR)/wake.sp && grep -q 'at=16.4u$$' $(GATES_DIR)/wake.sp \
+	  || { echo "error: the wake deck's stop time or final reference read moved"; exit 1; }
 	@grep -q 'logic_bank_gates.spice' $(GATES_DIR)/wake.sp || { echo "error: benches/wake.sp no longer includes the logic bank"; exit 1; }
 	@sed 's#^deck = "benches/wake.sp"#deck = "$(GATES_DIR)/wake.sp"#' $(CONFIG) >$(GATES_DIR)/rolling_ratio.toml
 	@grep -q '^deck = "$(GATES_DIR)/wake.sp"' $(GATES_DIR)/rolling_ratio.toml || { echo "error: $(CONFIG) has no wake bench deck"; exit 1; }
