@@ -1,0 +1,171 @@
+* Output and efficiency at one input of the sweep, settled from two output levels
+* The pin is held at {pin} in the ratio that an input arriving from below
+* (rising = 1) or from above (rising = 0) would have. The logic wakes at a
+* level where every comparator is clear of its hysteresis, then the source
+* moves to the pin target, so a target inside a hysteresis keeps the wake
+* ratio. The output and efficiency are taken where the net output current is
+* zero, interpolated between two windows at two output levels as in the range
+* bench, and the efficiency is the energy balance of both rails less the change
+* in stored energy. The post script prints nothing when the ratio code differs
+* from the expected one or the settled pin misses its target by over 10 mV.
+
+.include $ROOT/spice/rolling_ratio.spice
+.include $ROOT/spice/sense_bank.spice
+.include $ROOT/spice/logic_bank.spice
+.include $ROOT/spice/power_core.spice
+
+* Tolerances as in the converter bench, which gives the reasons: reltol 1e-3
+* for a run of a few CPU minutes, trtol 1 against stalls at the phase edges.
+.options reltol=1e-3 trtol=1
+
+* point of the sweep and nominal trips
+.param pin = 1.8
+.param rising = 1
+.param trip1 = 1.6
+.param trip2 = 2.4
+.param trip3 = 3.0
+.param hyst = 0.04
+.param clear = 0.04
+.param step_in = 0.06
+
+* expected ratio code of the direction
+.param fall1 = {trip1 - hyst}
+.param fall2 = {trip2 - hyst}
+.param fall3 = {trip3 - hyst}
+.param code0 = {rising > 0.5 ? (pin >= trip3 ? 3 : pin >= trip2 ? 2 : pin >= trip1 ? 1 : 0)
++ : (pin > fall3 ? 3 : pin > fall2 ? 2 : pin > fall1 ? 1 : 0)}
+
+* wake level between the trips of that code, clear of both hystereses
+* The wake level sits step_in below the target when rising and above it when
+* falling, and is clamped into the band where the code is unambiguous. Just
+* above a rising trip the clamp puts it above the target, which keeps the
+* same code because the target is then above the falling trip.
+.param wake_low = {code0 == 0 ? 1.2 : code0 == 1 ? trip1 + clear : code0 == 2 ? trip2 + clear : trip3 + clear}
+.param wake_high = {code0 == 0 ? fall1 - clear : code0 == 1 ? fall2 - clear
++ : code0 == 2 ? fall3 - clear : 3.3}
+.param target0 = {pin}
+.param approach = {min(max(rising > 0.5 ? pin - step_in : pin + step_in, wake_low), wake_high)}
+
+* ratio, output resistance and start voltages
+.param ratio0 = {code0 == 0 ? 1.5 : code0 == 1 ? 1 : code0 == 2 ? 2/3 : 0.5}
+.param rout0 = {code0 == 0 ? 520 : code0 == 1 ? 25 : code0 == 2 ? 280 : 200}
+.param vout0 = {ratio0*approach - iload*rout0}
+.param vcap0 = {code0 == 0 ? approach/2 : code0 == 1 ? approach : code0 == 2 ? approach/3 : approach/2}
+.param vstart = {vout0 < approach ? vout0 : approach}
+.param iprior = {ratio0*iload/0.9 + 30u}
+
+* test-set timing (us)
+.param wake = 2.5
+.param clamp_to = 3.6
+.param trim_from = 3.75
+.param trim_to = 5.75
+.param preset_from = 6
+.param preset_to = 7
+.param win1 = 8.75
+.param step_at = 14
+.param win2 = 16.75
+.param periods = 5
+* output step that moves the pin away from the trip behind it
+.param step_v = {rising > 0.5 ? -0.06 : 0.06}
+.csparam tstop = {(win2 + periods + 0.05)*1u}
+
+* always-on rail
+vvdd vdd 0 {vdd}
+
+* rectifier: open-circuit voltage behind 1 kohm, 10 nF at the pin
+vtarget target 0 pwl(0 {approach} {preset_from*1u} {approach} {preset_to*1u} {target0})
+rrect voc vin 1k
+cpin vin 0 10n
+vsense vin vin_ip 0
+
+* clock, enable and reference through their source resistance
+vclk clks 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+rclk clks clk 100
+ven ens 0 pwl(0 0 0.2u 0 0.202u {vdd})
+ren ens en 100
+vref refs 0 0.6
+rref refs vref 10k
+
+* output: 100 nF and the load
+vcout vout coutn 0
+cout coutn 0 100n
+vload vout vload 0
+iload vload 0 {iload}
+
+xdut vin_ip vout vdd 0 en clk vref rolling_ratio
+
+* test set: source trim
+* The open-circuit voltage is the pin target plus 1 kohm times the input current:
+* a prior estimate from the wake, then the average over the trim periods less the
+* ratio's share of the output capacitor current. It stays constant from then on,
+* so the windows see a plain 1 kohm source.
+hin iin 0 vsense 1k
+hcout icout 0 vcout 1k
+vwoken woken 0 pwl(0 0 {wake*1u - 0.1u} 0 {wake*1u + 0.1u} 1)
+vtrimming trimming 0 pwl(0 0 {trim_from*1u} 0 {trim_from*1u + 10n} 1 {trim_to*1u} 1 {trim_to*1u + 10n} 0)
+vtrimmed trimmed 0 pwl(0 0 {trim_to*1u + 10n} 0 {trim_to*1u + 0.11u} 1)
+btrimin 0 trimin i = 1e-9*v(trimming)*(v(iin) - {ratio0}*v(icout))/({(trim_to - trim_from)*1u})
+ctrimin trimin 0 1n
+btrimpin 0 trimpin i = 1e-9*v(trimming)*v(vin)/({(trim_to - trim_from)*1u})
+ctrimpin trimpin 0 1n
+btrimout 0 trimout i = 1e-9*v(trimming)*v(vout)/({(trim_to - trim_from)*1u})
+ctrimout trimout 0 1n
+btrimcout 0 trimcout i = 1e-9*v(trimming)*v(icout)/({(trim_to - trim_from)*1u})
+ctrimcout trimcout 0 1n
+brect voc 0 v = v(target) + (1 - v(trimmed))*{1k*iprior}*v(woken) + v(trimmed)*v(trimin)
+
+* test set: 2 ohm clamps on the pin and the output
+* Both clamps hold the pin on its wake level and the output near its balance until
+* the first cycles have charged the flying capacitors. Until the wake, VHI sits on
+* VIN and the output is held no higher than the input, because an output above the
+* input leaks into the pin through the PMOS wells, enough to move the first sample.
+* Ideal switches here stopped the transient on timestep too small.
+vholding holding 0 pwl(0 1 {clamp_to*1u} 1 {clamp_to*1u + 0.1u} 0 {preset_from*1u} 0
++ {preset_from*1u + 10n} 1 {preset_to*1u} 1 {preset_to*1u + 0.1u} 0)
+vlate late 0 pwl(0 0 {preset_from*1u - 0.5u} 0 {preset_from*1u - 0.4u} 1)
+vstartlevel startlevel 0 pwl(0 {vstart} {wake*1u} {vstart} {wake*1u + 0.2u} {vout0})
+bpin vin 0 i = v(holding)*(v(vin) - v(target))/2
+
+* test set: the output preset moves to its estimated balance at the hold
+* The estimate takes the output resistance from the trim periods, where the pin,
+* the output and the net output current are known. The source moves to the hold
+* target meanwhile.
+brout rout 0 v = min(max(({ratio0}*v(trimpin) - v(trimout))/max(v(trimcout)/1000 + {iload}, 20e-6), 0), 2000)
+bpreset vout 0 i = v(holding)*(v(vout) - (1 - v(late))*v(startlevel) - v(late)*({ratio0}*{target0} - {iload}*v(rout)))/2
+
+* test set: a charge step on the output between the windows
+istep vout 0 pwl(0 0 {step_at*1u} 0 {step_at*1u + 10n} {-step_v*100n/0.5u}
++ {step_at*1u + 0.5u} {-step_v*100n/0.5u} {step_at*1u + 0.51u} 0)
+
+* wake, windows and expected ratio code for the measurement
+vstage stage 0 pwl(0 0 {wake*1u} 0 {wake*1u + 1n} 1)
+vwindow window 0 pwl(0 0 {win1*1u} 0 {win1*1u + 1n} 1 {(win1 + periods)*1u} 1
++ {(win1 + periods)*1u + 1n} 0 {win2*1u} 0 {win2*1u + 1n} 2 {(win2 + periods)*1u} 2
++ {(win2 + periods)*1u + 1n} 0)
+vexpect expect 0 {code0}
+
+* sleep state
+* The operating point is solved with EN low from the pin, the output, VHI and the
+* flying capacitors. It failed at some corners and inputs until every node got a
+* 1 pA/V shunt. A start from 0 V instead leaves the sensing in a state that a long
+* sleep never has.
+.options rshunt=1e12
+.ic v(vin)={approach} v(xdut.vhi)={approach} v(vout)={vstart} v(coutn)={vstart}
++ v(xdut.t1)={vcap0} v(xdut.b1)=0 v(xdut.t2)={vcap0} v(xdut.b2)=0
+
+.control
+set num_threads=1
+
+save v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) i(vcout) v(xdut.vhi)
++ v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.r0) v(xdut.r1)
++ v(stage) v(window) v(target) v(expect) v(voc) v(rout)
+tran 20n $&tstop
+
+* record for the measurement scripts
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt v(vin) v(vout) v(vdd) i(vsense) i(vvdd) i(vload) i(vcout) v(xdut.vhi)
++ v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b2) v(xdut.r0) v(xdut.r1)
++ v(stage) v(window) v(target) v(expect) v(voc) v(rout)
+.endc
+.end
