@@ -29,9 +29,9 @@
 .param step_in = 0.06
 
 * expected ratio code of the direction
-.param fall1 = {trip1 - hyst}
-.param fall2 = {trip2 - hyst}
-.param fall3 = {trip3 - hyst}
+.param fall1 = {trip1-hyst}
+.param fall2 = {trip2-hyst}
+.param fall3 = {trip3-hyst}
 .param code0 = {rising > 0.5 ? (pin >= trip3 ? 3 : pin >= trip2 ? 2 : pin >= trip1 ? 1 : 0)
 + : (pin > fall3 ? 3 : pin > fall2 ? 2 : pin > fall1 ? 1 : 0)}
 
