@@ -65,8 +65,13 @@
 .param step_at = 14
 .param win2 = 16.75
 .param periods = 5
-* output step that moves the pin away from the trip behind it
-.param step_v = {rising > 0.5 ? -0.06 : 0.06}
+* output step that moves the pin away from the nearer edge of its ratio
+* The step moves the pin by up to 50 mV in the second window (ratio 1), which
+* would cross a trip 20 to 40 mV away. The ends of the input range count as
+* edges.
+.param edge_low = {code0 == 0 ? 1.2 : code0 == 1 ? fall1 : code0 == 2 ? fall2 : fall3}
+.param edge_high = {code0 == 0 ? trip1 : code0 == 1 ? trip2 : code0 == 2 ? trip3 : 3.3}
+.param step_v = {pin - edge_low < edge_high - pin ? 0.06 : -0.06}
 .csparam tstop = {(win2 + periods + 0.05)*1u}
 
 * always-on rail

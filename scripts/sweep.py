@@ -198,6 +198,22 @@ def run(args):
     return 0
 
 
+def replot(args):
+    path = os.path.join(args.out, "sweep.csv")
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except OSError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    if not rows or set(FIELDS) - set(rows[0]):
+        print(f"sweep: {path} is not a sweep table", file=sys.stderr)
+        return 1
+    plot(rows, args.trips, args.hysteresis, args.title,
+         os.path.join(args.out, "sweep_output.png"), os.path.join(args.out, "sweep_efficiency.png"))
+    return 0 if all(row["status"] == "ok" for row in rows) else 1
+
+
 def plot(rows, trips, hysteresis, title, output_png, efficiency_png):
     """Output and efficiency against the settled pin, both directions, limits drawn"""
     import matplotlib
@@ -218,11 +234,13 @@ def plot(rows, trips, hysteresis, title, output_png, efficiency_png):
         if lost:
             axes.plot([float(row["pin_target_v"]) for row in lost], [bottom + 0.02 * (top - bottom)] * len(lost),
                       "x", color="red", markersize=8, label="missing")
-        for level in limits[2]:
-            axes.axhline(level, color="red", linewidth=1)
-        for trip in trips:
-            axes.axvline(trip, color="gray", linewidth=0.8, linestyle=":")
-            axes.axvline(trip - hysteresis, color="gray", linewidth=0.8, linestyle="-.")
+        for index, level in enumerate(limits[2]):
+            axes.axhline(level, color="red", linewidth=1, label="specification" if index == 0 else None)
+        for index, trip in enumerate(trips):
+            axes.axvline(trip, color="gray", linewidth=0.8, linestyle=":",
+                         label="rising trips" if index == 0 else None)
+            axes.axvline(trip - hysteresis, color="gray", linewidth=0.8, linestyle="-.",
+                         label="falling trips" if index == 0 else None)
         axes.set_ylim(bottom, top)
         axes.set_xlim(1.15, 3.35)
         axes.set_xlabel("VIN at the pin (V)")
@@ -235,7 +253,6 @@ def plot(rows, trips, hysteresis, title, output_png, efficiency_png):
         plt.close(figure)
         print(f"wrote {png}")
 
-    # output window and efficiency line of the specification; trips dotted, falling trips dash-dot
     draw("vout_v", "VOUT at 200 uA (V)", (1.2, 2.6, WINDOW_V), output_png)
     draw("efficiency_pct", "efficiency (%)", (40.0, 100.0, (EFFICIENCY_MIN_PCT,)), efficiency_png)
 
@@ -253,11 +270,14 @@ def main(argv):
     parser.add_argument("--margin", type=float, default=0.02)
     parser.add_argument("--both-ways", action="store_true", help="run every grid point in both directions")
     parser.add_argument("--title", default="")
+    parser.add_argument("--replot", action="store_true", help="plot the folder's sweep.csv again and run nothing")
     parser.add_argument("signoff", nargs="*", help="signoff sim arguments for the corner, after --")
 
     args = parser.parse_args(argv[1:])
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if args.replot:
+        return replot(args)
     return run(args)
 
 

@@ -106,10 +106,12 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make layout` | draws the power core with Magic (`layout/power_core.tcl`), prints its size and extracts its netlist |
 | `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
 | `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
+| `make sweep CORNER=typ TEMP=85 JOBS=2` | runs the whole converter from 1.2 to 3.3 V in both directions at 200 uA and writes a table and two plots into `build/sweep` |
+| `make sweep-doc` | copies the plots of the typical sweep into `doc/` |
 | `make crossings` | runs each block's shortest bench at six corner crossings off the sign-off corners (`scripts/crossings.sh`) |
 | `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 
-CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. `make sweep`, `make model`, `make logic` and `make datasheet` are not built yet and stand in `signoff/pending`.
+CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. JOBS sets the cores of `make sweep` and defaults to `nproc`. `make model`, `make logic` and `make datasheet` are not built yet and stand in `signoff/pending`.
 
 To run one bench yourself, name it and a corner, and set the bench's parameters with `--at`:
 
@@ -130,6 +132,7 @@ The converter and range benches wake the converter with the output preset near i
 | Bench | Parameters | What it prints |
 |---|---|---|
 | converter | vin, iload, start_offset | vout, efficiency_pct or pq_uw, rout_ohm, drift_pct, vin_pin, ratio, vhi_margin_mv, dead_time_ns (`scripts/dead_time.py`), stress_v (`scripts/stress.py`) |
+| sweep | pin, rising, trip1 to trip3, hyst, iload | vout, efficiency_pct, vin_pin, ratio, rout_ohm, drift_pct, vhi_margin_mv at one point of `make sweep` |
 | range | hold 1 to 8, iload | the same as converter and vout_min, vout_max, efficiency_peak_pct; holds 1.2 V (2), below 1.6 V (3), below 2.4 V (4), below 3.0 V (5), 3.3 V (6), above 2.36 V (7), above 1.56 V (8), above 2.96 V (1) |
 | crossing | cross 1 to 6, iload | vin_peak, vhi_peak, vin_min, changes, vout_min, vout_max, switching_us, stress_v; crossings 1 to 3 step the source up across 1.6, 2.4 and 3.0 V, 4 to 6 down across 2.96, 2.36 and 1.56 V |
 | start | vin | startup_us, vin_min, vin_peak, stress_v from an empty pin and output (`scripts/start_time.py`) |
