@@ -58,6 +58,22 @@ def points(args):
     return rising, falling, shared
 
 
+def lines_by_pin(text):
+    """signoff's result line of each point, after the colon, by pin target"""
+    lines = {}
+    pattern = re.compile(rf"^{BENCH} \S+ (.*?): (.*)$")
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        where = dict(part.split("=", 1) for part in match[1].split() if "=" in part)
+        try:
+            lines[round(float(where["pin"]), 4)] = match[2]
+        except (KeyError, ValueError):
+            continue
+    return lines
+
+
 def folder_of(out, pin, rising):
     """Run folder of one point, found by its parameters in the folder name"""
     found = [path for path in glob.glob(os.path.join(out, "spec", BENCH, "*"))
@@ -77,6 +93,16 @@ def reason_of(folder, line):
     if line:
         return line
     return "no line from signoff for this point"
+
+
+def point_row(text, folder):
+    """Table entry of one point from its signoff line, missing without all four figures"""
+    figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?=,|$)", text))
+    if all(name in figures for name in ("vout", "efficiency_pct", "vin_pin", "ratio")):
+        return {"pin_settled_v": figures["vin_pin"], "ratio": figures["ratio"], "vout_v": figures["vout"],
+                "efficiency_pct": figures["efficiency_pct"], "status": "ok", "reason": "", "run_folder": folder}
+    return {"pin_settled_v": "", "ratio": "", "vout_v": "", "efficiency_pct": "",
+            "status": "missing", "reason": reason_of(folder, text), "run_folder": folder}
 
 
 def watch(out, total, label, done):
@@ -110,16 +136,7 @@ def simulate(args, label, rising, pins):
     with open(os.path.join(args.out, f"{label}.log"), "w") as handle:
         handle.write(result.stdout)
 
-    # collect figures by pin from signoff's lines
-    lines = {}
-    pattern = re.compile(rf"^{BENCH} \S+ (.*?): (.*)$")
-    for line in result.stdout.splitlines():
-        match = pattern.match(line)
-        if not match:
-            continue
-        where = dict(part.split("=", 1) for part in match[1].split() if "=" in part)
-        if "pin" in where:
-            lines[round(float(where["pin"]), 4)] = match[2]
+    lines = lines_by_pin(result.stdout)
     if not lines:
         print(result.stdout[-2000:])
         print(f"{label}: signoff sim exited {result.returncode} and printed no line for a point")
@@ -127,15 +144,7 @@ def simulate(args, label, rising, pins):
     found = {}
     for pin in pins:
         text = lines.get(round(pin, 4), "")
-        figures = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", text))
-        folder = folder_of(out, pin, rising)
-        if "vout" in figures and "efficiency_pct" in figures:
-            found[pin] = {"pin_settled_v": figures.get("vin_pin", ""), "ratio": figures.get("ratio", ""),
-                          "vout_v": figures["vout"], "efficiency_pct": figures["efficiency_pct"],
-                          "status": "ok", "reason": "", "run_folder": folder}
-        else:
-            found[pin] = {"pin_settled_v": "", "ratio": "", "vout_v": "", "efficiency_pct": "",
-                          "status": "missing", "reason": reason_of(folder, text), "run_folder": folder}
+        found[pin] = point_row(text, folder_of(out, pin, rising))
         row = found[pin]
         shown = f"vout {row['vout_v']} V, efficiency {row['efficiency_pct']} %" if row["status"] == "ok" \
             else f"missing, {row['reason']}"
