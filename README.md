@@ -86,7 +86,7 @@ The whole set is judged by `make test`, which leaves its table in `build/signoff
 
 ## Getting started
 
-You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Magic, netgen, KLayout, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which the project needs for every check. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something failed that is not.
+You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Magic, netgen, KLayout, Python 3 with Matplotlib for `make sweep` (`pip install matplotlib`), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which the project needs for every check. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something failed that is not.
 
 Two commands cover the daily work:
 
@@ -147,6 +147,27 @@ The converter and range benches wake the converter with the output preset near i
 | s5_switch | | drive, on-resistance and off level of S5, and the residual after B1 rises under it |
 | core_switch (power_core.toml) | | on-resistance of S1 and S5 in the drawn core |
 
+## Input sweep
+
+`make sweep` runs the sweep bench (`benches/sweep.sp`) at every 0.1 V of the pin from 1.2 to 3.3 V, 20 mV below each rising trip and 20 mV above each falling trip, where the output is at its extremes, all at 200 uA. Each point is settled from two output levels as in the converter and range benches. The bench wakes the converter at a level where every comparator is clear of its hysteresis, then moves the source to the pin target, from below for a rising input and from above for a falling one, so a point inside a hysteresis band keeps the ratio of its direction. It expects the ratio of the nominal trips (1.6, 2.4 and 3.0 V rising, 40 mV lower falling), which `scripts/sweep.py` passes as parameters, and a run that ends in another ratio prints nothing. Outside the hysteresis bands the ratio does not depend on the direction, so those grid points run once and are listed under both directions. `scripts/sweep.py --both-ways` runs them twice.
+
+The results go into `build/sweep/CORNER`, or `build/sweep/CORNER_TEMP` when TEMP is given:
+
+| File | Contents |
+|---|---|
+| sweep.csv | direction, pin_target_v, pin_settled_v, ratio, vout_v, efficiency_pct, status, reason, run_folder |
+| sweep_output.png | settled VOUT against the settled pin in both directions, with the 1.35 and 2.5 V limits and the trips |
+| sweep_efficiency.png | efficiency against the settled pin, with the 55 % limit and the trips |
+| rising.log, falling.log | output of each `signoff sim` |
+
+A point without figures has the status missing and the post script's reason, and it is drawn as a red cross at its pin target. `make sweep` then exits 1 after it has written the table and the plots.
+
+The plots below come from run S, `make sweep CORNER=typ JOBS=2` at commit 1df7d00 on 2026-12-23, ngspice on the extracted core with the sensing blocks and the logic as schematics. All 50 points were measured in 28 runs, which took 43.6 minutes of wall time and 83.0 CPU minutes (the sweep's own count over its child processes). The settled output stays between 1.4603 V (falling, 1/2 at 2.98 V) and 2.3773 V (rising, ratio 1 at 2.38 V), inside the specification's 1.35 to 2.5 V. Efficiency lies between 70.999 % (1/2 at 3.3 V) and 94.854 % (ratio 1 at 2.38 V), above the specification's 55 % at every point. The slow and fast sweeps have not been run.
+
+![Output voltage against input, typical](doc/sweep_output_typ.png)
+
+![Efficiency against input, typical](doc/sweep_efficiency_typ.png)
+
 ## CPU time
 
 The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run), within the 360 that a later machine with fewer cores allows, and 45 minutes of wall time. Its longest single run is the slow_cold start, 17.4 minutes.
@@ -182,6 +203,6 @@ The power core holds the eleven switches, the two flying capacitors, the fourtee
 | `layout/` | the Magic script of the power core and its extraction script |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configurations, the copy of the locked limits, and the pending list |
-| `scripts/` | the measurement scripts of the benches, the corner-crossing script, the layout picture and the argument check of the make targets |
+| `scripts/` | the measurement scripts of the benches, the input sweep, the corner-crossing script, the layout picture and the argument check of the make targets |
 | `tests/` | unit tests of the measurements and the planted faults |
-| `doc/` | review table, design notes and the layout picture |
+| `doc/` | review table, design notes, the layout picture and the plots of the typical input sweep |
