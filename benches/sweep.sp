@@ -29,6 +29,8 @@
 .param step_in = 0.06
 
 * expected ratio code of the direction
+* The falling levels are written without spaces because signoff's check that a
+* deck uses each parameter it is given reads only the first word after "=".
 .param fall1 = {trip1-hyst}
 .param fall2 = {trip2-hyst}
 .param fall3 = {trip3-hyst}
