@@ -88,7 +88,7 @@ The whole set is judged by `make test`, which leaves its table in `build/signoff
 
 ## Getting started
 
-You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Magic, netgen, KLayout, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which the project needs for every check. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something failed that is not.
+You need the tools of the `chip` machine image: ngspice 45 with its Icarus bridge, Icarus Verilog 13, xschem, Magic, netgen, KLayout, Python 3 with Matplotlib for `make sweep` (`pip install matplotlib`), GNU make, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which the project needs for every check. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and SIGNOFF FAIL that something failed that is not.
 
 Two commands cover the daily work:
 
@@ -108,6 +108,8 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make layout` | draws the power core with Magic (`layout/power_core.tcl`), prints its size and extracts its netlist |
 | `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
 | `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
+| `make sweep CORNER=typ TEMP=85 JOBS=2` | runs the whole converter from 1.2 to 3.3 V in both directions at 200 uA and writes a table and two plots into `build/sweep` |
+| `make sweep-doc` | copies the plots of the typical sweep into `doc/` |
 | `make crossings` | runs each block's shortest bench at six corner crossings off the sign-off corners (`scripts/crossings.sh`) |
 | `make model` | runs the converter in each ratio, the trip and the wake benches at typical, fits the real-number model and prints its agreement with the transistors |
 | `make logic` | runs the logic bench and the reset test in Icarus (`make logic-bench`), then the stock flow (`make flow`) |
@@ -117,7 +119,7 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make help`, `make clean` | list the targets, remove `build/` |
 
-CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything.
+CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. JOBS sets the cores of `make sweep` and defaults to `nproc`.
 
 To run one bench yourself, name it and a corner, and set the bench's parameters with `--at`:
 
@@ -138,6 +140,7 @@ The converter and range benches wake the converter with the output preset near i
 | Bench | Parameters | What it prints |
 |---|---|---|
 | converter | vin, iload, start_offset | vout, efficiency_pct or pq_uw, rout_ohm, drift_pct, vin_pin, ratio, vhi_margin_mv, dead_time_ns (`scripts/dead_time.py`), stress_v (`scripts/stress.py`) |
+| sweep | pin, rising, trip1 to trip3, hyst, iload | vout, efficiency_pct, vin_pin, ratio, rout_ohm, drift_pct, vhi_margin_mv at one point of `make sweep` |
 | range | hold 1 to 8, iload | the same as converter and vout_min, vout_max, efficiency_peak_pct; holds 1.2 V (2), below 1.6 V (3), below 2.4 V (4), below 3.0 V (5), 3.3 V (6), above 2.36 V (7), above 1.56 V (8), above 2.96 V (1) |
 | crossing | cross 1 to 6, iload | vin_peak, vhi_peak, vin_min, changes, vout_min, vout_max, switching_us, stress_v; crossings 1 to 3 step the source up across 1.6, 2.4 and 3.0 V, 4 to 6 down across 2.96, 2.36 and 1.56 V |
 | start | vin | startup_us, vin_min, vin_peak, stress_v from an empty pin and output (`scripts/start_time.py`) |
@@ -154,6 +157,27 @@ The converter and range benches wake the converter with the output preset near i
 | model | vin, iload | the model's fitted parameters, vout_model against vout_transistor, vout_error_mv (`scripts/model_bench.py`, a command bench) |
 | logic | | failures and reset_unknowns of `benches/logic/ratio_fsm_tb.sv` over the cases in `tests/cases/logic` (a command bench) |
 | flow | | setup_slack_ns, hold_slack_ns and route_violations of the stock flow (`scripts/flow.sh`, a command bench) |
+
+## Input sweep
+
+`make sweep` runs the sweep bench (`benches/sweep.sp`) at every 0.1 V of the pin from 1.2 to 3.3 V, 20 mV below each rising trip and 20 mV above each falling trip, where the output is at its extremes, all at 200 uA. Each point is settled from two output levels as in the converter and range benches. The bench wakes the converter at a level where every comparator is clear of its hysteresis, then moves the source to the pin target, from below for a rising input and from above for a falling one, so a point inside a hysteresis band keeps the ratio of its direction. It expects the ratio of the nominal trips (1.6, 2.4 and 3.0 V rising, 40 mV lower falling), which `scripts/sweep.py` passes as parameters, and a run that ends in another ratio prints nothing. Outside the hysteresis bands the ratio does not depend on the direction, so those grid points run once and are listed under both directions. `scripts/sweep.py --both-ways` runs them twice.
+
+The results go into `build/sweep/CORNER`, or `build/sweep/CORNER_TEMP` when TEMP is given:
+
+| File | Contents |
+|---|---|
+| sweep.csv | direction, pin_target_v, pin_settled_v, ratio, vout_v, efficiency_pct, status, reason, run_folder |
+| sweep_output.png | settled VOUT against the settled pin in both directions, with the 1.35 and 2.5 V limits and the trips |
+| sweep_efficiency.png | efficiency against the settled pin, with the 55 % limit and the trips |
+| rising.log, falling.log | output of each `signoff sim` |
+
+A point without figures has the status missing and the post script's reason, and it is drawn as a red cross at its pin target. `make sweep` then exits 1 after it has written the table and the plots.
+
+The plots below come from run S, `make sweep CORNER=typ JOBS=2` at commit 1df7d00 on 2026-12-23, ngspice on the extracted core with the sensing blocks and the logic as schematics. All 50 points were measured in 28 runs, which took 43.6 minutes of wall time and 83.0 CPU minutes (the sweep's own count over its child processes). The settled output stays between 1.4603 V (falling, 1/2 at 2.98 V) and 2.3773 V (rising, ratio 1 at 2.38 V), inside the specification's 1.35 to 2.5 V. Efficiency lies between 70.999 % (1/2 at 3.3 V) and 94.854 % (ratio 1 at 2.38 V), above the specification's 55 % at every point. The slow and fast sweeps have not been run.
+
+![Output voltage against input, typical](doc/sweep_output_typ.png)
+
+![Efficiency against input, typical](doc/sweep_efficiency_typ.png)
 
 ## CPU time
 
@@ -203,6 +227,6 @@ The power core holds the eleven switches, the two flying capacitors, the fourtee
 | `layout/` | the Magic script of the power core and its extraction script |
 | `benches/` | ngspice benches |
 | `signoff/` | sign-off configurations, the copy of the locked limits, and the pending list |
-| `scripts/` | the measurement scripts of the benches, the corner-crossing script, the layout picture and the argument check of the make targets |
+| `scripts/` | the measurement scripts of the benches, the model's fit, the input sweep, the datasheet writer, the stock flow, the corner-crossing script, the layout picture and the argument check of the make targets |
 | `tests/` | unit tests of the measurements, the logic bench's cases (`tests/cases/logic`) and the planted faults |
-| `doc/` | datasheet, review table, design notes, the wake-up attempts and the pictures |
+| `doc/` | datasheet, review table, design notes, the wake-up attempts, the layout picture and the plots of the input sweep |
