@@ -2,7 +2,7 @@
 
 JOBS ?= $(shell nproc)
 SWEEP_DIR = $(BUILD)/sweep/$(CORNER)$(if $(TEMP),_$(TEMP))
-SWEEP_DOC := doc/sweep_output_typ.png doc/sweep_efficiency_typ.png
+SWEEP_TAG = $(CORNER)$(if $(TEMP),_$(TEMP))
 
 .PHONY: sweep sweep-doc
 
@@ -15,12 +15,12 @@ sweep: check-args
 	  --title "$(CORNER)$(if $(TEMP), $(TEMP) C), 200 uA, extracted core, ngspice, $$(git describe --always --dirty)" \
 	  -- $$(scripts/check_args.sh --signoff "$(CORNER)" "" "" "$(TEMP)")
 
-## sweep-doc  copy the plots of the typical sweep to doc/
+## sweep-doc CORNER= [TEMP=]  copy the plots of that sweep to doc/
 sweep-doc:
-	@test -s $(BUILD)/sweep/typ/sweep.csv || { echo "error: run make sweep CORNER=typ first" >&2; exit 1; }
+	@test -s $(SWEEP_DIR)/sweep.csv || { echo "error: run make sweep CORNER=$(CORNER)$(if $(TEMP), TEMP=$(TEMP)) first" >&2; exit 1; }
 	@for name in output efficiency; do \
-	  png=$(BUILD)/sweep/typ/sweep_$$name.png; \
+	  png=$(SWEEP_DIR)/sweep_$$name.png; \
 	  size=$$(stat -c %s $$png) || exit 1; \
 	  test $$size -lt 102400 || { echo "error: $$png is $$size bytes, over 100 kB" >&2; exit 1; }; \
-	  cp $$png doc/sweep_$${name}_typ.png; echo "wrote doc/sweep_$${name}_typ.png"; \
+	  cp $$png doc/sweep_$${name}_$(SWEEP_TAG).png; echo "wrote doc/sweep_$${name}_$(SWEEP_TAG).png"; \
 	done

@@ -109,7 +109,7 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
 | `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
 | `make sweep CORNER=typ TEMP=85 JOBS=2` | runs the whole converter from 1.2 to 3.3 V in both directions at 200 uA and writes a table and two plots into `build/sweep` |
-| `make sweep-doc` | copies the plots of the typical sweep into `doc/` |
+| `make sweep-doc CORNER=typ [TEMP=85]` | copies the plots of that sweep into `doc/` |
 | `make crossings` | runs each block's shortest bench at six corner crossings off the sign-off corners (`scripts/crossings.sh`) |
 | `make model` | runs the converter in each ratio, the trip and the wake benches at typical, fits the real-number model and prints its agreement with the transistors |
 | `make logic` | runs the logic bench and the reset test in Icarus (`make logic-bench`), then the stock flow (`make flow`) |
