@@ -137,6 +137,14 @@ The figures in this section come from the phase generator's bench and copies of 
 
 **Ratio 1 resumed at the clock edge.** The latch that holds ratio 1's switches through the dead times was cleared only while the logic was held in reset. A run in ratio 1, a change to 2/3, and a change back to 1 inside the guard left it set, so S1 to S4, S8 and S9 closed at the CLK edge when the run resumed instead of one dead time later (case `ratio_one`). No other switch was closed at that moment, so nothing shorted. The latch is now cleared whenever the logic is not running.
 
+## Logic in the stock flow
+
+`scripts/flow.sh` runs the OpenROAD flow scripts on `ratio_fsm` for ihp-sg13g2 with the slow and fast Liberty corners, a 5 % derate and OR_SEED 7, from `flow/config.mk` and `flow/constraint.sdc`. PHA and PHB are clocks of their own that rise 15 ns after their CLK edge, below the least dead time of 17.3 ns found at fast_hot, and paths between them are false because each set reaches the outputs only while its own phase is high. CMP and CMPO are asynchronous, so they get a 20 ns maximum delay to the registers, which keeps the bits of one code together, and no hold check. EN is a false path.
+
+**The flow's own setup slack read 0.00 ns.** OpenSTA reports zero slack at a latch input that borrows time, and the phase latches `held_a` and `held_b` borrow by design. `flow/final_slack.tcl` lists every endpoint at each corner, skips latch inputs that pass, and takes the slack where the paths end, at the switch enables. A latch check that fails still counts. With the registered CMP the bench gave 12.66 ns of setup slack, 0.118 ns of hold slack and no routing violation (`signoff sim signoff/rolling_ratio.toml flow --corner typical`, routed gates). The flow takes about 5 CPU minutes.
+
+**Observations from the routed logic.** The rail selects VHIIN and VHIOUT move at the falling CLK edge, inside the dead time before PHB, because they follow the falling-edge copy of the monitor, and no phase switch moves there. Synthesis merged the latches of S10 and S11 in the PHA half, whose sets are always equal.
+
 ## Model
 
 The real-number model (`model/rolling_ratio_model.sv`) runs the product's `ratio_fsm` against comparators at the fitted trips and hysteresis and an output monitor on k VIN. Its power stage is averaged: the output current is (M VIN - VOUT) / R(M), the input current M times that plus Csw(M) VHI^2 f / VIN, and VDD draws Idd(M) while enabled. Switching starts a fitted driver delay after the first phase A. The model has no precharge path, so it starts with the output near its balance, as the efficiency benches do.
