@@ -18,13 +18,14 @@ flow:
 $(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
 	@scripts/flow.sh
 
-# Relax the tolerances as the converter decks do, and stop after the wake
-# With reltol 1e-4 the gate-level deck stopped on a too small timestep at
-# the first phase edges at 1.3 and 1.8 V, and with reltol 1e-3 and trtol 1
-# at 16.52 us on a node inside the logic, after both wake-ups; a 1 nS shunt
-# at every node made it stop at 4.02 us. The copy therefore ends at 16.45 us,
-# after the second wake-up at about 16.03 us, and reads the reference's final
-# value at 16.4 us in place of 17.9 us.
+# Shorten the steps into the edges, and stop after the second wake-up
+# At the configuration's tolerances the gate-level deck stopped on a too
+# small timestep at the first phase edges. With reltol 1e-3 and trtol 1 the
+# routed logic without the registered CMP got to 16.52 us, and with it to
+# 4.02 us only; gmin 1e-10 reached 5.52 us. A charge tolerance of 1e-16 with
+# trtol 1, as in the trip bench, runs through. The copy ends at 16.45 us,
+# after the second wake-up at about 16.03 us, and reads the reference's
+# final value at 16.4 us in place of 17.9 us.
 ## wake-gates [VIN=1.8]  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
 wake-gates: build $(FLOW_NETLIST)
 	@echo "logic bank from $(FLOW_NETLIST) and its extracted wires"
@@ -32,7 +33,7 @@ wake-gates: build $(FLOW_NETLIST)
 	  --spef $(FLOW_RESULTS)/6_final.spef
 	@echo "wake deck and configuration with the gate-level bank"
 	@sed -e 's#\$$ROOT/spice/logic_bank.spice#$$ROOT/$(GATES_DIR)/logic_bank_gates.spice#' \
-	  -e '1a .options reltol=1e-3 trtol=1' -e 's/^tran 20n 18u$$/tran 20n 16.45u/' \
+	  -e '1a .options chgtol=1e-16 trtol=1' -e 's/^tran 20n 18u$$/tran 20n 16.45u/' \
 	  -e 's/at=17.9u$$/at=16.4u/' benches/wake.sp >$(GATES_DIR)/wake.sp
 	@grep -q '^tran 20n 16.45u$$' $(GATES_DIR)/wake.sp && grep -q 'at=16.4u$$' $(GATES_DIR)/wake.sp \
 	  || { echo "error: the wake deck's stop time or final reference read moved"; exit 1; }
