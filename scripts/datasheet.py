@@ -357,9 +357,9 @@ def write(report, run, out, png):
     add("")
     add("## Curves")
     add("")
-    add("Output voltage and efficiency against the input, rising and falling through every trip, at 200 uA. These "
-        "plots are committed with `make sweep`, which wrote them; the run that made them is named in the README's "
-        "sweep section.")
+    add("Output voltage and efficiency against the input, rising and falling through every trip, at 200 uA, at "
+        "typical and at slow, 85 C. `make sweep` drew these plots on the extracted core, and `make sweep-doc` copied "
+        "them here; the README's input sweep section names their runs (S and T).")
     add("")
     for name in sorted(glob.glob(os.path.join(ROOT, "doc", "sweep_*.png"))):
         add(f"![{os.path.basename(name)}]({os.path.basename(name)})")

@@ -173,11 +173,17 @@ The results go into `build/sweep/CORNER`, or `build/sweep/CORNER_TEMP` when TEMP
 
 A point without figures has the status missing and the post script's reason, and it is drawn as a red cross at its pin target. `make sweep` then exits 1 after it has written the table and the plots.
 
-The plots below come from run S, `make sweep CORNER=typ JOBS=2` at commit 1df7d00 on 2026-12-23, ngspice on the extracted core with the sensing blocks and the logic as schematics. All 50 points were measured in 28 runs, which took 43.6 minutes of wall time and 83.0 CPU minutes (the sweep's own count over its child processes). The settled output stays between 1.4603 V (falling, 1/2 at 2.98 V) and 2.3773 V (rising, ratio 1 at 2.38 V), inside the specification's 1.35 to 2.5 V. Efficiency lies between 70.999 % (1/2 at 3.3 V) and 94.854 % (ratio 1 at 2.38 V), above the specification's 55 % at every point. The slow and fast sweeps have not been run.
+The plots below come from run S, `make sweep CORNER=typ JOBS=2` at commit 1df7d00 on 2026-12-23, ngspice on the extracted core with the sensing blocks and the logic as schematics. All 50 points were measured in 28 runs, which took 43.6 minutes of wall time and 83.0 CPU minutes (the sweep's own count over its child processes). The settled output stays between 1.4603 V (falling, 1/2 at 2.98 V) and 2.3773 V (rising, ratio 1 at 2.38 V), inside the specification's 1.35 to 2.5 V. Efficiency lies between 70.999 % (1/2 at 3.3 V) and 94.854 % (ratio 1 at 2.38 V), above the specification's 55 % at every point. 
+
+Run T is `make sweep CORNER=slow TEMP=85 JOBS=6` at commit 5ae899f on 2026-12-23, at the slow_hot corner (ss, VDD 1.08 V, 85 C) on the same netlists, with the comparators registered on the falling CLK edge. All 50 points were measured in 17.1 minutes of wall time and 81.4 CPU minutes. The output stays between 1.4592 V (falling, 1/2 at 2.98 V) and 2.3766 V (rising, ratio 1 at 2.38 V), and efficiency between 71.58 % (1/2 at 3.3 V) and 95.35 % (ratio 1 at 2.38 V). At 1.3, 1.8, 2.6 and 3.2 V it gives 1.8516, 1.7960, 1.6862 and 1.5711 V at 83.5, 94.8, 77.1 and 72.0 %. The fast sweep has not been run.
 
 ![Output voltage against input, typical](doc/sweep_output_typ.png)
 
 ![Efficiency against input, typical](doc/sweep_efficiency_typ.png)
+
+![Output voltage against input, slow, 85 C](doc/sweep_output_slow_85.png)
+
+![Efficiency against input, slow, 85 C](doc/sweep_efficiency_slow_85.png)
 
 ## CPU time
 
