@@ -25,7 +25,8 @@ $(FLOW_NETLIST): rtl/ratio_fsm.sv $(wildcard flow/*) scripts/flow.sh
 # 4.02 us only; gmin 1e-10 reached 5.52 us. A charge tolerance of 1e-16 with
 # trtol 1, as in the trip bench, runs through. The copy ends at 16.45 us,
 # after the second wake-up at about 16.03 us, and reads the reference's
-# final value at 16.4 us in place of 17.9 us.
+# final value at 16.4 us in place of 17.9 us. The run takes 20 to 40
+# minutes, beyond the 30 that signoff allows a run by default.
 ## wake-gates [VIN=1.8]  runs the wake bench at typical with the routed ratio_fsm as transistor-level cells
 wake-gates: build $(FLOW_NETLIST)
 	@echo "logic bank from $(FLOW_NETLIST) and its extracted wires"
@@ -38,7 +39,7 @@ wake-gates: build $(FLOW_NETLIST)
 	@grep -q '^tran 20n 16.45u$$' $(GATES_DIR)/wake.sp && grep -q 'at=16.4u$$' $(GATES_DIR)/wake.sp \
 	  || { echo "error: the wake deck's stop time or final reference read moved"; exit 1; }
 	@grep -q 'logic_bank_gates.spice' $(GATES_DIR)/wake.sp || { echo "error: benches/wake.sp no longer includes the logic bank"; exit 1; }
-	@sed 's#^deck = "benches/wake.sp"#deck = "$(GATES_DIR)/wake.sp"#' $(CONFIG) >$(GATES_DIR)/rolling_ratio.toml
+	@sed 's#^deck = "benches/wake.sp"#deck = "$(GATES_DIR)/wake.sp"\nminutes = 90#' $(CONFIG) >$(GATES_DIR)/rolling_ratio.toml
 	@grep -q '^deck = "$(GATES_DIR)/wake.sp"' $(GATES_DIR)/rolling_ratio.toml || { echo "error: $(CONFIG) has no wake bench deck"; exit 1; }
 	@echo "wake-up at typical with the gates"
 	@signoff sim $(GATES_DIR)/rolling_ratio.toml wake --corner typical --at vin=$(VIN) -j 1 --out $(GATES_DIR)/sim \
