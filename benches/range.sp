@@ -38,7 +38,11 @@
 * test-set timing (us)
 .param wake = 2.5
 .param clamp_to = 3.6
-.param trim_from = 3.75
+* The trim averages one period only, from 4.75 us, because the first period
+* after the clamps let go carries the flying capacitors' settling: at
+* slow_cold it drew 198 uA against 122 uA after it, which set the pin 27 mV
+* above its target at hold 1.
+.param trim_from = 4.75
 .param trim_to = 5.75
 .param preset_from = 6
 .param preset_to = 7

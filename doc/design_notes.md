@@ -56,6 +56,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **The switch_body row stopped a CI run.** A CI run of an earlier state of this work ended with exit code 2 after 1917 s, because `signoff` reported an error, not a miss, for `switch_body_ron`: the corners set VDD, and the deck of a lone switch never uses it. The row now gives its reason (the bench holds S3 alone, with no VDD supply), and run C of the README ran it at every corner.
 
+**Hold 1 at slow_cold printed no figure after the comparators were registered.** In the first clean-clone run with CMP registered on the falling edge, the range bench at slow_cold and hold 1 settled its pin at 3.0122 V against 2.985 V. The source trim averaged the first two periods after the clamps let go, and the first of them carried the flying capacitors' settling: 198 uA of input current against 122 uA in the next period, so the trim set the source 27 mV high. The range bench now trims over the second period alone. Hold 1 then gave 1.4665 V with its pin at 2.9901 V at slow_cold, hold 4 2.3771 V, and hold 1 at fast_hot 1.4602 V (`signoff sim signoff/rolling_ratio.toml range --corner slow_cold --at iload=0.0002 --at hold=1,4`, and fast_hot at hold 1, extracted core).
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
