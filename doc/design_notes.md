@@ -145,6 +145,8 @@ The figures in this section come from the phase generator's bench and copies of 
 
 **The flow's own setup slack read 0.00 ns.** OpenSTA reports zero slack at a latch input that borrows time, and the phase latches `held_a` and `held_b` borrow by design. `flow/final_slack.tcl` lists every endpoint at each corner, skips latch inputs that pass, and takes the slack where the paths end, at the switch enables. A latch check that fails still counts. With the registered CMP the bench gave 12.66 ns of setup slack, 0.118 ns of hold slack and no routing violation (`signoff sim signoff/rolling_ratio.toml flow --corner typical`, routed gates). The flow takes about 5 CPU minutes.
 
+**The routed logic in the wake bench.** `make wake-gates` converts the routed netlist of `ratio_fsm` (257 kit standard cells) with `scripts/gates_spice.py` into SPICE with the cells' transistor netlists and the 258 routed wires as capacitances, and runs the wake bench with it in place of the co-simulation. At the configuration's tolerances and at reltol 1e-3 with trtol 1 the deck stopped on a too small timestep at the first phase edges, at 4.02 us inside the logic, and gmin 1e-10 reached 5.52 us. A charge tolerance of 1e-16 with trtol 1, as in the trip bench, runs through, and the copy ends at 16.45 us, after the second wake-up. At typical and 1.8 V the gates woke in the right ratio in 2.0328 us (EN before an edge) and 3.0227 us (EN after an edge), 1.0 ns later than the co-simulation's 2.0318 and 3.0217 us, with the reference settled in 0.658 us (`make wake-gates`, 34 minutes of wall time, extracted core with the sensing blocks as schematics).
+
 **Observations from the routed logic.** The rail selects VHIIN and VHIOUT move at the falling CLK edge, inside the dead time before PHB, because they follow the falling-edge copy of the monitor, and no phase switch moves there. Synthesis merged the latches of S10 and S11 in the PHA half, whose sets are always equal.
 
 ## Model
