@@ -54,7 +54,7 @@ def read_values(path):
 def run_figures(report, bench, folder):
     """'name = number' lines of one run's logs"""
     figures = {}
-    paths = [os.path.join(report, "spec", bench, folder, name) for name in ("run.log", "command.log")]
+    paths = [os.path.join(report, "spec", bench, folder, name) for name in ("run.log", "post.log", "command.log")]
     found = [path for path in paths if os.path.exists(path)]
     if not found:
         raise DatasheetError(f"no log of {bench} in {os.path.join(report, 'spec', bench, folder)}")

@@ -40,12 +40,12 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 ## Results
 
-Every figure below comes from ngspice with the kit's models. None comes from the model, which is not built yet. Two kinds of netlist are used, named in the last column:
+Every figure below comes from ngspice with the kit's models, except the model's agreement, which compares the model with the transistors, and the logic's rows, which come from Icarus and the stock flow. Two kinds of netlist are used, named in the last column:
 
 - **extracted core**: the whole-converter benches (converter, range, crossing, start, sleep, wake, powerdown) run the drawn and extracted power core with the sensing blocks and the logic as schematics with estimated wire loads. `signoff` labels these rows "on the schematic" because the sensing blocks are schematics.
 - **schematic**: the block benches (trip, buffer_loop, vout_monitor, precharge, switch_body, s5_switch).
 
-Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23: `signoff run` of both configurations at the four corners, with 30 mismatch samples at typical for the trip and monitor rows. It took 45 minutes of wall time on 8 cores and exited 0 with SIGNOFF OPEN, every failure being on the pending list.
+Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23: `signoff run` of both configurations at the four corners, with 30 mismatch samples at typical for the trip and monitor rows. It took 45 minutes of wall time on 8 cores and exited 0 with SIGNOFF OPEN, every failure being on the pending list. Run D is `.ci/run` on a clean clone of commit 4bcfe47 on 2026-12-23, with the model, the logic bench, the stock flow and the registered comparators. Its `make test` exited 0 with SIGNOFF OPEN in 74 minutes of wall time and 394.5 CPU minutes (`time` of the run; a gate-level wake run of 34 minutes overlapped its first minutes). Every figure that both runs give is the same in run D as in run C, except the hold 1 output at slow_cold, 1.4665 V, after the range bench's trim change. Its last step, `make datasheet`, stopped because the datasheet writer did not read the converter's post log; the writer now reads it, and `doc/datasheet.md` was written from run D's report.
 
 | Figure | Specification | Result | Run, netlist |
 |---|---|---|---|
@@ -81,6 +81,10 @@ Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23: `signoff ru
 | S3 with body effect, 1/2 at 2.91 V, well on VIN | at most 150 ohm (project row) | 110.9 ohm (slow_cold) | C, schematic |
 | S1 and S5 in the drawn core at a 1.2 V input | at most 150 and 40 ohm (project rows) | 114.7 ohm (slow_cold), 31.7 ohm (slow_hot) | C, extracted core alone (`core_switch`) |
 | Output monitor thresholds, corners and 3 sigma | within 2 % | -0.86 to +1.72 % | C, schematic |
+| Model against transistors, output at 1.8 V and 200 uA, typical | at most 30 mV | 0.895 mV (model 1.7957 V, transistors 1.7966 V) | D, model fitted to the extracted core |
+| Model's output resistance in 3/2, typical | at most 600 ohm (project row) | 500.3 ohm | D, extracted core |
+| Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | D, RTL in Icarus |
+| Routed logic: worst setup and hold slack, slow and fast, 5 % derate; routing violations | at least 0 ns; 0 | 12.66 ns, 0.118 ns; 0 | D, stock flow |
 
 The locked rows "lowest" and "highest output over the input range" run the range bench at its default hold, hold 1; the project rows `output_max_hold`, `output_min_holds` and `output_max_holds` carry the other holds. The range and crossing runs report that their operating point converged only through ngspice's transient fallback; the benches then read only settled windows after the output preset is released.
 
@@ -187,7 +191,7 @@ Run T is `make sweep CORNER=slow TEMP=85 JOBS=6` at commit 5ae899f on 2026-12-23
 
 ## CPU time
 
-The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run), within the 360 that a later machine with fewer cores allows, and 45 minutes of wall time. Its longest single run is the slow_cold start, 17.4 minutes.
+The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run) and 45 minutes of wall time. Run D took 394.5 CPU minutes and 74 minutes, over the 360 CPU minutes that a later machine with fewer cores allows: the model bench and its planted fault add two runs of about 17 CPU minutes each, and the model's fault runs after the slow_cold start, which sets the wall time. Its longest single run is the slow_cold start, 17.4 minutes.
 
 | Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
