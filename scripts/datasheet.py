@@ -16,6 +16,8 @@ import re
 import subprocess
 import sys
 
+from model_bench import figures_in
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOAD = 200e-6
 WINDOW = (1.35, 2.5)
@@ -23,7 +25,6 @@ CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
 RATIOS = {"3/2": 1.5, "1": 1.0, "2/3": 2.0 / 3.0, "1/2": 0.5}
 CONVERTER_INPUTS = {"3/2": "1.3", "1": "1.8", "2/3": "2.6", "1/2": "3.2"}
 WHOLE_CONVERTER = {"converter", "range", "crossing", "start", "sleep", "wake", "powerdown"}
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 class DatasheetError(Exception):
@@ -60,10 +61,7 @@ def run_figures(report, bench, folder):
         raise DatasheetError(f"no log of {bench} in {os.path.join(report, 'spec', bench, folder)}")
     for path in found:
         with open(path, errors="replace") as handle:
-            for line in handle:
-                match = FIGURE.match(line)
-                if match:
-                    figures[match.group(1)] = float(match.group(2))
+            figures.update(figures_in(handle.read()))
     return figures
 
 

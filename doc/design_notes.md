@@ -58,6 +58,12 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **Hold 1 at slow_cold printed no figure after the comparators were registered.** In the first clean-clone run with CMP registered on the falling edge, the range bench at slow_cold and hold 1 settled its pin at 3.0122 V against 2.985 V. The source trim averaged the first two periods after the clamps let go, and the first of them carried the flying capacitors' settling: 198 uA of input current against 122 uA in the next period, so the trim set the source 27 mV high. The range bench now trims over the second period alone. Hold 1 then gave 1.4665 V with its pin at 2.9901 V at slow_cold, hold 4 2.3771 V, and hold 1 at fast_hot 1.4602 V (`signoff sim signoff/rolling_ratio.toml range --corner slow_cold --at iload=0.0002 --at hold=1,4`, and fast_hot at hold 1, extracted core).
 
+**The sweep lost its rising 1.6 V point.** In the first typical sweep the 60 mV output step between the two windows pulled the pin down by about 50 mV in ratio 1, across the 1.56 V falling trip, and the second window ran in 3/2, so the bench printed no figure. The sweep bench now steps the output away from the nearer edge of its ratio, and the whole sweep then measured all 50 points (run S, `make sweep CORNER=typ`, extracted core).
+
+**The same trim window sits in the converter, crossing and sweep decks.** They also trim the source over 3.75 to 5.75 us, from just after the clamps let go. They met every row in run D, so they were left as they are, but a pin that misses its 10 mV tolerance in one of them will most likely have the same cause as hold 1 above, and the same fix.
+
+**The first datasheet stopped on a missing figure.** `scripts/datasheet.py` read each run's `run.log`, but `signoff` writes a post script's figures to `post.log`, so the converter's rout_ohm was not found at the end of run D. The writer now reads both and takes its figure parser from `scripts/model_bench.py`.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
