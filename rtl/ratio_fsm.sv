@@ -26,10 +26,11 @@ module ratio_fsm (
   localparam logic [1:0] RATIO_2_3 = 2'b10;
   localparam logic [1:0] RATIO_1_2 = 2'b11;
 
-  localparam logic [1:0] IDLE      = 2'd0;
-  localparam logic [1:0] PRECHARGE = 2'd1;
-  localparam logic [1:0] RUN       = 2'd2;
-  localparam logic [1:0] GUARD     = 2'd3;
+  localparam logic [2:0] IDLE      = 3'd4;
+  localparam logic [2:0] SEARCH    = 3'd5;
+  localparam logic [2:0] PRECHARGE = 3'd1;
+  localparam logic [2:0] RUN       = 3'd2;
+  localparam logic [2:0] GUARD     = 3'd3;
 
   // Switch sets, S11 on the left
   localparam logic [11:1] SET_A_3_2 = 11'b0_0_1_0_0_0_1_0_0_0_1;
@@ -73,22 +74,62 @@ module ratio_fsm (
   // 2.4 V trip one comparator edge moves both ratio bits, so a raw code
   // caught at a rising edge could decode to 3/2 or 1/2. Every register
   // reads this one copy, taken on the falling edge, which leaves half a
-  // period for a marginal flop to resolve.
+  // period for a marginal flop to resolve. en_fall counts the falling edges
+  // since EN rose: a code taken before the second one can come from
+  // comparators that have not settled, and such codes are often valid.
   logic [3:1] cmp_q;
-  logic cmpo_q;
-  logic vin_compare;
-  logic vin_compare_q;
+  logic [3:1] cmp_prev;
+  logic [2:0] en_fall;
+  logic       cmpo_q;
+  logic       vin_compare;
+  logic       vin_compare_q;
 
   always_ff @(negedge clk or negedge en)
     if (!en) begin
       cmp_q         <= '0;
+      cmp_prev      <= '0;
+      en_fall       <= '0;
       cmpo_q        <= 1'b0;
       vin_compare_q <= 1'b0;
     end else begin
       cmp_q         <= cmp;
+      cmp_prev      <= cmp_q;
+      en_fall       <= {en_fall[1:0], 1'b1};
       cmpo_q        <= cmpo;
       vin_compare_q <= vin_compare;
     end
+
+  // Register the monitor on the rising edge too
+  // The wake search takes one comparison every half period, and a guard
+  // compares VOUT with VIN in the half it does not use.
+  logic cmpo_r;
+  logic vin_compare_r;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) begin
+      cmpo_r        <= 1'b0;
+      vin_compare_r <= 1'b0;
+    end else begin
+      cmpo_r        <= cmpo;
+      vin_compare_r <= vin_compare;
+    end
+
+  // Tell the two halves of a period apart
+  // toggle_r flips on every rising edge and toggle_f copies it on every
+  // falling edge, so they differ while CLK is high.
+  logic toggle_r;
+  logic toggle_f;
+  logic high_half;
+
+  always_ff @(posedge clk or negedge en)
+    if (!en) toggle_r <= 1'b0;
+    else     toggle_r <= !toggle_r;
+
+  always_ff @(negedge clk or negedge en)
+    if (!en) toggle_f <= 1'b0;
+    else     toggle_f <= toggle_r;
+
+  assign high_half = toggle_r != toggle_f;
 
   // Decode the thermometer code
   logic       sample_valid;
@@ -108,16 +149,113 @@ module ratio_fsm (
     endcase
   end
 
-  // Choose the ratio and the mode
-  // The first valid sample sets the ratio. The output must then be within
-  // 20 % of the lower of VIN and the ratio times VIN, or the precharge fills
-  // it first. The margin is wide because the pin rises by up to 16 % while
-  // the tag sleeps and the converter draws nothing. A change to a lower ratio keeps every switch open until the
-  // output is below the new ratio times VIN, so the converter never runs
-  // backwards into the pin.
-  logic [1:0] mode;
-  logic       swap;
+  // Choose the first ratio at a wake
+  // The pin moves while the tag sleeps, so the sampled ratio may run the
+  // converter backwards (VOUT above k VIN) or need a precharge (VOUT below
+  // 0.8 k VIN). Three monitor comparisons, half a period apart, pick the
+  // ratio nearest to the sample whose window holds VOUT:
+  //   first   VOUT above k VIN of the sample (above VIN in 3/2)
+  //   second  above: the next higher ratio's check; below: 0.8 k VIN
+  //   third   the one check the second leaves open
+  // Where no neighbour qualifies, the sampled ratio holds in a guard (VOUT
+  // above it) or precharges (VOUT below it).
+  // The first is taken at the falling edge before the decision edge, the
+  // second at that edge and the third half a period later, and switching
+  // starts at the next rising edge. The monitor has no 3/2 threshold, so
+  // 3/2 is judged against 0.8 VIN, the lower of VIN and 1.5 VIN.
+  logic [2:0] mode;
   logic [1:0] ratio_q;
+  logic       first_q;
+  logic       rail_out;
+  logic       wake_ready;
+
+  assign wake_ready = en_fall[2] && sample_valid && cmp_q == cmp_prev;
+
+  // Monitor selection as {k code, derated}
+  localparam logic [2:0] CHECK_1     = {RATIO_1,   1'b0};
+  localparam logic [2:0] CHECK_1_D   = {RATIO_1,   1'b1};
+  localparam logic [2:0] CHECK_2_3   = {RATIO_2_3, 1'b0};
+  localparam logic [2:0] CHECK_2_3_D = {RATIO_2_3, 1'b1};
+  localparam logic [2:0] CHECK_1_2   = {RATIO_1_2, 1'b0};
+  localparam logic [2:0] CHECK_1_2_D = {RATIO_1_2, 1'b1};
+
+  function automatic logic [2:0] first_check(input logic [1:0] code);
+    case (code)
+      RATIO_3_2: first_check = CHECK_1;
+      RATIO_1:   first_check = CHECK_1;
+      RATIO_2_3: first_check = CHECK_2_3;
+      default:   first_check = CHECK_1_2;
+    endcase
+  endfunction
+
+  function automatic logic [2:0] second_check(input logic [1:0] code, input logic above);
+    case (code)
+      RATIO_3_2: second_check = CHECK_1_D;
+      RATIO_1:   second_check = above ? CHECK_1 : CHECK_1_D;
+      RATIO_2_3: second_check = above ? CHECK_1 : CHECK_2_3_D;
+      default:   second_check = above ? CHECK_2_3_D : CHECK_1_2_D;
+    endcase
+  endfunction
+
+  function automatic logic [2:0] third_check(input logic [1:0] code, input logic above,
+                                             input logic second);
+    third_check = CHECK_1;
+    case (code)
+      RATIO_1:   if (!above && !second) third_check = CHECK_2_3_D;
+      RATIO_2_3: if (above && !second)  third_check = CHECK_1_D;
+                 else if (!above && !second) third_check = CHECK_1_2_D;
+      RATIO_1_2: if (above && second)   third_check = CHECK_2_3;
+      default: ;
+    endcase
+  endfunction
+
+  // Outcome of the search as {mode, ratio, rail on VOUT}
+  logic [2:0] wake_mode;
+  logic [1:0] wake_ratio;
+  logic       wake_rail;
+
+  always_comb begin
+    wake_mode  = RUN;
+    wake_ratio = ratio_q;
+    wake_rail  = 1'b0;
+    case (ratio_q)
+      RATIO_3_2: begin
+        wake_rail = cmpo_q;
+        if (!cmpo_r) begin
+          wake_mode = PRECHARGE;
+          wake_rail = 1'b0;
+        end
+      end
+      RATIO_1:
+        if (first_q) begin
+          wake_ratio = RATIO_3_2;
+          wake_rail  = 1'b1;
+        end else if (!cmpo_r) begin
+          if (cmpo_q) wake_ratio = RATIO_2_3;
+          else        wake_mode  = PRECHARGE;
+        end
+      RATIO_2_3:
+        if (first_q && cmpo_r) begin
+          wake_mode = GUARD;
+          wake_rail = 1'b1;
+        end else if (first_q) begin
+          if (cmpo_q) wake_ratio = RATIO_1;
+          else        wake_mode  = GUARD;
+        end else if (!cmpo_r) begin
+          if (cmpo_q) wake_ratio = RATIO_1_2;
+          else        wake_mode  = PRECHARGE;
+        end
+      default:
+        if (first_q && cmpo_r && !cmpo_q) wake_ratio = RATIO_2_3;
+        else if (first_q)                 wake_mode  = GUARD;
+        else if (!cmpo_r)                 wake_mode  = PRECHARGE;
+    endcase
+  end
+
+  // Choose the ratio and the mode
+  // After the wake a change to a lower ratio keeps every switch open until
+  // the output is below the new ratio times VIN, so the converter never
+  // runs backwards into the pin.
   logic       last_valid;
   logic [1:0] last_ratio;
   logic       confirmed;
@@ -128,71 +266,86 @@ module ratio_fsm (
   always_ff @(posedge clk or negedge live)
     if (!live) begin
       mode       <= IDLE;
-      swap       <= 1'b0;
       ratio_q    <= RATIO_3_2;
+      first_q    <= 1'b0;
+      rail_out   <= 1'b0;
       last_valid <= 1'b0;
       last_ratio <= RATIO_3_2;
     end else begin
       last_valid <= sample_valid;
       last_ratio <= sample_ratio;
+      if (vin_compare_q)      rail_out <= cmpo_q;
+      else if (vin_compare_r) rail_out <= cmpo_r;
       case (mode)
         IDLE:
-          if (sample_valid) begin
+          if (wake_ready) begin
             ratio_q <= sample_ratio;
-            mode    <= cmpo_q ? RUN : PRECHARGE;
+            first_q <= cmpo_q;
+            mode    <= SEARCH;
           end
+        SEARCH: begin
+          mode     <= wake_mode;
+          ratio_q  <= wake_ratio;
+          rail_out <= wake_rail;
+        end
         PRECHARGE:
           if (confirmed)   ratio_q <= sample_ratio;
           else if (cmpo_q) mode    <= RUN;
         RUN:
           if (confirmed) begin
             ratio_q <= sample_ratio;
-            swap    <= 1'b1;
             if (sample_ratio > ratio_q) mode <= GUARD;
           end
         default:
-          if (confirmed)                               ratio_q <= sample_ratio;
+          if (confirmed)                            ratio_q <= sample_ratio;
           else if (!cmpo_q || ratio_q == RATIO_3_2) mode    <= RUN;
       endcase
     end
 
   // Select the monitor threshold
-  // Before switching the monitor compares VOUT with 0.8 times the lower
-  // of VIN and the ratio times VIN, in a guard with the ratio times VIN,
-  // and while running with VIN, which chooses the gate-drive rail.
-  logic [1:0] watched;
+  // In the search the selection changes every half period. In the
+  // precharge the monitor compares VOUT with 0.8 times the lower of VIN
+  // and the ratio times VIN, and while running with VIN, which chooses the
+  // gate-drive rail. A guard compares with the ratio times VIN while CLK is
+  // high and with VIN while it is low, so the rail stays live.
+  logic [2:0] check;
+  logic [1:0] check_ratio;
+  logic       check_derated;
+
+  assign {check_ratio, check_derated} = check;
 
   always_comb begin
-    watched = (mode == IDLE) ? sample_ratio : ratio_q;
-    sel1    = 1'b0;
-    sel23   = 1'b0;
-    sel12   = 1'b0;
-    if (mode == RUN || watched == RATIO_3_2 || watched == RATIO_1) sel1 = 1'b1;
-    else if (watched == RATIO_2_3)                                  sel23 = 1'b1;
-    else                                                            sel12 = 1'b1;
-    sel1  = en & sel1;
-    sel23 = en & sel23;
-    sel12 = en & sel12;
+    case (mode)
+      IDLE:      check = high_half ? first_check(sample_ratio)
+                                   : second_check(sample_ratio, cmpo_q);
+      SEARCH:    check = third_check(ratio_q, first_q, cmpo_r);
+      PRECHARGE: check = {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b1};
+      RUN:       check = CHECK_1;
+      default:   check = high_half ? {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b0}
+                                   : CHECK_1;
+    endcase
   end
 
-  assign der         = en & (mode == IDLE || mode == PRECHARGE);
+  assign sel1  = en & (check_ratio == RATIO_1);
+  assign sel23 = en & (check_ratio == RATIO_2_3);
+  assign sel12 = en & (check_ratio == RATIO_1_2);
+  assign der   = en & check_derated;
+
   assign pre         = en & (mode == PRECHARGE);
   assign vin_compare = sel1 & !der;
 
   // Choose the gate-drive rail
-  // The rail follows the monitor once it has compared VOUT with VIN, and
-  // the ratio before that (VOUT in 3/2). Both rail switches stay open
-  // until the first sample and in sleep, when the passive selector holds
-  // the rail.
-  logic out_high;
-
-  assign out_high = vin_compare_q ? cmpo_q : ratio_q == RATIO_3_2;
-  assign vhiout   = en & (mode == RUN || mode == GUARD) & out_high;
-  assign vhiin    = en & (mode != IDLE) & !vhiout;
+  // Both rail switches stay open through the wake search, so the passive
+  // selector holds the rail until a comparison of VOUT against VIN, or
+  // one that implies it, has been registered. The choice is then held
+  // and follows every later comparison against VIN, also through a guard.
+  assign vhiout = en & (mode == RUN || mode == GUARD) & rail_out;
+  assign vhiin  = en & (mode == RUN || mode == GUARD || mode == PRECHARGE) & !rail_out;
 
   // Map phases to clock halves
-  // After a ratio change the PHA half carries phase B, so the new ratio
-  // starts in the phase that returns the old charge to VOUT.
+  // The PHA half carries phase B, so every run, after a wake or a ratio
+  // change, starts in the phase that returns the flying capacitors' old
+  // charge to VOUT.
   logic [11:1] half_a_set;
   logic [11:1] half_b_set;
 
@@ -200,8 +353,8 @@ module ratio_fsm (
     half_a_set = '0;
     half_b_set = '0;
     if (mode == RUN) begin
-      half_a_set = swap ? phase_b_set(ratio_q) : phase_a_set(ratio_q);
-      half_b_set = swap ? phase_a_set(ratio_q) : phase_b_set(ratio_q);
+      half_a_set = phase_b_set(ratio_q);
+      half_b_set = phase_a_set(ratio_q);
     end
   end
 

@@ -2,7 +2,9 @@
 //
 // Method: the cases in tests/cases/logic drive EN, CMP and the output
 // monitor (CMPO) of ratio_fsm at set times against a 1 MHz CLK, and a model
-// of the phase generator drives PHA and PHB from PHEN. A reference model of
+// of the phase generator drives PHA and PHB from PHEN. A case may give VIN
+// and VOUT instead of CMPO, and a model of the output monitor then answers
+// each threshold the logic selects. A reference model of
 // the sequencing, written from the switch table and the sequencing rules,
 // predicts every output at four points of each period (10.5 ns after each
 // CLK edge, inside the dead time, and in the middle of PHA and PHB).
@@ -25,7 +27,7 @@ module ratio_fsm_tb;
   localparam int RATIO_2_3 = 2;
   localparam int RATIO_1_2 = 3;
 
-  typedef enum int {SLEEP, SYNC, IDLE, PRECHARGE, RUN, GUARD} state_t;
+  typedef enum int {SLEEP, SYNC, IDLE, SEARCH, PRECHARGE, RUN, GUARD} state_t;
 
   // Stimulus and outputs
   logic        clk;
@@ -160,13 +162,20 @@ module ratio_fsm_tb;
   // Reference model
   state_t     ref_state;
   int         ref_ratio;
-  bit         ref_swap;
   int         ref_synced;
+  int         ref_falls;
   int         ref_last;
   logic [3:1] ref_cmp_q;
+  logic [3:1] ref_cmp_prev;
   bit         ref_cmpo_q;
+  bit         ref_cmpo_r;
   bit         ref_vin_q;
+  bit         ref_vin_r;
+  bit         ref_rail;
+  bit         ref_first;
   bit         ref_one_held;
+  bit         ref_toggle_r;
+  bit         ref_toggle_f;
 
   function automatic bit waking(input state_t state);
     return state == SYNC || state == IDLE;
@@ -176,16 +185,112 @@ module ratio_fsm_tb;
     return to > from;
   endfunction
 
+  // Monitor checks of the wake search
+  // A check is a ratio code for k (1, 2/3 or 1/2) and a derated flag
+  // (0.8 k VIN). The monitor has no 3/2 threshold, so 3/2 is judged
+  // against VIN and 0.8 VIN.
+  typedef struct packed {
+    logic [1:0] k;
+    logic       derated;
+  } check_t;
+
+  function automatic check_t make_check(input int k, input bit derated);
+    check_t c;
+    c.k       = k[1:0];
+    c.derated = derated;
+    return c;
+  endfunction
+
+  function automatic check_t first_check(input int sample);
+    return make_check(sample == RATIO_3_2 ? RATIO_1 : sample, 0);
+  endfunction
+
+  function automatic check_t second_check(input int sample, input bit above);
+    case (sample)
+      RATIO_3_2: return make_check(RATIO_1, 1);
+      RATIO_1:   return above ? make_check(RATIO_1, 0) : make_check(RATIO_1, 1);
+      RATIO_2_3: return above ? make_check(RATIO_1, 0) : make_check(RATIO_2_3, 1);
+      default:   return above ? make_check(RATIO_2_3, 1) : make_check(RATIO_1_2, 1);
+    endcase
+  endfunction
+
+  // The check the first two leave open, or VIN for the rail
+  function automatic check_t third_check(input int sample, input bit above, input bit second);
+    if (sample == RATIO_1 && !above && !second)   return make_check(RATIO_2_3, 1);
+    if (sample == RATIO_2_3 && above && !second)  return make_check(RATIO_1, 1);
+    if (sample == RATIO_2_3 && !above && !second) return make_check(RATIO_1_2, 1);
+    if (sample == RATIO_1_2 && above && second)   return make_check(RATIO_2_3, 0);
+    return make_check(RATIO_1, 0);
+  endfunction
+
+  // Outcome of the search from the sample and the three answers
+  // above: VOUT over k VIN of the sample; second and third as checked.
+  task automatic search_outcome(input int sample, input bit above, input bit second,
+                                input bit third);
+    ref_state = RUN;
+    ref_ratio = sample;
+    ref_rail  = 0;
+    case (sample)
+      RATIO_3_2:
+        if (second) ref_rail = third;
+        else        ref_state = PRECHARGE;
+      RATIO_1:
+        if (above) begin
+          ref_ratio = RATIO_3_2;
+          ref_rail  = 1;
+        end else if (!second) begin
+          if (third) ref_ratio = RATIO_2_3;
+          else       ref_state = PRECHARGE;
+        end
+      RATIO_2_3:
+        if (above && second) begin
+          ref_state = GUARD;
+          ref_rail  = 1;
+        end else if (above) begin
+          if (third) ref_ratio = RATIO_1;
+          else       ref_state = GUARD;
+        end else if (!second) begin
+          if (third) ref_ratio = RATIO_1_2;
+          else       ref_state = PRECHARGE;
+        end
+      default:
+        if (above && second && !third) ref_ratio = RATIO_2_3;
+        else if (above)                ref_state = GUARD;
+        else if (!second)              ref_state = PRECHARGE;
+    endcase
+  endtask
+
+  // Check in force in one half of the period
+  function automatic check_t ref_check(input bit high_half);
+    case (ref_state)
+      SYNC, IDLE: return high_half ? first_check(decode(ref_cmp_q))
+                                  : second_check(decode(ref_cmp_q), ref_cmpo_q);
+      SEARCH:    return third_check(ref_ratio, ref_first, ref_cmpo_r);
+      PRECHARGE: return make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 1);
+      RUN:       return make_check(RATIO_1, 0);
+      GUARD:     return high_half ? make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 0)
+                                  : make_check(RATIO_1, 0);
+      default:   return make_check(RATIO_1, 0);
+    endcase
+  endfunction
+
   // Clear everything when EN falls, whatever the clock does
   always @(negedge en) begin
     ref_state    = SLEEP;
     ref_ratio    = RATIO_3_2;
-    ref_swap     = 0;
     ref_last     = -1;
+    ref_falls    = 0;
     ref_cmp_q    = '0;
+    ref_cmp_prev = '0;
     ref_cmpo_q   = 0;
+    ref_cmpo_r   = 0;
     ref_vin_q    = 0;
+    ref_vin_r    = 0;
+    ref_rail     = 0;
+    ref_first    = 0;
     ref_one_held = 0;
+    ref_toggle_r = 0;
+    ref_toggle_f = 0;
   end
 
   always @(posedge en) begin
@@ -199,11 +304,19 @@ module ratio_fsm_tb;
     int     before_ratio;
     int     sample;
     bit     confirmed;
+    bit     cmpo_now;
+    bit     vin_now;
+    check_t in_force;
 
     before_state = ref_state;
     before_ratio = ref_ratio;
+    cmpo_now     = cmpo;
+    in_force     = ref_check(ref_toggle_r != ref_toggle_f);
+    vin_now      = in_force.k == RATIO_1 && !in_force.derated;
     sample       = decode(ref_cmp_q);
     confirmed    = sample >= 0 && sample == ref_last && sample != ref_ratio;
+    if (ref_state != SYNC && ref_vin_q)      ref_rail = ref_cmpo_q;
+    else if (ref_state != SYNC && ref_vin_r) ref_rail = ref_cmpo_r;
 
     case (ref_state)
       SYNC: begin
@@ -211,10 +324,13 @@ module ratio_fsm_tb;
         if (ref_synced == 2) ref_state = IDLE;
       end
       IDLE:
-        if (sample >= 0) begin
+        if (ref_falls >= 3 && sample >= 0 && ref_cmp_q == ref_cmp_prev) begin
           ref_ratio = sample;
-          ref_state = ref_cmpo_q ? RUN : PRECHARGE;
+          ref_first = ref_cmpo_q;
+          ref_state = SEARCH;
         end
+      SEARCH:
+        search_outcome(ref_ratio, ref_first, ref_cmpo_r, ref_cmpo_q);
       PRECHARGE:
         if (confirmed)       ref_ratio = sample;
         else if (ref_cmpo_q) ref_state = RUN;
@@ -222,7 +338,6 @@ module ratio_fsm_tb;
         if (confirmed) begin
           if (lower_ratio(ref_ratio, sample)) ref_state = GUARD;
           ref_ratio = sample;
-          ref_swap  = 1;
         end
       GUARD:
         if (confirmed) ref_ratio = sample;
@@ -231,16 +346,23 @@ module ratio_fsm_tb;
     endcase
 
     if (before_state != SLEEP && before_state != SYNC) ref_last = sample;
+    ref_cmpo_r   = cmpo_now;
+    ref_vin_r    = vin_now;
+    ref_toggle_r = !ref_toggle_r;
     ref_one_held = before_state == RUN && before_ratio == RATIO_1
                    && ref_state == RUN && ref_ratio == RATIO_1;
   end
 
   // Register the comparators and the monitor on each falling edge
   always @(negedge clk) if (en === 1'b1) begin
-    ref_vin_q  = ref_state == RUN
-                 || (ref_state == GUARD && ref_ratio <= RATIO_1);
-    ref_cmp_q  = cmp;
-    ref_cmpo_q = cmpo;
+    check_t in_force;
+    in_force     = ref_check(ref_toggle_r != ref_toggle_f);
+    ref_vin_q    = in_force.k == RATIO_1 && !in_force.derated;
+    ref_cmp_prev = ref_cmp_q;
+    ref_cmp_q    = cmp;
+    ref_cmpo_q   = cmpo;
+    ref_falls++;
+    ref_toggle_f = ref_toggle_r;
   end
 
   // Expected outputs
@@ -261,32 +383,31 @@ module ratio_fsm_tb;
 
   function automatic outputs_t expected(input int point);
     outputs_t out;
-    bit       out_high;
-    int       watched;
+    check_t   in_force;
     out = '0;
     if (en !== 1'b1) return out;
-
-    watched  = waking(ref_state) ? decode(ref_cmp_q) : ref_ratio;
-    out_high = ref_vin_q ? ref_cmpo_q : ref_ratio == RATIO_3_2;
-    if (ref_state == RUN || watched <= RATIO_1) out.sel1 = 1;
-    else if (watched == RATIO_2_3)                                    out.sel23 = 1;
-    else                                                              out.sel12 = 1;
-    out.der   = waking(ref_state) || ref_state == PRECHARGE;
+    in_force  = ref_check(ref_toggle_r != ref_toggle_f);
+    if (waking(ref_state) && decode(ref_cmp_q) < 0) in_force = make_check(RATIO_1, 0);
+    out.sel1  = in_force.k == RATIO_1;
+    out.sel23 = in_force.k == RATIO_2_3;
+    out.sel12 = in_force.k == RATIO_1_2;
+    out.der   = in_force.derated;
     out.pre   = ref_state == PRECHARGE;
     out.phen  = ref_state == RUN;
     out.ratio = waking(ref_state) ? 2'd0 : ref_ratio[1:0];
     if (ref_state == RUN || ref_state == GUARD) begin
-      out.vhiout = out_high;
-      out.vhiin  = !out_high;
+      out.vhiout = ref_rail;
+      out.vhiin  = !ref_rail;
     end else if (ref_state == PRECHARGE)
       out.vhiin = 1;
 
+    // PHA carries phase B
     if (ref_state == RUN)
       case (point)
         0: out.sw = ref_one_held ? phase_set(RATIO_1, 0) : '0;
-        1: out.sw = phase_set(ref_ratio, ref_swap);
+        1: out.sw = phase_set(ref_ratio, 1);
         2: out.sw = ref_ratio == RATIO_1 ? phase_set(RATIO_1, 0) : '0;
-        3: out.sw = phase_set(ref_ratio, !ref_swap);
+        3: out.sw = phase_set(ref_ratio, 0);
       endcase
     return out;
   endfunction
@@ -323,6 +444,7 @@ module ratio_fsm_tb;
       SLEEP:     return "sleep";
       SYNC:      return "sync";
       IDLE:      return "idle";
+      SEARCH:    return "search";
       PRECHARGE: return "precharge";
       RUN:       return "run";
       default:   return "guard";
@@ -348,9 +470,7 @@ module ratio_fsm_tb;
   endfunction
 
   // Compare at the checkpoints of every period
-  // The sequence may have moved CMP between the falling edge and now, so
-  // in idle the threshold select is judged only where the comparators
-  // still show the registered code.
+  // On an invalid code the threshold select is only required to be one-hot.
   task automatic checkpoint(input int point);
     outputs_t want;
     outputs_t got;
@@ -358,18 +478,13 @@ module ratio_fsm_tb;
     want = expected(point);
     got  = observed();
     mask = '1;
-    if (en === 1'b1 && waking(ref_state)) begin
-      if (cmp !== ref_cmp_q) begin
-        mask.sel1  = 0;
-        mask.sel23 = 0;
-        mask.sel12 = 0;
-      end else if (decode(ref_cmp_q) < 0) begin
-        mask.sel1  = 0;
-        mask.sel23 = 0;
-        mask.sel12 = 0;
-        if ({sel1, sel23, sel12} !== 3'b100 && {sel1, sel23, sel12} !== 3'b010
-            && {sel1, sel23, sel12} !== 3'b001) fail("idle on an invalid code: threshold select not one-hot");
-      end
+    if (en === 1'b1 && waking(ref_state) && decode(ref_cmp_q) < 0) begin
+      mask.sel1  = 0;
+      mask.sel23 = 0;
+      mask.sel12 = 0;
+      mask.der   = 0;
+      if ({sel1, sel23, sel12} !== 3'b100 && {sel1, sel23, sel12} !== 3'b010
+          && {sel1, sel23, sel12} !== 3'b001) fail("idle on an invalid code: threshold select not one-hot");
     end
     if (en !== 1'b1 || waking(ref_state))
       reset_unknowns += unknown_bits(got);
@@ -409,15 +524,34 @@ module ratio_fsm_tb;
         fail($sformatf("switches %b close S%0d with a forbidden partner", now, i));
   end
 
+  // Output monitor model
+  // Once a case gives VIN and VOUT (in mV), CMPO is VOUT above the selected
+  // threshold (k VIN, or 0.8 k VIN when derated), 150 ns after the
+  // selection or a level moves, as the monitor settles in under 0.3 us.
+  bit  monitor_model;
+  int  vin_mv;
+  int  vout_mv;
+  bit  model_out;
+
+  always @(sel1, sel23, sel12, der, vin_mv, vout_mv) begin
+    real k;
+    k = sel23 === 1'b1 ? 2.0 / 3.0 : sel12 === 1'b1 ? 0.5 : 1.0;
+    if (der === 1'b1) k = 0.8 * k;
+    model_out <= #150 vout_mv > k * vin_mv;
+  end
+
+  always @(model_out, monitor_model) if (monitor_model) cmpo = model_out;
+
   // Case expectations
   // The state is read from the outputs: precharge by PRE, run by PHEN,
-  // idle by DER alone, guard by a rail switch with neither.
+  // guard by a rail switch with neither, idle (and the wake search) by no
+  // rail switch.
   function automatic string seen_state();
     if (en !== 1'b1)                 return "sleep";
     if (pre === 1'b1)                return "precharge";
     if (phen === 1'b1)               return "run";
-    if (der === 1'b1)                return "idle";
     if ((vhiin | vhiout) === 1'b1)   return "guard";
+    if ((vhiin | vhiout) === 1'b0)   return "idle";
     return "unknown";
   endfunction
 
@@ -441,10 +575,16 @@ module ratio_fsm_tb;
       if (sw !== want) fail($sformatf("expect switches %b, outputs show %b", want, sw));
       return;
     end
+    if (what == "rail") begin
+      seen = {vhiin, vhiout} === 2'b10 ? "vin" : {vhiin, vhiout} === 2'b01 ? "vout"
+           : {vhiin, vhiout} === 2'b00 ? "none" : "both";
+      if (seen != value) fail($sformatf("expect rail %s, outputs show %s", value, seen));
+      return;
+    end
     if (what == "state") begin
       seen  = seen_state();
       model = state_name(ref_state);
-      if (ref_state == SYNC) model = "idle";
+      if (ref_state == SYNC || ref_state == SEARCH) model = "idle";
     end else begin
       seen  = ratio_name(ratio);
       model = ratio_name(ref_ratio[1:0]);
@@ -486,8 +626,11 @@ module ratio_fsm_tb;
     // Start each case asleep
     if ($time == 0) en <= 1'b0;
     else            en = 1'b0;
-    cmp  = 3'b000;
-    cmpo = 1'b0;
+    cmp           = 3'b000;
+    cmpo          = 1'b0;
+    monitor_model = 0;
+    vin_mv        = 0;
+    vout_mv       = 0;
 
     while ($fgets(line, fd)) begin
       line_number++;
@@ -516,7 +659,16 @@ module ratio_fsm_tb;
       end else if (name == "en" && fields == 4 && (value == "0" || value == "1")) begin
         en = value == "1";
       end else if (name == "cmpo" && fields == 4 && (value == "0" || value == "1")) begin
+        if (monitor_model) bad_case(file, line_number, "CMPO comes from the monitor model once VIN or VOUT is given");
         cmpo = value == "1";
+      end else if ((name == "vin" || name == "vout") && fields == 4) begin
+        int level;
+        if ($sscanf(value, "%d", level) != 1 || level < 0 || level > 4000)
+          bad_case(file, line_number, "VIN and VOUT are whole mV from 0 to 4000");
+        if (name == "vin") vin_mv = level;
+        else               vout_mv = level;
+        monitor_model = 1;
+        cmpo          = model_out;
       end else if (name == "cmp" && fields == 4 && value.len() == 3) begin
         for (int i = 0; i < 3; i++) begin
           if (value[i] != "0" && value[i] != "1") bad_case(file, line_number, "CMP must be three bits");
@@ -528,6 +680,9 @@ module ratio_fsm_tb;
         expect_value(value, extra);
       end else if (name == "expect" && fields == 5 && value == "ratio"
                    && (extra == "3/2" || extra == "1" || extra == "2/3" || extra == "1/2")) begin
+        expect_value(value, extra);
+      end else if (name == "expect" && fields == 5 && value == "rail"
+                   && (extra == "vin" || extra == "vout" || extra == "none")) begin
         expect_value(value, extra);
       end else if (name == "expect" && fields == 5 && value == "sw"
                    && (extra == "none" || closed(extra) != '0)) begin
