@@ -36,19 +36,19 @@
 .param iprior = {ratio0*iload/0.9 + 30u}
 
 * test-set timing (us)
-.param wake = 2.5
-.param clamp_to = 3.6
+.param wake = 4.5
+.param clamp_to = 5.6
 * The trim averages one period only, from 4.75 us, because the first period
 * after the clamps let go carries the flying capacitors' settling: at
 * slow_cold it drew 198 uA against 122 uA after it, which set the pin 27 mV
 * above its target at hold 1.
-.param trim_from = 4.75
-.param trim_to = 5.75
-.param preset_from = 6
-.param preset_to = 7
-.param win1 = 8.75
-.param step_at = 14
-.param win2 = 16.75
+.param trim_from = 6.75
+.param trim_to = 7.75
+.param preset_from = 8
+.param preset_to = 9
+.param win1 = 10.75
+.param step_at = 16
+.param win2 = 18.75
 .param periods = 5
 * output step away from the nearer trip
 .param step_v = {hold == 1 || hold == 7 || hold == 8 ? 0.06 : -0.06}

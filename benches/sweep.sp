@@ -57,15 +57,15 @@
 .param iprior = {ratio0*iload/0.9 + 30u}
 
 * test-set timing (us)
-.param wake = 2.5
-.param clamp_to = 3.6
-.param trim_from = 3.75
-.param trim_to = 5.75
-.param preset_from = 6
-.param preset_to = 7
-.param win1 = 8.75
-.param step_at = 14
-.param win2 = 16.75
+.param wake = 4.5
+.param clamp_to = 5.6
+.param trim_from = 5.75
+.param trim_to = 7.75
+.param preset_from = 8
+.param preset_to = 9
+.param win1 = 10.75
+.param step_at = 16
+.param win2 = 18.75
 .param periods = 5
 * output step that moves the pin away from the nearer edge of its ratio
 * The step moves the pin by up to 50 mV in the second window (ratio 1), which
