@@ -32,6 +32,14 @@ module ratio_fsm (
   localparam logic [2:0] RUN       = 3'd2;
   localparam logic [2:0] GUARD     = 3'd3;
 
+  // Monitor selection as {k code, derated}
+  localparam logic [2:0] CHECK_1     = {RATIO_1,   1'b0};
+  localparam logic [2:0] CHECK_1_D   = {RATIO_1,   1'b1};
+  localparam logic [2:0] CHECK_2_3   = {RATIO_2_3, 1'b0};
+  localparam logic [2:0] CHECK_2_3_D = {RATIO_2_3, 1'b1};
+  localparam logic [2:0] CHECK_1_2   = {RATIO_1_2, 1'b0};
+  localparam logic [2:0] CHECK_1_2_D = {RATIO_1_2, 1'b1};
+
   // Switch sets, S11 on the left
   localparam logic [11:1] SET_A_3_2 = 11'b0_0_1_0_0_0_1_0_0_0_1;
   localparam logic [11:1] SET_B_3_2 = 11'b1_1_0_0_0_0_0_1_1_0_0;
@@ -102,16 +110,20 @@ module ratio_fsm (
   // Register the monitor on the rising edge too
   // The wake search takes one comparison every half period, and a guard
   // compares VOUT with VIN in the half it does not use.
-  logic cmpo_r;
-  logic vin_compare_r;
+  logic       cmpo_r;
+  logic       vin_compare_r;
+  logic [2:0] check;
+  logic [2:0] check_r;
 
   always_ff @(posedge clk or negedge en)
     if (!en) begin
       cmpo_r        <= 1'b0;
       vin_compare_r <= 1'b0;
+      check_r       <= CHECK_1;
     end else begin
       cmpo_r        <= cmpo;
       vin_compare_r <= vin_compare;
+      check_r       <= check;
     end
 
   // Tell the two halves of a period apart
@@ -170,14 +182,6 @@ module ratio_fsm (
   logic       wake_ready;
 
   assign wake_ready = en_fall[2] && sample_valid && cmp_q == cmp_prev;
-
-  // Monitor selection as {k code, derated}
-  localparam logic [2:0] CHECK_1     = {RATIO_1,   1'b0};
-  localparam logic [2:0] CHECK_1_D   = {RATIO_1,   1'b1};
-  localparam logic [2:0] CHECK_2_3   = {RATIO_2_3, 1'b0};
-  localparam logic [2:0] CHECK_2_3_D = {RATIO_2_3, 1'b1};
-  localparam logic [2:0] CHECK_1_2   = {RATIO_1_2, 1'b0};
-  localparam logic [2:0] CHECK_1_2_D = {RATIO_1_2, 1'b1};
 
   function automatic logic [2:0] first_check(input logic [1:0] code);
     case (code)
@@ -255,7 +259,15 @@ module ratio_fsm (
   // Choose the ratio and the mode
   // After the wake a change to a lower ratio keeps every switch open until
   // the output is below the new ratio times VIN, so the converter never
-  // runs backwards into the pin.
+  // runs backwards into the pin. A change to a higher ratio with VOUT below
+  // 0.8 k VIN of the new ratio precharges first, because the first cycles
+  // would otherwise pull the pin down through the source, past the next
+  // falling trip. While a higher ratio is pending, the monitor checks that
+  // level in the CLK-low half.
+  logic [2:0] pending_check;
+
+  assign pending_check = {sample_ratio == RATIO_3_2 ? RATIO_1 : sample_ratio, 1'b1};
+
   logic       last_valid;
   logic [1:0] last_ratio;
   logic       confirmed;
@@ -294,7 +306,8 @@ module ratio_fsm (
         RUN:
           if (confirmed) begin
             ratio_q <= sample_ratio;
-            if (sample_ratio > ratio_q) mode <= GUARD;
+            if (sample_ratio > ratio_q)                      mode <= GUARD;
+            else if (check_r == pending_check && !cmpo_r) mode <= PRECHARGE;
           end
         default:
           if (confirmed)                            ratio_q <= sample_ratio;
@@ -308,7 +321,6 @@ module ratio_fsm (
   // and the ratio times VIN, and while running with VIN, which chooses the
   // gate-drive rail. A guard compares with the ratio times VIN while CLK is
   // high and with VIN while it is low, so the rail stays live.
-  logic [2:0] check;
   logic [1:0] check_ratio;
   logic       check_derated;
 
@@ -320,7 +332,8 @@ module ratio_fsm (
                                    : second_check(sample_ratio, cmpo_q);
       SEARCH:    check = third_check(ratio_q, first_q, cmpo_r);
       PRECHARGE: check = {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b1};
-      RUN:       check = CHECK_1;
+      RUN:       check = high_half || !(sample_valid && sample_ratio < ratio_q) ? CHECK_1
+                                                                           : pending_check;
       default:   check = high_half ? {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b0}
                                    : CHECK_1;
     endcase

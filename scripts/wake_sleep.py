@@ -16,6 +16,9 @@ SETTLED_V = 0.01
 # ratio changes are counted over this time after EN
 CHANGE_WINDOW = 20e-6
 
+# the ratio code at the wake is read this long after the first switching
+SETTLE_CODE = 100e-9
+
 
 class WrongPoint(Exception):
     pass
@@ -90,7 +93,7 @@ def measure(table, timing):
     margin = min(h - max(i, o) for t, h, i, o in zip(time, table["vhi"], table["vin"], table["vout"])
                  if t >= switched)
     window_end = enabled + CHANGE_WINDOW
-    after = [run for run in runs if run[2] > switched and run[1] <= window_end]
+    after = [run for run in runs if run[2] > switched + SETTLE_CODE and run[1] <= window_end]
     return {
         "wake_us": 1e6 * (switched - enabled),
         "vin_wake": pin,

@@ -171,6 +171,7 @@ module ratio_fsm_tb;
   bit         ref_cmpo_r;
   bit         ref_vin_q;
   bit         ref_vin_r;
+  logic [2:0] ref_check_r;
   bit         ref_rail;
   bit         ref_first;
   bit         ref_one_held;
@@ -199,6 +200,10 @@ module ratio_fsm_tb;
     c.k       = k[1:0];
     c.derated = derated;
     return c;
+  endfunction
+
+  function automatic check_t derated_check(input int ratio);
+    return make_check(ratio == RATIO_3_2 ? RATIO_1 : ratio, 1);
   endfunction
 
   function automatic check_t first_check(input int sample);
@@ -267,7 +272,8 @@ module ratio_fsm_tb;
                                   : second_check(decode(ref_cmp_q), ref_cmpo_q);
       SEARCH:    return third_check(ref_ratio, ref_first, ref_cmpo_r);
       PRECHARGE: return make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 1);
-      RUN:       return make_check(RATIO_1, 0);
+      RUN:       return high_half || decode(ref_cmp_q) < 0 || decode(ref_cmp_q) >= ref_ratio
+                        ? make_check(RATIO_1, 0) : derated_check(decode(ref_cmp_q));
       GUARD:     return high_half ? make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 0)
                                   : make_check(RATIO_1, 0);
       default:   return make_check(RATIO_1, 0);
@@ -286,6 +292,7 @@ module ratio_fsm_tb;
     ref_cmpo_r   = 0;
     ref_vin_q    = 0;
     ref_vin_r    = 0;
+    ref_check_r  = make_check(RATIO_1, 0);
     ref_rail     = 0;
     ref_first    = 0;
     ref_one_held = 0;
@@ -337,6 +344,7 @@ module ratio_fsm_tb;
       RUN:
         if (confirmed) begin
           if (lower_ratio(ref_ratio, sample)) ref_state = GUARD;
+          else if (ref_check_r == derated_check(sample) && !ref_cmpo_r) ref_state = PRECHARGE;
           ref_ratio = sample;
         end
       GUARD:
@@ -348,6 +356,7 @@ module ratio_fsm_tb;
     if (before_state != SLEEP && before_state != SYNC) ref_last = sample;
     ref_cmpo_r   = cmpo_now;
     ref_vin_r    = vin_now;
+    ref_check_r  = in_force;
     ref_toggle_r = !ref_toggle_r;
     ref_one_held = before_state == RUN && before_ratio == RATIO_1
                    && ref_state == RUN && ref_ratio == RATIO_1;
