@@ -49,20 +49,20 @@
 
 * test-set timing (us)
 * Crossings 1 to 3 change to a lower ratio, after which every switch stays open
-* until the output has fallen below the new ratio times the pin, so they run on
-* until the converter has switched for 10 us in the new ratio. Crossings 4 to 6
-* stop 10 us after the ratio code first changes.
-.param wake = 2.5
-.param clamp_to = 3.6
-.param trim_from = 3.75
-.param trim_to = 5.75
-.param preset_from = 6
-.param preset_to = 7
-.param step_at = 9.25
+* until the output has fallen below the new ratio times the pin. Crossings 4 to 6
+* change to a higher ratio, which precharges first where the output is below 0.8
+* times the new ratio times the pin. Every crossing therefore runs on until the
+* converter has switched for 10 us in the new ratio.
+.param wake = 4.5
+.param clamp_to = 5.6
+.param trim_from = 5.75
+.param trim_to = 7.75
+.param preset_from = 8
+.param preset_to = 9
+.param step_at = 11.25
 .param after = 10
-.csparam tstop = {(step_at + (cross <= 3 ? 400 : 30))*1u}
-.csparam busy_limit = {cross <= 3 ? after : 1e6}
-.csparam changed_limit = {cross <= 3 ? 1e6 : after}
+.csparam tstop = {(step_at + 400)*1u}
+.csparam busy_limit = {after}
 
 * always-on rail
 vvdd vdd 0 {vdd}
@@ -170,7 +170,6 @@ save v(vin) v(vout) v(vdd) v(xdut.vhi) v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b
 + v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v($gbnet) v(stage) v(expect) v(voc)
 + v(changed) v(busy)
 stop when v(busy) > $&busy_limit
-stop when v(changed) > $&changed_limit
 tran 20n $&tstop
 
 * record for the measurement scripts

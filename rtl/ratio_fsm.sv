@@ -263,7 +263,8 @@ module ratio_fsm (
   // 0.8 k VIN of the new ratio precharges first, because the first cycles
   // would otherwise pull the pin down through the source, past the next
   // falling trip. While a higher ratio is pending, the monitor checks that
-  // level in the CLK-low half.
+  // level in the CLK-low half, and the change waits for that check, which
+  // right after a wake comes one period after the two samples.
   logic [2:0] pending_check;
 
   assign pending_check = {sample_ratio == RATIO_3_2 ? RATIO_1 : sample_ratio, 1'b1};
@@ -304,10 +305,12 @@ module ratio_fsm (
           if (confirmed)   ratio_q <= sample_ratio;
           else if (cmpo_q) mode    <= RUN;
         RUN:
-          if (confirmed) begin
+          if (confirmed && sample_ratio > ratio_q) begin
             ratio_q <= sample_ratio;
-            if (sample_ratio > ratio_q)                      mode <= GUARD;
-            else if (check_r == pending_check && !cmpo_r) mode <= PRECHARGE;
+            mode    <= GUARD;
+          end else if (confirmed && check_r == pending_check) begin
+            ratio_q <= sample_ratio;
+            if (!cmpo_r) mode <= PRECHARGE;
           end
         default:
           if (confirmed)                            ratio_q <= sample_ratio;

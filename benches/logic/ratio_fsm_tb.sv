@@ -342,9 +342,11 @@ module ratio_fsm_tb;
         if (confirmed)       ref_ratio = sample;
         else if (ref_cmpo_q) ref_state = RUN;
       RUN:
-        if (confirmed) begin
-          if (lower_ratio(ref_ratio, sample)) ref_state = GUARD;
-          else if (ref_check_r == derated_check(sample) && !ref_cmpo_r) ref_state = PRECHARGE;
+        if (confirmed && lower_ratio(ref_ratio, sample)) begin
+          ref_state = GUARD;
+          ref_ratio = sample;
+        end else if (confirmed && ref_check_r == derated_check(sample)) begin
+          if (!ref_cmpo_r) ref_state = PRECHARGE;
           ref_ratio = sample;
         end
       GUARD:
