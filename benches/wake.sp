@@ -56,7 +56,7 @@ xdut vin vout vdd 0 en clk vref rolling_ratio
 
 .control
 set num_threads=1
-save v(vin) v(en) v(vdd) v(bit0) v(bit1) v(xdut.vrefb) v(xdut.vhi) v(xdut.g3) v(xdut.r0) v(xdut.r1)
+save v(vin) v(vout) v(en) v(vdd) v(bit0) v(bit1) v(xdut.vrefb) v(xdut.vhi) v(xdut.g3) v(xdut.r0) v(xdut.r1)
 tran 20n 29.5u
 meas tran t_en1 when v(en)=0.6 rise=1
 meas tran t_en2 when v(en)=0.6 rise=2
@@ -72,6 +72,15 @@ let s3on = right*((v(xdut.vhi) - v(xdut.g3)) gt v(xdut.vhi)/2)
 meas tran t_awake1 when s3on=0.5 rise=1
 meas tran t_awake2 when s3on=0.5 rise=1 td=13u
 meas tran t_awake3 when s3on=0.5 rise=1 td=23.5u
+
+* least margin of VHI over max(VIN, VOUT) from each wake's first switching
+let top = v(vin)*(v(vin) ge v(vout)) + v(vout)*(v(vout) gt v(vin))
+let margin = v(xdut.vhi) - top
+meas tran margin1 min margin from=$&t_awake1 to=7.29u
+meas tran margin2 min margin from=$&t_awake2 to=18.29u
+meas tran margin3 min margin from=$&t_awake3 to=29.5u
+let margin12 = (margin1 + margin2 - abs(margin1 - margin2))/2
+let vhi_margin_mv = 1e3*(margin12 + margin3 - abs(margin12 - margin3))/2
 
 * reference within 1 mV of its value at the end of each wake
 meas tran vrefb_end1 find v(xdut.vrefb) at=7.2u
@@ -96,7 +105,7 @@ let wake12 = (wake1 + wake2 + abs(wake1 - wake2))/2
 let wake_us = (wake12 + wake3 + abs(wake12 - wake3))/2
 let ref12 = (ref1 + ref2 + abs(ref1 - ref2))/2
 let ref_settle_us = (ref12 + ref3 + abs(ref12 - ref3))/2
-print wake_us ref_settle_us
+print wake_us ref_settle_us vhi_margin_mv
 
 * record for the datasheet's wake-up curve
 set wr_singlescale
