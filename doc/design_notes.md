@@ -113,6 +113,16 @@ The trip bench's stall was the same kind as the whole converter's below: the ste
 
 None moves either case by more than 10 mV, because neither drop runs through the selector: in case 1 it is the top switches' channels carrying the floating plates' charge, and in case 2 it is the pin's switches charging the rail inside the selector's dead zone. The extracted core gives 86 mV more in case 1 than the schematic (344 against 257.6 mV), most likely from the wiring capacitance that the floating plates carry with them; that was not run apart. What would meet the row is a path that the plan does not have: a rail switch kept closed in sleep by a comparator of VIN against VOUT (sleep power), or top plates returned to VOUT at EN low (the plan opens every switch at once). The circuit keeps the first cut's selector, and the row stays in `signoff/pending` with its best figure, 344 mV.
 
+**A wake after a long sleep pumped the output back into the pin.** The only check at a wake was the derated one (VOUT above 0.8 k VIN), so after a sleep in which the pin rose across a rising trip the logic started the sampled, lower ratio with VOUT above k VIN, and the converter ran backwards: 2/3 left at 2.95 V woke in 1/2 with the pin at 3.13 V and pumped it to 3.41 to 3.47 V. The logic now searches the first ratio at every wake. Three monitor comparisons, half a period apart, ask whether VOUT is above k VIN of the sample, then the check the answer leaves open in the neighbouring ratio (0.8 k VIN, or VIN for the rail), and the converter starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT. Where no neighbour qualifies, the sampled ratio holds in a guard (VOUT above it) or precharges (VOUT below it). The monitor is also registered on the rising edge for this, and both rail switches stay open until the search has registered a comparison of VOUT against VIN or one that implies it. The first comparison is taken at the third falling edge after EN, because a code registered earlier than about 1 us after EN can be a valid wrong code (the wake-up stretch attempts, attempt 3). The wake-up is therefore 4.02 us with EN just after a rising edge and 4.52 us just after a falling edge, against 3.02 us before and the specification's 5 us (`signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=2.6`, extracted core, three EN placements in one transient). Every whole-converter bench now waits 2 us longer for the first switching before it trims its source.
+
+**Every run starts in phase B.** The PHA half carries phase B in every ratio, so the first phase after a wake or a change returns the flying capacitors' old charge to VOUT (the plan asked this only after a change). S1 closes only in phase A, so the wake bench now marks the first switching by S3, which closes in phase B of every ratio and in ratio 1.
+
+**After the search the two-sample rule takes over at once.** At typical, 3/2 left just below 1.6 V woke with the pin at 1.907 V: ratio 1 sampled, 3/2 chosen with the rail on VOUT, and one period later the two samples of ratio 1 (taken before the run) changed to ratio 1 and its guard (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1 --at iload=0.0002`, extracted core). The same happens at the 2.4 and 3.0 V trips. The guard then holds every switch open until the load has brought VOUT below k VIN, a few hundred microseconds, with the output in the window throughout and one ratio change. The pin is at its open-circuit level above the trip, so the comparators are right to ask for the lower ratio. Running the search's ratio longer would need the logic to ignore them.
+
+**A change to a higher ratio after a falling pin crossed a second trip.** With the source fallen from 2.56 to 2.30 V in sleep, the wake chose 2/3 (VOUT 1.47 V, below 0.8 VIN), and two samples later the change to ratio 1 joined the 100 nF output at 1.47 V to the pin. The pin fell below the 1.56 V trip and the logic changed again to 3/2, two changes, with VHI 249 mV under max(VIN, VOUT) (wake_sleep, trip 4, typical, extracted core). A change to a higher ratio now waits for the monitor's check of 0.8 k VIN of the new ratio, taken in the CLK-low half while that ratio is pending, and precharges first where VOUT is below it. The same case then gives one change and a margin of -25.9 mV. The falling crossings now also run until the new ratio has switched for 10 us, since the precharge can last longer than their old 10 us stop (crossing 5 at typical: one change, pin down to 1.639 V, switching 10 us in ratio 1).
+
+**The ratio-1 wake check sits inside the monitor's offset.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. A wake in ratio 1 can therefore read VOUT above VIN and start in 3/2 for two periods, then return to ratio 1 through a guard, with the output inside the window. After a real sleep the pin has risen by the source's drop (0.24 V at 200 uA), which clears the offset. It was not seen in the runs of this section. A 3/2 threshold in the monitor would remove it.
+
 ## Layout of the power core
 
 **signoff's LVS refuses the kit's isolbox device.** S5 and its shifter's holding pair sit in isolated p-wells, whose junctions the schematic modelled with isolbox. The core has no isolbox; its two isolbox instances moved to the top cell, where they model the junctions in simulation.
