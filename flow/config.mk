@@ -21,8 +21,13 @@ export CORE_UTILIZATION = 20
 export PLACE_DENSITY = 0.60
 
 # Keep every clock net within the Liberty fanout limit of 8
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# CTS builds a tree for CLK alone. Synthesis shares the output gates of
+# PHB between switch enables, CTS took them for a subtree and balanced it
+# with 5,530 delay buffers, which the core could not place. PHA and PHB
+# reach their few latches unbuffered, and the repair after the tree checks
+# them with propagated clocks.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -clk_nets clk
 
 # Repair after the tree with the project's SDC, clocks propagated
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -165,6 +165,8 @@ The figures in this section come from the phase generator's bench and copies of 
 
 **Observations from the routed logic.** The rail selects VHIIN and VHIOUT move at the falling CLK edge, inside the dead time before PHB, because they follow the falling-edge copy of the monitor, and no phase switch moves there. Synthesis merged the latches of S10 and S11 in the PHA half, whose sets are always equal.
 
+**The wake search broke clock tree synthesis.** With the new logic, synthesis shared the PHB-gated output gates of several switch enables, CTS treated the shared net as a subtree of PHB and balanced it with 5,530 delay buffers, and detailed placement failed. `-delay_buffer_derate 0` did not stop it. The flow now builds a tree for CLK alone (`CTS_ARGS` with `-clk_nets clk`), and PHA and PHB drive their latches unbuffered: setup slack 12.03 ns, hold slack 0.113 ns, 0 routing violations (`signoff sim signoff/rolling_ratio.toml flow`, stock flow).
+
 ## Model
 
 The real-number model (`model/rolling_ratio_model.sv`) runs the product's `ratio_fsm` against comparators at the fitted trips and hysteresis and an output monitor on k VIN. Its power stage is averaged: the output current is (M VIN - VOUT) / R(M), the input current M times that plus Csw(M) VHI^2 f / VIN, and VDD draws Idd(M) while enabled. Switching starts a fitted driver delay after the first phase A. The model has no precharge path, so it starts with the output near its balance, as the efficiency benches do.
