@@ -17,19 +17,26 @@ module rolling_ratio_model (
 
   localparam real STEP_NS = 1.0;
 
-  // Fitted parameters, one entry for each ratio code (3/2, 1, 2/3, 1/2)
-  real rout [4];
-  real switched_cap [4];
-  real idd_run [4];
-  real trip_rise [1:3];
-  real trip_hyst [1:3];
-  real settle_ns;
-  real drive_ns;
-  real frequency;
+  // Block parameters, one entry for each ratio code (3/2, 1, 2/3, 1/2)
+  real  rout [4];
+  real  plate_in_cap [4];
+  real  plate_out_cap [4];
+  real  drive_cap [4];
+  real  sense_in_g [4];
+  real  sense_out_g [4];
+  real  idd_run [4];
+  logic known [4];
+  real  trip_rise [1:3];
+  real  trip_hyst [1:3];
+  real  settle_ns;
+  real  drive_ns;
+  real  frequency;
 
   // Read the parameters
-  // Every parameter comes from the fit of the block runs. A missing one
-  // stops the run, so that no default can stand in for a fitted value.
+  // Every parameter comes from the block runs. A missing one stops the run,
+  // so that no default can stand in for a measured value. A bench may leave
+  // out whole ratios that its run never reaches; the model stops if it
+  // switches in one of them.
   function automatic real required(input string name);
     real value;
     if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "model: parameter %s missing", name);
@@ -38,10 +45,18 @@ module rolling_ratio_model (
 
   initial begin
     for (int code = 0; code < 4; code++) begin
-      rout[code]         = required($sformatf("rout%0d", code));
-      switched_cap[code] = required($sformatf("csw%0d", code));
-      idd_run[code]      = required($sformatf("idd%0d", code));
+      known[code] = $test$plusargs($sformatf("rout%0d=", code));
+      if (known[code]) begin
+        rout[code]          = required($sformatf("rout%0d", code));
+        plate_in_cap[code]  = required($sformatf("cpin%0d", code));
+        plate_out_cap[code] = required($sformatf("cpout%0d", code));
+        drive_cap[code]     = required($sformatf("cdrive%0d", code));
+        sense_in_g[code]    = required($sformatf("gin%0d", code));
+        sense_out_g[code]   = required($sformatf("gout%0d", code));
+        idd_run[code]       = required($sformatf("idd%0d", code));
+      end
     end
+    if (!(known[0] || known[1] || known[2] || known[3])) $fatal(1, "model: no ratio has parameters");
     for (int trip = 1; trip <= 3; trip++) begin
       trip_rise[trip] = required($sformatf("rise%0d", trip));
       trip_hyst[trip] = required($sformatf("hyst%0d", trip));
@@ -130,22 +145,33 @@ module rolling_ratio_model (
   always #(STEP_NS) awake = en && phase_seen && ($realtime - first_phase_at >= drive_ns);
 
   // Averaged power stage
-  // iout = (M VIN - VOUT) / R(M)
-  // iin  = M iout + Csw(M) VHI^2 f / VIN, with VHI = max(VIN, VOUT)
-  // idd  = Idd(M) while enabled
-  real m, vhi;
+  // iout = (M VIN - VOUT) / R(M), less the plates' charge lifted from VOUT,
+  //        the sensing current of VOUT and, with the rail on VOUT, the drive
+  // iin  = M times the transferred current, plus the plates' charge lifted
+  //        from VIN, the sensing current of VIN and, with the rail on VIN,
+  //        the drive; the drive is Cdrive(M) VHI f from the rail
+  // idd  = Idd(M) while switching
+  real m, vhi, transfer, drive;
+  logic rail_out;
 
   always #(STEP_NS) begin
-    m   = ratio_value(ratio);
-    vhi = vin > vout ? vin : vout;
+    m        = ratio_value(ratio);
+    rail_out = vout > vin;
+    vhi      = rail_out ? vout : vin;
     if (awake) begin
-      iout = (m * vin - vout) / rout[ratio];
-      iin  = m * iout + switched_cap[ratio] * vhi * vhi * frequency / vin;
+      if (!known[ratio]) $fatal(1, "model: ratio code %0d has no parameters", ratio);
+      transfer = (m * vin - vout) / rout[ratio];
+      drive    = drive_cap[ratio] * vhi * frequency;
+      iout     = transfer - plate_out_cap[ratio] * vout * frequency - sense_out_g[ratio] * vout
+                 - (rail_out ? drive : 0.0);
+      iin      = m * transfer + plate_in_cap[ratio] * vin * frequency + sense_in_g[ratio] * vin
+                 + (rail_out ? 0.0 : drive);
+      idd      = idd_run[ratio];
     end else begin
       iout = 0.0;
       iin  = 0.0;
+      idd  = 0.0;
     end
-    idd = en ? idd_run[ratio] : 0.0;
   end
 
 endmodule

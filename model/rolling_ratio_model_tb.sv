@@ -88,7 +88,7 @@ module rolling_ratio_model_tb;
   int  samples;
 
   task automatic average(input real span_ns, output real vout_mean, output real vin_mean,
-                         output real efficiency);
+                         output real efficiency, output real input_power);
     vout_sum = 0.0; vin_sum = 0.0; pin_sum = 0.0; pdd_sum = 0.0; samples = 0;
     repeat (int'(span_ns / STEP_NS)) begin
       #(STEP_NS);
@@ -100,18 +100,20 @@ module rolling_ratio_model_tb;
     end
     vout_mean  = vout_sum / samples;
     vin_mean   = vin_sum / samples;
-    efficiency = 100.0 * vout_mean * iload / ((pin_sum + pdd_sum) / samples);
+    input_power = (pin_sum + pdd_sum) / samples;
+    efficiency  = 100.0 * vout_mean * iload / input_power;
   endtask
 
   // Settle at the operating point
-  real vout_before, vin_before, efficiency_before, vout_last, vin_last, efficiency_last;
+  real vout_before, vin_before, efficiency_before, power_before;
+  real vout_last, vin_last, efficiency_last, power_last;
 
   task automatic settle_run;
     en = 1'b0;
     #1000 en = 1'b1;
     #599000;
-    average(20.0e3, vout_before, vin_before, efficiency_before);
-    average(20.0e3, vout_last, vin_last, efficiency_last);
+    average(20.0e3, vout_before, vin_before, efficiency_before, power_before);
+    average(20.0e3, vout_last, vin_last, efficiency_last, power_last);
     if (!awake || ratio != expect_code) begin
       $display("model: no figure, ratio code %0d awake %0b, expected code %0d", ratio, awake, expect_code);
       $finish;
@@ -125,6 +127,7 @@ module rolling_ratio_model_tb;
     $display("model_vin_pin = %.6f", vin_last);
     $display("model_ratio_code = %0d", ratio);
     $display("model_efficiency_pct = %.4f", efficiency_last);
+    $display("model_input_uw = %.4f", 1.0e6 * power_last);
     $finish;
   endtask
 
