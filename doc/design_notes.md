@@ -157,11 +157,41 @@ The figures in this section come from the phase generator's bench and copies of 
 
 ## Model
 
-The real-number model (`model/rolling_ratio_model.sv`) runs the product's `ratio_fsm` against comparators at the fitted trips and hysteresis and an output monitor on k VIN. Its power stage is averaged: the output current is (M VIN - VOUT) / R(M), the input current M times that plus Csw(M) VHI^2 f / VIN, and VDD draws Idd(M) while enabled. Switching starts a fitted driver delay after the first phase A. The model has no precharge path, so it starts with the output near its balance, as the efficiency benches do.
+The real-number model (`model/rolling_ratio_model.sv`) runs the product's `ratio_fsm` against comparators at the trips and hysteresis of the trip bench and an output monitor on k VIN. Its power stage is averaged. In ratio M the converter moves (M VIN - VOUT) / R(M) into VOUT and M times that out of VIN. Beside that transfer the plates' parasitic capacitance takes Cpout(M) VOUT f from VOUT and Cpin(M) VIN f from VIN, the shifters and drivers take Cdrive(M) VHI f from the rail (VOUT while VOUT is above VIN, as the logic sets it, VIN otherwise), the divider and the output monitor draw Gin VIN and Gout VOUT, and VDD draws Idd(M). The comparators answer settle_ns after EN, and switching starts drive_ns after the first phase A. The model has no precharge path, so it starts with the output near its balance, as the efficiency benches do.
 
-`scripts/model_bench.py` is one command bench. It runs the converter bench in each ratio, the trip bench and the wake bench at the row's corner in its own folder, fits the parameters and runs the model in Icarus at the row's input and load. R(M) is the slope between the converter bench's two output levels, not its settled point, so the agreement at 1.8 V measures how far the transistors' output at no load sits off that straight line. The driver delay is fitted on the worse EN placement of the wake bench, and the other placement is a check. On the first run it was 0.11 ns off.
+Every parameter comes from a block run at the row's corner, and none from the converter. The two block decks are `benches/model_switch.sp` (the extracted power core with the clock generator and the logic's output buffers beside it) and `benches/model_sense.sp` (the reference buffer, divider, comparators and output monitor).
 
-**A layout-only fault could not move the model.** The first cut of the planted fault drew the capacitor array with 12 columns in place of 16, and `signoff` refused to simulate the extracted core because its capacitors no longer matched the schematic, so the rows were not measured. The fault `small_flying_caps` sizes both views alike, as a wrong MIM density would. In a copy with the fault applied the model bench gave R(3/2) = 658.5 ohm against the row's 600 ohm, R(2/3) = 313 ohm and R(1/2) = 175 ohm, while the model still agreed with the transistors within 0.9 mV (`signoff sim signoff/rolling_ratio.toml model --corner typical`, extracted core of the faulty layout). Without the fault the same run gave 500.3 ohm.
+| Parameter | Block run | How it is taken |
+|---|---|---|
+| R(M) | `model_switch`, ratio of the input | Sources hold VIN, VOUT, VHI and the four plates at the ratio's levels with 25 mV across every closed switch in the direction of its current, and each on-resistance is 25 mV over its plate source's current late in the phase. C1 and C2 come from the AC run below. Each capacitor adds a^2 F / (C f), where a is its charge for a unit of output charge (1/2, 1/3, 1/4), F = (1 - kA kB) / ((1 - kA)(1 - kB)) and k = exp(-t / tau) for each phase. tau is the loop's switch resistance times C, or times the pair in series for a series loop, and t is the phase time of the clock generator. F is 1 when both phases settle and tends to the fast-switching limit when neither does. Ratio 1 is (S1 + S3) in parallel with (S2 + S4). |
+| Cpin(M), Cpout(M) | `model_switch`, AC at 1 MHz with every switch open | The 4 x 4 capacitance matrix of T1, B1, T2 and B2 to everything else, less the flying capacitors' own coupling, times each ratio's ideal plate swing. Each plate's charge is taken from the rail that lifts it: in 3/2 the bottom plates rise on VIN and the top plates on VOUT, in 2/3 and 1/2 the reverse. |
+| Cdrive(M) | `model_switch` | Charge from the VHI source over the second whole period, over VHI. The plates' own charge into the wells cancels over a period. |
+| Idd(M) | `model_sense`, `model_switch` | VDD current of the sensing path, plus the shifters', the logic buffers' and the clock generator's charge over a period. |
+| Gin, Gout | `model_sense` | VIN and VOUT currents with EN high and the monitor on its running compare, over the held voltages. |
+| Trips and hysteresis | `trip` | Rising and falling trips of the trip bench. |
+| settle_ns | `model_sense` | The later of VREFB's last excursion beyond 1 mV and the comparators' and monitor's last change after EN. |
+| drive_ns | `model_switch` | CLK to PHA of the clock generator plus a buffer's input to S1's gate at half of VHI. |
+
+`scripts/model_bench.py` is one command bench, run once for each input of its rows. At each input it makes the switch and sense runs of that input's ratio and the trip bench, then runs the converter bench at that input and the model in Icarus at the converter's settled pin, and compares output voltage, output resistance as the converter bench defines it ((M VIN - VOUT) over the load), the slope between the converter's two output levels against R(M), and the input power of both rails. At 1.8 V, the specification's agreement point, it makes the switch and sense runs of all four ratios (at 1.3, 1.8, 2.6 and 3.2 V), so that the model is complete there, and compares the model's wake-up with the wake bench. With `compare = 0` it makes the switch run alone and prints R(M), which is the run of the row `model_rout_3_2` and of its planted fault. `MODEL_JOBS` sets how many runs of one input go in parallel (2 unless set).
+
+The last typical run is `MODEL_JOBS=2 signoff sim signoff/rolling_ratio.toml model --corner typical -j 1 --out build/model_typ`, the model against the extracted core:
+
+| Input, ratio | Output, model / transistors (V) | Difference (mV) | Output resistance, model / transistors (ohm) | R(M) / converter slope (ohm) | Input power, model / transistors (uW) | Efficiency, model / transistors (%) |
+|---|---|---|---|---|---|---|
+| 1.3 V, 3/2 | 1.84482 / 1.84759 | -2.77 | 530.3 / 517.9 | 505.9 / 500.3 | 444.5 / 446.4 | 83.01 / 82.78 |
+| 1.8 V, 1 | 1.79645 / 1.79659 | -0.14 | 23.2 / 22.6 | 23.1 / 27.0 | 381.3 / 381.5 | 94.23 / 94.18 |
+| 2.6 V, 2/3 | 1.68422 / 1.68310 | +1.13 | 243.4 / 249.0 | 224.4 / 238.1 | 437.3 / 440.5 | 77.03 / 76.42 |
+| 3.2 V, 1/2 | 1.57026 / 1.56988 | +0.38 | 141.3 / 143.2 | 127.1 / 134.0 | 440.7 / 439.5 | 71.26 / 71.44 |
+
+The block runs gave C1 and C2 of 990.8 and 990.4 pF, switches of 13.5 (S5) to 58.4 ohm (S1, S10, S11) at 1.3 V and 7.1 (S8, S9) to 74.5 ohm (S3, S4, S6, S7, their wells on VIN) at 3.2 V, plate capacitances of 9.65 pF from VIN in 3/2 and 9.74 and 13.92 pF from VOUT in 2/3 and 1/2, drive charges of 7.8, 11.7 and 15.2 pC a period in 3/2, 2/3 and 1/2, a VDD current of 13.7 to 15.3 uA, settling of 0.65 to 1.08 us and a drive delay of 26.9 to 28.1 ns. The trips were 1.5993, 2.3987 and 2.9983 V with 41.5, 41.7 and 41.5 mV of hysteresis. At 1.8 V the model woke in 3.024 us against the wake bench's 3.022 us. The bench took 17.9 CPU minutes for its five runs at typical (`time` of the command above), the converter runs 85 to 194 CPU s each and no run over 3.3 CPU minutes; the run of `model_rout_3_2` alone, which its planted fault repeats, took 19 CPU s of ngspice.
+
+**The agreement could not fail.** The first model bench fitted R(M) from the converter bench's two output levels at the row's own input and compared the model with that same run, so the figure was the offset of one run from its own straight line. In a copy with the flying capacitors at 90 units it gave R(3/2) = 658.5 ohm and still agreed within 0.9 mV. Before that, a layout-only cut of the planted fault could not move the model at all, because `signoff` refused to simulate an extracted core whose capacitors no longer matched the schematic, so `small_flying_caps` sizes both views alike, as a wrong MIM density would. With the block runs, the same fault gives C1 and C2 of 743 pF, R(3/2) = 673.2 ohm against the row's 600 ohm, and the model still follows the transistors at 1.3 V (1.8135 V against 1.8171 V, 3.7 mV), because the capacitors that moved are its own parameters now (`signoff sim signoff/rolling_ratio.toml model --corner typical --at vin=1.3 --at iload=0.0002` in a copy with the patch applied, extracted core of the faulty layout).
+
+**The AC readings were lost.** The switch deck computed each capacitance after its AC run and printed them all at the end, but every `ac` starts a new plot, so the readings of the first three runs were gone. Each run now prints its own readings at once.
+
+**A negative plate level stopped the deck.** ngspice read `-dv` at the end of a conditional parameter as a wrongly placed negation and left the parameter undefined. The plate levels write `0 - dv`.
+
+**The formula's slope sits 5 to 6 % under the converter's in 2/3 and 1/2.** R(2/3) and R(1/2) from the formula are 224.4 and 127.1 ohm, against slopes of 238.1 and 134.0 ohm between the converter bench's two output levels, while in 3/2 the formula is 1.1 % above (505.9 against 500.3 ohm). The outputs still agree within 1.2 mV, and the output resistance as the converter bench defines it within 2.3 %, because the plates' charge taken from VOUT carries the rest of the drop. The difference in slope was not traced. The rectifier's 10 nF at the pin, which the averaged model never switches, is one candidate.
 
 ## Level shifters and drivers
 
