@@ -10,9 +10,10 @@
 // output starts at the model's own balance and runs for 600 us; the figure
 // is the output averaged over the last 20 us, printed only when it moved by
 // under 0.1 mV against the 20 us before and the ratio is the expected one.
-// wake: EN rises 5 ns before a clock edge from cold, falls at 7.3 us and
-// rises again 5 ns after an edge; each wake-up is the time from EN to the
-// first switching in the expected ratio, as the wake bench measures it.
+// wake: EN rises 5 ns before a rising clock edge from cold, 5 ns after one
+// after a sleep and 5 ns after a falling edge after another; each wake-up
+// is the time from EN to the first switching in the expected ratio, as the
+// wake bench measures it.
 
 `timescale 1ns / 1ps
 
@@ -131,9 +132,9 @@ module rolling_ratio_model_tb;
     $finish;
   endtask
 
-  // Wake twice, EN before and after an edge
+  // Wake three times, EN before and after a rising edge, after a falling one
   realtime enabled_at, woken_at;
-  real wake_first = -1.0, wake_second = -1.0;
+  real wake_first = -1.0, wake_second = -1.0, wake_third = -1.0;
 
   task automatic wake_once(output real wake_us);
     @(posedge en) enabled_at = $realtime;
@@ -149,20 +150,26 @@ module rolling_ratio_model_tb;
         #1995 en = 1'b1;
         #5305 en = 1'b0;
         #5705 en = 1'b1;
+        #5295 en = 1'b0;
+        #5205 en = 1'b1;
       end
       begin
         wake_once(wake_first);
         wake_once(wake_second);
+        wake_once(wake_third);
       end
     join_any
     #6000;
-    if (wake_first < 0.0 || wake_second < 0.0) begin
-      $display("model: no figure, the converter did not wake twice in code %0d", expect_code);
+    if (wake_first < 0.0 || wake_second < 0.0 || wake_third < 0.0) begin
+      $display("model: no figure, the converter did not wake three times in code %0d", expect_code);
       $finish;
     end
     $display("model_wake1_us = %.4f", wake_first);
     $display("model_wake2_us = %.4f", wake_second);
-    $display("model_wake_us = %.4f", wake_first > wake_second ? wake_first : wake_second);
+    $display("model_wake3_us = %.4f", wake_third);
+    $display("model_wake_us = %.4f", wake_first > wake_second
+                                     ? (wake_first > wake_third ? wake_first : wake_third)
+                                     : (wake_second > wake_third ? wake_second : wake_third));
     $finish;
   endtask
 

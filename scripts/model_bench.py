@@ -409,9 +409,9 @@ def converter_figures(first, second):
 
 
 def wake_comparison(transistor, model):
-    """Worse wake-up of the two EN placements, transistors and model, in us"""
-    if len(transistor) != 2 or len(model) != 2:
-        raise FitError("a wake-up needs both EN placements")
+    """Worst wake-up of the three EN placements, transistors and model, in us"""
+    if len(transistor) != 3 or len(model) != 3:
+        raise FitError("a wake-up needs all three EN placements")
     if min(transistor + model) <= 0.0:
         raise FitError(f"wake-up of {min(transistor + model)} us")
     return max(transistor), max(model)
@@ -567,9 +567,9 @@ def main():
 
     # Compare the wake-up at the agreement input
     if agreement:
-        wake = needed(figures_in(runs["wake"][1]), ["wake1", "wake2"], "wake bench")
+        wake = needed(figures_in(runs["wake"][1]), ["wake1", "wake2", "wake3"], "wake bench")
         woken = needed(run_model(vvp, parameters, "wake", vin, iload, vdd),
-                       ["model_wake1_us", "model_wake2_us"], "model wake run")
+                       ["model_wake1_us", "model_wake2_us", "model_wake3_us"], "model wake run")
         transistor_wake, model_wake = wake_comparison(wake, woken)
         print(f"wake_transistor_us = {transistor_wake:.6g}")
         print(f"wake_model_us = {model_wake:.6g}")

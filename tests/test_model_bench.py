@@ -239,15 +239,15 @@ class ConverterFigures(unittest.TestCase):
 
     def test_wake_in_both_orders(self):
         print("wake: the worse EN placement of each side, in both orders")
-        self.assertEqual(model_bench.wake_comparison([2.03, 3.02], [2.01, 3.05]), (3.02, 3.05))
-        self.assertEqual(model_bench.wake_comparison([3.02, 2.03], [3.05, 2.01]), (3.02, 3.05))
+        self.assertEqual(model_bench.wake_comparison([4.03, 4.02, 4.52], [4.01, 4.05, 4.50]), (4.52, 4.50))
+        self.assertEqual(model_bench.wake_comparison([4.52, 4.03, 4.02], [4.50, 4.01, 4.05]), (4.52, 4.50))
 
     def test_wake_missing_placement_fails(self):
         print("wake: a single EN placement or a negative time must fail")
         with self.assertRaises(FitError):
-            model_bench.wake_comparison([3.02], [3.05, 2.01])
+            model_bench.wake_comparison([3.02, 4.5], [3.05, 2.01, 4.5])
         with self.assertRaises(FitError):
-            model_bench.wake_comparison([3.02, -1.0], [3.05, 2.01])
+            model_bench.wake_comparison([3.02, -1.0, 4.5], [3.05, 2.01, 4.5])
 
     def test_errors(self):
         print("converter: relative errors keep their sign, and a zero reference fails")
