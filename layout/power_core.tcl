@@ -502,6 +502,8 @@ foreach {port gate source} {VHIIN GVIN VIN VHIOUT GVOUT VOUT} {
     set tx [expr {[dict get $r x2] - 3.0}]
     track_riser $tx [dict get $r top VHI] [dict get $rail_y VHI]
     track_riser [expr {$tx - 1.6}] [dict get $r top VSS] [dict get $rail_y VSS]
+    dict set rail_slices $gate $r
+    dict set rail_switches $gate $d
     set x [dict get $r x2]
 }
 
@@ -530,6 +532,130 @@ foreach net {VIN VOUT} offset {4.6 6.2} {
 lassign [dict get $r top VDD] vy
 label_at VDD m3 [expr {$tx - 8.0}] $vy
 set drive_end [dict get $r x2]
+set precharge_vdd [dict get $r top VDD]
+
+# ---------------------------------------------------------------------------
+# Sleep keeper of the gate-drive rail, two rows above the rail switches
+# Row A holds the sleep detect, the top-plate parking switches, the gates and
+# the two sleep rail switches; row B holds the comparator with its long sinks.
+
+# Riser from a slice track down to a top-metal rail below it
+proc down_riser {x track rail} {
+    lassign $track yc wt
+    rect via3 [expr {$x - 0.4}] [expr {$yc - $wt / 2}] [expr {$x + 0.4}] [expr {$yc + $wt / 2}]
+    rect m4 [expr {$x - 0.4}] [lindex $rail 0] [expr {$x + 0.4}] [expr {$yc + $wt / 2}]
+    land [expr {$x - 0.4}] [expr {$x + 0.4}] $rail
+}
+
+# Stretch a gate track on metal3 so that it reaches x
+proc reach_bottom {r net x} {
+    set yc [dict get $r bottom $net]
+    lassign [dict get $r spans bottom,$net] a b
+    rect m3 [expr {min($a, $x - 0.6)}] [expr {$yc - 0.15}] [expr {max($b, $x + 0.6)}] [expr {$yc + 0.15}]
+}
+
+# Metal4 line between two metal3 tracks at x
+proc link {x y1 y2} {
+    foreach y [list $y1 $y2] {
+        rect via3 [expr {$x - 0.4}] [expr {$y - 0.15}] [expr {$x + 0.4}] [expr {$y + 0.15}]
+    }
+    rect m4 [expr {$x - 0.4}] [expr {min($y1, $y2) - 0.15}] [expr {$x + 0.4}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# Row A, clear of the side riser of the VOUT rail switch
+set keeper_x [expr {[lindex [dict get [dict get $rail_switches GVOUT] bbox] 2] + 11.0}]
+set keeper_y 152.0
+set devices {
+    {sg13_hv_pmos 0.5 0.45 1 SLEEPB GVIN VHI}
+    {sg13_hv_pmos 0.5 0.45 1 SLEEPB GVOUT VHI}
+    {sg13_hv_nmos 0.3 0.45 1 SLEEPB GVIN NSL VSS}
+    {sg13_hv_nmos 0.3 0.45 1 NSL GVOUT VSS}
+    {sg13_hv_pmos 0.5 0.45 1 SLEEP SLEEPB VHI}
+    {sg13_hv_nmos 0.3 0.45 1 SLEEP SLEEPB VSS}
+    {sg13_hv_pmos 10 0.45 2 T1 SLEEPB VOUT VHI}
+    {sg13_hv_pmos 10 0.45 2 T2 SLEEPB VOUT VHI}
+    {sg13_hv_pmos 0.5 0.45 1 CXD CXB VHI}
+    {sg13_hv_nmos 0.3 0.45 1 CXD CXB VSS}
+    {sg13_hv_pmos 0.5 0.45 1 GKIN CXD VHI}
+    {sg13_hv_pmos 0.5 0.45 1 GKIN SLEEP VHI}
+    {sg13_hv_nmos 0.3 0.45 1 GKIN CXD NKA VSS}
+    {sg13_hv_nmos 0.3 0.45 1 NKA SLEEP VSS}
+    {sg13_hv_pmos 0.5 0.45 1 GKOUT CXB VHI}
+    {sg13_hv_pmos 0.5 0.45 1 GKOUT SLEEP VHI}
+    {sg13_hv_nmos 0.3 0.45 1 GKOUT CXB NKB VSS}
+    {sg13_hv_nmos 0.3 0.45 1 NKB SLEEP VSS}
+    {sg13_hv_pmos 10 0.45 2 VHI GKIN VIN VHI}
+    {sg13_hv_pmos 10 0.45 2 VHI GKOUT VOUT VHI}
+}
+set row_a [row $keeper_x $keeper_y $devices \
+    {VHI VSS SLEEPB NSL SLEEP T1 T2 CXD GKIN NKA GKOUT NKB VIN VOUT} \
+    {GVIN GVOUT SLEEPB SLEEP CXB CXD GKIN GKOUT} {VHI VSS}]
+
+# Row B above it
+# Each sink sits just left of the device on its drain, and the first
+# inverter sits beside the comparator, so that CX stays short: it falls on
+# the sink current alone. Its inverse CXB goes over to row A.
+set devices {
+    {sg13_hv_nmos 0.15 80 1 CX VDD VSS}
+    {sg13_hv_pmos 1 1 1 CX CG CB VHI}
+    {sg13_hv_pmos 0.5 0.45 1 CXB CX VHI}
+    {sg13_hv_nmos 0.3 0.45 1 CXB CX VSS}
+    {sg13_hv_pmos 1 0.45 1 CB SLEEPB VIN VHI}
+    {sg13_hv_pmos 1 0.45 1 CA SLEEPB VOUT VHI}
+    {sg13_hv_nmos 0.15 80 1 CG VDD VSS}
+    {sg13_hv_pmos 2 1 1 CG CG CA VHI}
+}
+set row_b [row $keeper_x [expr {[dict get $row_a ytop] + 3.0}] $devices \
+    {VHI VSS CA CG VIN VOUT CB CX CXB} {SLEEPB CX CG VDD} {VHI VSS}]
+
+# Rails and inputs of both rows
+set a_end [dict get $row_a x2]
+set b_end [expr {max([dict get $row_b x2], $a_end + 14.0)}]
+foreach net {VHI VSS VIN VOUT} offset {3.0 4.6 6.2 7.8} {
+    reach $row_a $net [expr {$a_end - $offset}]
+    down_riser [expr {$a_end - $offset}] [dict get $row_a top $net] [dict get $rail_y $net]
+    reach $row_b $net [expr {$b_end - $offset}]
+    down_riser [expr {$b_end - $offset}] [dict get $row_b top $net] [dict get $rail_y $net]
+}
+foreach net {T1 T2} x {1372.0 1378.0} {
+    reach $row_a $net $x
+    track_riser $x [dict get $row_a top $net] [dict get $bus_y $net]
+}
+
+# Comparator output and enable between the rows
+lassign [dict get $row_b spans top,CXB] cx_a cx_b
+foreach net {CXB SLEEPB} x [list [expr {($cx_a + $cx_b) / 2}] 1390.0] from {bottom top} to {top bottom} {
+    if {$from eq "bottom"} { reach_bottom $row_a $net $x; set ya [dict get $row_a bottom $net] } \
+    else { reach $row_a $net $x; set ya [lindex [dict get $row_a top $net] 0] }
+    if {$to eq "bottom"} { reach_bottom $row_b $net $x; set yb [dict get $row_b bottom $net] } \
+    else { reach $row_b $net $x; set yb [lindex [dict get $row_b top $net] 0] }
+    link $x $ya $yb
+}
+
+# VDD of the sinks from the precharge row
+set vx [expr {$a_end + 2.0}]
+reach_bottom $row_b VDD $vx
+link $vx [lindex $precharge_vdd 0] [dict get $row_b bottom VDD]
+
+# Gates of the rail switches from their slices
+# GVOUT rises straight into row A; GVIN crosses under it on Metal5 just above
+# the VHI rail, clear of the landing pads below.
+set gvout_x [expr {$keeper_x + 8.0}]
+reach_bottom $row_a GVOUT $gvout_x
+link $gvout_x [lindex [dict get [dict get $rail_slices GVOUT] top GVOUT] 0] [dict get $row_a bottom GVOUT]
+set gvin_from [expr {[lindex [dict get [dict get $rail_switches GVIN] bbox] 2] + 18.0}]
+set gvin_to [expr {$keeper_x + 4.0}]
+set jog [expr {[lindex [dict get $rail_y VHI] 1] + 1.2}]
+reach_bottom $row_a GVIN $gvin_to
+foreach xj [list $gvin_from $gvin_to] y [list [lindex [dict get [dict get $rail_slices GVIN] top GVIN] 0] [dict get $row_a bottom GVIN]] {
+    rect via3 [expr {$xj - 0.4}] [expr {$y - 0.15}] [expr {$xj + 0.4}] [expr {$y + 0.15}]
+    rect m4 [expr {$xj - 0.4}] [expr {min($y - 0.15, $jog - 0.4)}] [expr {$xj + 0.4}] [expr {max($y + 0.15, $jog + 0.4)}]
+    rect via4 [expr {$xj - 0.4}] [expr {$jog - 0.4}] [expr {$xj + 0.4}] [expr {$jog + 0.4}]
+}
+rect m5 [expr {$gvin_from - 0.5}] [expr {$jog - 0.5}] [expr {$gvin_to + 0.5}] [expr {$jog + 0.5}]
+set keeper_end [expr {$b_end + 2.0}]
+puts "keeper: a_end $a_end b_end $b_end cxb [expr {($cx_a + $cx_b) / 2}] vx $vx gvin $gvin_from $gvin_to gvout $gvout_x"
+puts [format "power_core: sleep keeper rows from %.1f to %.1f um" $keeper_x $keeper_end]
 
 # ---------------------------------------------------------------------------
 # Capacitor units of 74 um, each under the largest MIM of one device (MIM.g)
@@ -683,7 +809,7 @@ for {set column 0} {$column < $dec_columns} {incr column} {
     }
 }
 set dec_x2 [expr {$dec_x + ($dec_columns - 1) * $pitch_x + $unit}]
-set core_x2 [expr {max($dec_x2 + 20.0, $drive_end + 10.0)}]
+set core_x2 [expr {max($dec_x2 + 20.0, $drive_end + 10.0, $keeper_end + 10.0)}]
 set bus_x2 [expr {max($rx2 + 5.0, $switches_end)}]
 
 # ---------------------------------------------------------------------------

@@ -41,7 +41,7 @@ xlsvin VHIIN VDD VHI VSS PVIN PVINB level_shifter
 xgdvin PVINB VHI VSS GVIN gate_driver
 xlsvout VHIOUT VDD VHI VSS PVOUT PVOUTB level_shifter
 xgdvout PVOUTB VHI VSS GVOUT gate_driver
-xvhi VIN VOUT VHI GVIN GVOUT VSS vhi_switch
+xvhi VIN VOUT VHI GVIN GVOUT VSS VDD T1 T2 vhi_switch
 
 * output precharge from an empty start
 xlspre PRE VDD VHI VSS PPRE PPREB level_shifter
