@@ -608,8 +608,10 @@ set devices {
 set row_b [row $keeper_x [expr {[dict get $row_a ytop] + 3.0}] $devices \
     {VHI VSS CA CG VIN VOUT CB CX CXB} {SLEEPB CX CG VDD} {VHI VSS}]
 
-# Rails and inputs of both rows
-set a_end [dict get $row_a x2]
+# Rails and inputs of both rows, row A's risers clear of the link of CXB
+lassign [dict get $row_b spans top,CXB] cx_a cx_b
+set cxb_x [expr {($cx_a + $cx_b) / 2}]
+set a_end [expr {max([dict get $row_a x2], $cxb_x + 10.0)}]
 set b_end [expr {max([dict get $row_b x2], $a_end + 14.0)}]
 foreach net {VHI VSS VIN VOUT} offset {3.0 4.6 6.2 7.8} {
     reach $row_a $net [expr {$a_end - $offset}]
@@ -623,8 +625,7 @@ foreach net {T1 T2} x {1372.0 1378.0} {
 }
 
 # Comparator output and enable between the rows
-lassign [dict get $row_b spans top,CXB] cx_a cx_b
-foreach net {CXB SLEEPB} x [list [expr {($cx_a + $cx_b) / 2}] 1390.0] from {bottom top} to {top bottom} {
+foreach net {CXB SLEEPB} x [list $cxb_x 1390.0] from {bottom top} to {top bottom} {
     if {$from eq "bottom"} { reach_bottom $row_a $net $x; set ya [dict get $row_a bottom $net] } \
     else { reach $row_a $net $x; set ya [lindex [dict get $row_a top $net] 0] }
     if {$to eq "bottom"} { reach_bottom $row_b $net $x; set yb [dict get $row_b bottom $net] } \
@@ -654,7 +655,6 @@ foreach xj [list $gvin_from $gvin_to] y [list [lindex [dict get [dict get $rail_
 }
 rect m5 [expr {$gvin_from - 0.5}] [expr {$jog - 0.5}] [expr {$gvin_to + 0.5}] [expr {$jog + 0.5}]
 set keeper_end [expr {$b_end + 2.0}]
-puts "keeper: a_end $a_end b_end $b_end cxb [expr {($cx_a + $cx_b) / 2}] vx $vx gvin $gvin_from $gvin_to gvout $gvout_x"
 puts [format "power_core: sleep keeper rows from %.1f to %.1f um" $keeper_x $keeper_end]
 
 # ---------------------------------------------------------------------------
