@@ -68,7 +68,7 @@ Findings of the review of the plan
    * - 11
      - The bottom-plate loss was half its true size.
      - Minor
-     - 4.7 pF from each bottom plate to ground is an estimated wire load in ``power_stage``.
+     - Budget corrected. The bottom plates' load to ground comes from the extraction of the drawn core (5.0 pF from B1 and 5.3 pF from B2 to VSS), which every whole-converter bench simulates, and ``power_stage`` carries no estimate of it.
      - ``quiescent_power`` row.
    * - 12
      - The output-window arithmetic was wrong.
@@ -93,8 +93,8 @@ Findings of the review of the plan
    * - 16
      - VHI and the PMOS wells return to VIN in sleep while VOUT is far above VIN, which forward-biases S3's well.
      - Serious
-     - A passive cross-coupled selector holds VHI within its subthreshold drop of max(VIN, VOUT) while nothing switches; the switched rail follows VOUT whenever the monitor sees VOUT above VIN.
-     - ``sleep`` bench, rows ``sleep_vhi_margin`` (at least -50 mV with the pin falling below VOUT) and ``well_forward_sleep`` (at most 300 mV). At typical VHI stayed within 2.7 mV of VOUT, and the wells were forward-biased by at most 290 mV, by a pin rising 0.4 V above VOUT (``signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1,2``, extracted core). At slow_cold the bias reaches 344 mV (pin falling) and 331 mV (pin rising), so ``well_forward_sleep`` is unmet; three recorded attempts on the selector and the rail capacitor moved it by under 10 mV, and it stays in ``signoff/pending`` (design notes, Transitions).
+     - A passive cross-coupled selector holds VHI within its subthreshold drop of max(VIN, VOUT) while nothing switches, and the sleep keeper in ``vhi_switch`` covers its dead zone: while both rail switches are open, a comparator closes a small switch from the higher rail to VHI and the top plates are parked on VOUT. The switched rail follows VOUT whenever the monitor sees VOUT above VIN.
+     - ``sleep`` bench, rows ``sleep_vhi_margin`` (at least -50 mV with the pin falling below VOUT) and ``well_forward_sleep`` (at most 300 mV). With the selector alone the extracted core gave 344.0 mV (pin falling) and 331.4 mV (pin rising) at slow_cold. The sleep keeper in ``vhi_switch`` now parks both top plates on VOUT and holds VHI on the higher rail through a comparator while both rail switches are open. On the extracted core it gives at most 20.9 mV with the pin falling and 53.3 mV with it rising over the four corners, with VHI at least -20.9 mV from VOUT, for 75 nA more power-down current at fast_hot and 3.3 V (``signoff sim signoff/rolling_ratio.toml sleep --corner slow_cold --at case=1``, the same for case 2 and the other corners). The row stays in ``signoff/pending`` until the configuration takes the bench's figures of a few mV as printed (design notes, Transitions).
    * - 17
      - A wake bench with EN only just after an edge passes analog blocks that settle too late for the 2 us case.
      - Serious

@@ -537,7 +537,7 @@ set precharge_vdd [dict get $r top VDD]
 # ---------------------------------------------------------------------------
 # Sleep keeper of the gate-drive rail, two rows above the rail switches
 # Row A holds the sleep detect, the top-plate parking switches, the gates and
-# the two sleep rail switches; row B holds the comparator with its long sinks.
+# the two sleep rail switches. Row B holds the comparator with its long sinks.
 
 # Riser from a slice track down to a top-metal rail below it
 proc down_riser {x track rail} {
@@ -619,6 +619,7 @@ foreach net {VHI VSS VIN VOUT} offset {3.0 4.6 6.2 7.8} {
     reach $row_b $net [expr {$b_end - $offset}]
     down_riser [expr {$b_end - $offset}] [dict get $row_b top $net] [dict get $rail_y $net]
 }
+# Land T1 and T2 just inside the ends of their buses (1385 um)
 foreach net {T1 T2} x {1372.0 1378.0} {
     reach $row_a $net $x
     track_riser $x [dict get $row_a top $net] [dict get $bus_y $net]
@@ -639,7 +640,7 @@ reach_bottom $row_b VDD $vx
 link $vx [lindex $precharge_vdd 0] [dict get $row_b bottom VDD]
 
 # Gates of the rail switches from their slices
-# GVOUT rises straight into row A; GVIN crosses under it on Metal5 just above
+# GVOUT rises straight into row A. GVIN crosses under it on Metal5 just above
 # the VHI rail, clear of the landing pads below.
 set gvout_x [expr {$keeper_x + 8.0}]
 reach_bottom $row_a GVOUT $gvout_x

@@ -103,15 +103,31 @@ The trip bench's stall was the same kind as the whole converter's below: the ste
 
 **B1 dips below ground for a few ns** on the first 2/3 phase B after ratio 1, to -0.70 to -0.74 V at the four corners (s5_switch, rising-B1 case). The junctions of S8 and of S5's isolated well clamp it, and the transfer still completes: the residual across S5 at the end of the phase is at most 0.1 mV.
 
-**The wells forward-bias slightly in sleep.** With all switches open, the passive selector holds VHI only within its subthreshold drop of max(VIN, VOUT), and the flying capacitors float with their charge. Case 1 of the sleep bench puts the converter in 1/2 at 3.2 V and lets the pin fall to 1.3 V, below VOUT: the top plates float at the old pin, and as VHI follows the falling pin down, they shed their charge into VHI through the top switches' subthreshold channels and drain junctions, 244 mV above VHI at typical and 344 mV at slow_cold. Case 2 puts it in 3/2 at 1.3 V and lets the pin rise to 2.2 V, above VOUT: within a threshold of VOUT the selector is dead, and the rail's 197 pF is charged from the pin through the subthreshold channels of the 1.6 mm of PMOS on VIN, 290 mV below the pin at typical and 331 mV at slow_cold (`signoff sim signoff/rolling_ratio.toml sleep --corner typical,slow_cold --at case=1,2`, extracted core). A block deck of one 400 um output switch at ff and 85 C, drain and source 0.3 V above its well, passed 1.8 nA (0.68 nA at 0.25 V), so the four switches on the pin take under 8 nA at that bias against the 500 nA power-down budget. The junctions are forward-biased all the same, and the row `well_forward_sleep` holds the bias under 300 mV; it stays unmet after three attempts, each run as `signoff sim signoff/rolling_ratio.toml sleep --schematic --corner slow_cold --at case=1,2` on the schematic, where the unchanged circuit gives 257.6 and 326.4 mV:
+**The wells forward-biased in sleep.** In the first cut every switch opened at EN low, the flying capacitors floated with their charge, and the passive selector held VHI only within its subthreshold drop of max(VIN, VOUT). Case 1 of the sleep bench puts the converter in 1/2 at 3.2 V and lets the pin fall to 1.3 V, below VOUT. The top plates float at the old pin and, as the pin falls, shed their charge into VHI through the top switches' channels and drain junctions, at a rate set by the plates' own wiring (5.0 and 5.3 pF from B1 and B2 to VSS in the extracted core). Case 2 puts it in 3/2 at 1.3 V and lets the pin rise to 2.2 V, 0.4 V above VOUT. That is inside the selector's dead zone, so VHI stays near VOUT and every p+ terminal on VIN ends up forward-biased by nearly the whole difference. On the extracted core the forward bias was 344.0 and 331.4 mV at slow_cold and 243.8 and 289.8 mV at typical, against the 300 mV of the row `well_forward_sleep` (`signoff sim signoff/rolling_ratio.toml sleep --corner slow_cold --at case=1 -j 1 --out build/sleep_base1` and `case=2`, and the same at typical, extracted core). A block deck of one 400 um output switch at ff and 85 C, drain and source 0.3 V above its well, passed 1.8 nA (0.68 nA at 0.25 V), so the current at stake is small. Three earlier attempts on the selector and the rail capacitor ran on the schematic (`--schematic`), where the core carries none of the extracted wiring and case 1 gives only 257.6 mV, so they showed nothing about the extracted core and are not counted here.
 
-| Attempt | Case 1 | Case 2 |
-|---|---|---|
-| 1. Selector MPA and MPB 100 um in place of 10 um, to charge VHI faster | 261.7 mV | 321.7 mV |
-| 2. Selector at L = 2 um in place of 0.45 um, to slow VHI's fall through it | 250.8 mV | 326.9 mV |
-| 3. Rail capacitor of 98 pF in place of 197 pF, to halve the charge the pin must supply | 259.4 mV | 317.4 mV |
+The attempts below ran on the extracted core. Each figure comes from `signoff sim signoff/rolling_ratio.toml sleep --corner CORNER --at case=N -j 1 --out build/sleep_X`, and the power-down current from `signoff sim signoff/rolling_ratio.toml powerdown --corner fast_hot --at vin=3.3 -j 1`. Attempts 2 and 3 change the drawn core and passed `make layout drc lvs pex` first (DRC clean but for the pending MIM.gR).
 
-None moves either case by more than 10 mV, because neither drop runs through the selector: in case 1 it is the top switches' channels carrying the floating plates' charge, and in case 2 it is the pin's switches charging the rail inside the selector's dead zone. The extracted core gives 86 mV more in case 1 than the schematic (344 against 257.6 mV), most likely from the wiring capacitance that the floating plates carry with them; that was not run apart. What would meet the row is a path that the plan does not have: a rail switch kept closed in sleep by a comparator of VIN against VOUT (sleep power), or top plates returned to VOUT at EN low (the plan opens every switch at once). The circuit keeps the first cut's selector, and the row stays in `signoff/pending` with its best figure, 344 mV.
+| Attempt | Case 1, slow_cold | Case 2, slow_cold | Case 1, typical | Case 2, typical | Power-down at 3.3 V, fast_hot |
+|---|---|---|---|---|---|
+| First cut | 344.0 mV | 331.4 mV | 243.8 mV | 289.8 mV | 26.5 nA |
+| 1. S3 and S4 held closed at EN low, top plates on VOUT (logic change) | 7.1 mV | 333.5 mV | 5.6 mV | 283.4 mV | 31.5 nA |
+| 2. A sleep comparator of VIN against VOUT holds a rail switch closed (the comparator of attempt 3) | 345.9 mV | 50.3 mV | 248.8 mV | 42.5 mV | 97.5 nA |
+| 3. Attempt 2 with both top plates parked on VOUT inside `vhi_switch` | 20.9 mV | 50.1 mV | 1.3 mV | 42.9 mV | 101.6 nA |
+
+Attempt 1 needs the logic to hold two switches in sleep. It was run with a copy of `ratio_fsm` whose switch outputs are `({11{en}} & (...)) | ({11{!en}} & SET_SLEEP)`, with S3 and S4 in `SET_SLEEP`. It fixes case 1 alone, because in case 2 the plates are not the source of the bias. It also breaks the row `logic_bench`, 260 failures (`signoff sim signoff/rolling_ratio.toml logic --corner typical`, RTL), since the logic bench expects every output low 1 ps after EN falls, so the bench's reference model would have to change with it. Attempt 2 fixes case 2 alone. At slow_cold its case 1 run stopped before the sleep on a too small timestep at the load switch (8.53 us), and its figure comes from a copy of that run's deck with `trtol=1`.
+
+Attempt 3 is the circuit now in `vhi_switch`. Both rail switches are open only in sleep and before the first sample, and a NAND of their gates (SLEEP) marks that state in the rail's own domain, so the logic is unchanged. While SLEEP is high, two 10 um PMOS (MPK1, MPK2) hold T1 and T2 on VOUT, and a common-gate comparator compares VIN with VOUT. Its output closes a 10 um switch from the higher rail to VHI (MKIN or MKOUT), which keeps VHI on max(VIN, VOUT) inside the passive selector's dead zone. The comparator's sinks are hv NMOS of 0.15 by 80 um with their gates on VDD, 10 nA each at slow_cold and 70 nA at fast_hot, and it draws nothing while the converter switches. The VIN-side sink and the off current of S1 and S2 into the parked plates add 75 nA to the power-down current (101.6 against 26.5 nA at fast_hot and 3.3 V). That is inside the 500 nA allowed and the 250 nA target, but over the 50 nA that the budget gives the divider and the VHI switches. The VOUT-side sink takes as much from the output in sleep. The input device MCI is half as wide as MCO, so the comparator moves the rail to VOUT about 20 mV before the pin reaches VOUT. This helps the margin row in case 1 and adds about 15 mV in case 2.
+
+| Corner | Case 1, forward bias | Case 1, VHI margin | Case 2, forward bias |
+|---|---|---|---|
+| typical | 1.3 mV | -1.3 mV | 42.9 mV |
+| slow_cold | 20.9 mV | -20.9 mV | 50.1 mV |
+| slow_hot | 3.4 mV | -3.4 mV | 53.3 mV |
+| fast_hot | 0.06 mV | -0.06 mV | 42.5 mV |
+
+With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as before (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.8 --at iload=0.0002`), the wake 3.022 to 3.031 us at typical (`signoff sim signoff/rolling_ratio.toml wake --corner typical`), and the start from empty 292.0 us at typical and 1.8 V (`signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8`), all on the extracted core. The row `well_forward_sleep` is met at every corner, but `signoff` reads a figure under a few mV as a unit slip and reports case 1 at typical, slow_hot and fast_hot as not measured. The sleep bench's entry in `signoff/rolling_ratio.toml` needs `as_printed = ["well_forward_mv"]`, as the s5_switch bench has, and until then the row stays in `signoff/pending`.
+
+**The sleep comparator first fell too slowly.** In the first layout of attempt 3 the comparator's output CX crossed both rows and carried about 25 fF of wire, which its 10 nA sink pulled down at 0.3 V/us at slow_cold. Case 1 gave 70.3 mV with a VHI margin of -70.3 mV, past the -50 mV of `sleep_vhi_margin`. With each sink beside the device on its drain it gave 50.7 mV, still past, and with the first inverter beside the comparator, so that only its output CXB crosses to the other row, 34.0 mV (36.5 mV in case 2). Half the width on MCI then gave the figures above (`signoff sim signoff/rolling_ratio.toml sleep --corner slow_cold --at case=1` and `case=2`, extracted core of each layout).
 
 ## Layout of the power core
 
@@ -179,7 +195,7 @@ The figures in this section come from a bench of one shifter and driver and of t
 |---|---|---|---|
 | power_stage | VIN VOUT VSS G1..G11 T1 B1 T2 B2 | VIN VOUT VHI VSS G1..G11 T1 B1 T2 B2 | the PMOS wells and S5's isolation sit on VHI |
 | float_gate_shifter | PH VDD B1 T2 G5 | X XB B1 VHI VSS G5 GB | the coupling edges come from a VHI shifter and drivers, so the cell takes both edges and needs VHI and VSS for its isolation; GB, the inner gate, is a pin only so that the stress script can read it (GB5 in the core) |
-| vhi_switch | (not planned as a cell) | VIN VOUT VHI GVIN GVOUT VSS | the two VHI switches and the rail capacitor |
+| vhi_switch | (not planned as a cell) | VIN VOUT VHI GVIN GVOUT VSS VDD T1 T2 | the two VHI switches, the rail capacitor and the sleep keeper, whose comparator sinks are biased from VDD and which parks T1 and T2 on VOUT |
 | ref_buffer | VREF EN VDD VSS VREFB IBIAS1..3 | the same and VFB | the feedback input is a port so that the loop bench can break the loop; sense_bank ties VFB to VREFB |
 | ratio_fsm | CLK EN_N CMP[2:0] | clk en pha phb cmp[3:1] cmpo, sw[11:1] vhiin vhiout pre sel1 sel23 sel12 der phen ratio[1:0] | the switch enables are gated by the two clock phases inside the logic; it reads the output monitor (cmpo), selects its threshold (sel1, sel23, sel12, der), drives the two rail switches and the precharge, and enables the phase generator (phen) only while it switches |
 | ref_buffer (second cut) | VREF EN VDD VSS VREFB IBIAS1..3 VFB | the same and IBIAS4 IBIAS5 | bias currents for the output monitor and the precharge |
