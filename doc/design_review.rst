@@ -163,3 +163,88 @@ Findings of the review of the first cut
      - Serious
      - Holds and crossings are separate runs, and the whole-converter decks run at reltol 1e-3.
      - CPU time of each bench in the README. ``.ci/run`` on a clean clone (2026-12-23): 258.5 CPU minutes and 45 minutes of wall time on 8 cores; the longest run is the slow_cold start, 17.4 minutes, and no hold or crossing takes over 7.6 minutes.
+
+Findings of the review of the built specification
+-------------------------------------------------
+
+The converter with its drawn core, model, logic flow, sweep and datasheet was reviewed the same way, with short runs of the whole converter at typical, and the plan's new parts were reviewed by hand. This gave findings 22 to 35. The runs named by a ``signoff sim`` command were made in the work tree on 2026-12-24 with the extracted core; the CI run that checks every row is named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - 22
+     - A wake after a sleep in which the pin rose across a rising trip started the sampled, lower ratio with VOUT above k VIN and pumped the pin to 3.41 to 3.47 V.
+     - Serious
+     - Wake search in ``ratio_fsm``: three monitor comparisons pick the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, and every run starts in phase B, which returns the old charge to VOUT.
+     - ``wake_sleep`` bench, trips 1 to 3 at every corner, rows ``wake_sleep_vin_peak``, ``wake_sleep_output_min``, ``wake_sleep_output_max``, ``wake_sleep_changes``, ``wake_sleep_time``, ``wake_sleep_vhi_margin``; logic cases ``wake_pin_rose``, ``wake_no_ratio``. At typical the pin peaked at its open-circuit level (1.907, 2.573, 3.136 V), one change each, 4.52 us to switching (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1,2,3 --at iload=0.0002``).
+   * - 23
+     - The model's agreement could not fail: it was fitted on the run it was compared with.
+     - Serious
+     - Every model parameter comes from block runs of the extracted core and the sensing blocks (``model_switch``, ``model_sense``, trip); the two-phase RC formula gives each ratio's output resistance.
+     - ``model`` bench, rows ``model_agreement``, ``model_vout_ratios``, ``model_rout_ratios``, ``model_input_power``. At typical: 0.143 mV at 1.8 V, 0.36 to 2.80 mV, 1.25 to 2.38 % and 0.31 to 0.69 % at 1.3, 2.6 and 3.2 V (``signoff sim signoff/rolling_ratio.toml model --corner typical``, model against the extracted core).
+   * - 24
+     - ``output_max`` and ``peak_efficiency`` ran at hold 1, where their figures are not extreme.
+     - Serious
+     - The locked file, copied anew, names hold 4 for both and hold 1 for ``output_min``; the project row that repeated ``output_max`` is gone and ``peak_efficiency_holds`` is the lowest efficiency of the holds.
+     - ``range`` hold 4 at typical: 2.3774 V and 94.85 % (``signoff sim signoff/rolling_ratio.toml range --corner typical --at hold=4 --at iload=0.0002``).
+   * - 25
+     - The S5 rows ran 3/2 at the corner's input, 3.3 V at fast_hot, with VHI at 4.8 V.
+     - Serious
+     - The rows name 1.2 and 1.6 V, and the bench prints nothing outside 3/2's input range.
+     - ``s5_switch`` bench, rows ``s5_drive``, ``s5_on_resistance``, ``s5_off``, ``s5_rise_residual``.
+   * - 26
+     - After a precharge in 3/2 the rail went to VOUT with VOUT at about 0.8 VIN.
+     - Minor
+     - The rail is a register that changes only on a comparison of VOUT against VIN, or one that implies it, and both rail switches stay open until the first one.
+     - Logic case ``precharge`` (rail on VIN after the precharge until VOUT is above VIN); the start, wake and crossing benches print ``vhi_margin_mv`` with rows of at least -50 mV.
+   * - 27
+     - The start from empty at 1.8 V ended in 3/2 with the pin sagged, and the way to ratio 1 was never simulated.
+     - Minor
+     - The start bench can run on to the source's own ratio and prints its highest output.
+     - ``make start-full`` at typical and 1.8 V, result in the README.
+   * - 28
+     - The attempts on ``well_forward_sleep`` ran on the schematic, where the row nearly passes, and row 11 misplaced the bottom-plate load.
+     - Serious
+     - Three attempts on the extracted core; the third (a sleep comparator that holds a rail switch, with the top plates parked on VOUT while both rail switches are open) is kept and costs 75 nA of power-down current at fast_hot. Row 11 corrected.
+     - ``sleep`` bench cases 1 and 2 at every corner, row ``well_forward_sleep``: 20.9 and 50.1 mV at slow_cold (design notes, Transitions); ``powerdown`` at fast_hot: 101.6 nA.
+   * - 29
+     - The README's results were older than the run they named, and ``make sim`` exited 1 after printing its figures.
+     - Minor
+     - ``make sim`` passes on its own three figures, and ``.ci/run`` runs it after ``make test``; the README points to the datasheet, which ``make datasheet`` writes from the last run.
+     - ``.ci/run``.
+   * - 30
+     - CI took 74 minutes and 394.5 CPU minutes.
+     - Serious
+     - The planted model fault runs only the model's switch block, falling crossings stop once the new ratio has switched, starts stop once their figure is read; each bench's CPU time is recorded in the README.
+     - The CI run named in the README.
+   * - 31
+     - A guard at every wake holds the converter for 108 to 325 us, and a pin fallen across a falling trip precharges for 11 to 134 us.
+     - Serious
+     - As row 22: the search picks a neighbouring ratio, and only where none qualifies does the sampled ratio guard or precharge. A later change to a higher ratio with VOUT below 0.8 k VIN of the new ratio precharges first, so the pin does not fall past the next trip.
+     - ``wake_sleep`` trip 4 (source falling to 2.30 V in sleep) at typical: 2/3 chosen at once, one change, margin -25.9 mV, where the change to ratio 1 without the precharge gave two changes and -249 mV; logic cases ``wake_pin_fell``, ``change_up_precharge``.
+   * - 32
+     - A rail held on VIN puts VHI under VOUT at every wake in 3/2.
+     - Serious
+     - Both rail switches stay open through the search, and the search's comparison of VOUT against VIN sets the rail at the first switching edge; a guard compares VOUT with VIN in the CLK-low half, so the rail stays live.
+     - ``wake`` bench prints ``vhi_margin_mv`` (row ``wake_vhi_margin``): -27.2 mV at typical and 1.3 V (``signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=1.3``); logic case ``wake_no_ratio``.
+   * - 33
+     - A settled flag with one sampling edge gives 2.02 to 2.37 us, not 2 us.
+     - Minor
+     - Not built. The wake search adds two comparisons and starts at the third falling edge after EN, so the wake-up is 4.02 to 4.52 us; the stretch row ``wake_time_fast`` stays printed as missed.
+     - ``wake`` bench with EN before and after a rising edge and after a falling edge: 4.031, 4.021 and 4.521 us at typical and 2.6 V (``signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=2.6``).
+   * - 34
+     - The width rule for ratio-scaled switches gains nothing and breaks the window at reduced width.
+     - Minor
+     - Not built; ratio-scaled switches are a mode beyond the specification and stay full width.
+     - None.
+   * - 35
+     - A model of switches and capacitors alone misses the bottom plates' share of the output resistance and a quarter of the loss.
+     - Serious
+     - The plates' capacitance times each ratio's swing and the sensing currents are model parameters from block runs (row 23).
+     - As row 23.
