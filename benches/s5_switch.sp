@@ -7,6 +7,11 @@
 * phase B after ratio 1, and its residual is T2 - B1 at the end of the
 * phase.
 
+* The first case is 3/2's own, so it runs only at an input inside 3/2's
+* range, 1.2 V up to the 1.6 V rising trip; elsewhere VHI would sit at 1.45
+* times a pin that 3/2 never sees.
+.csparam in_range = {vin > 1.199 && vin < 1.601 ? 1 : 0}
+
 * supplies
 vvdd vdd 0 {vdd}
 vvin vin 0 {vin}
@@ -56,6 +61,10 @@ xpwr2 vhr vor vhr 0 vhr vhr g3r vhr g5r vhr vhr 0 g9r vhr vhr t1r b1r t2r b2r po
 
 .control
 set num_threads=1
+if $&in_range = 0
+  echo s5_switch: no figures at an input outside 1.2 to 1.6 V where 3/2 runs
+  quit
+end
 save v(t2) v(b1) v(g5) i(vt2) v(t2r) v(b1r) v(g5r) v(t1r) v(b2r)
 tran 1n 1u
 let ron = (v(t2)-v(b1))/(-i(vt2))
