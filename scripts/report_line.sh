@@ -4,17 +4,30 @@
 set -uo pipefail
 
 bench=$1; shift
-found=0
+
+# Judge the command by its own figures. signoff sim also reports the bench's
+# other rows, which are not measured at this operating point, and exits
+# non-zero for them, so its status and its row lines are left out here.
+runs=0
+complete=0
 while IFS= read -r line; do
   case "$line" in
-    "$bench "*:*=*)
-      found=1
+    "$bench "*:*)
+      runs=$((runs + 1))
       echo "${line%%:*}"
+      body=${line#*:}
+      missing=0
       for figure in "$@"; do
-        value=$(grep -o "\b$figure=[^,]*" <<<"${line#*:}" | head -n 1)
-        if [ -n "$value" ]; then echo "  $value"; else echo "  $figure missing"; found=2; fi
-      done ;;
-    *"not measured"*|*"ngspice:"*|*ERROR*|*error*) echo "$line" ;;
+        value=$(grep -o "\b$figure=[^,]*" <<<"$body" | head -n 1)
+        if [ -n "$value" ]; then echo "  $value"; else echo "  $figure missing"; missing=1; fi
+      done
+      if [ "$missing" = 0 ]; then complete=$((complete + 1)); else echo "  signoff:${body}"; fi ;;
+    *"ngspice:"*|*ERROR*|*error*) echo "$line" ;;
   esac
 done
-if [ "$found" != 1 ]; then echo "error: the $bench bench gave no complete set of figures" >&2; exit 1; fi
+
+# Pass only when every run printed every figure
+if [ "$runs" = 0 ] || [ "$complete" != "$runs" ]; then
+  echo "error: the $bench bench gave no complete set of figures" >&2
+  exit 1
+fi
