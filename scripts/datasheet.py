@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 from model_bench import figures_in
 
@@ -25,6 +26,8 @@ CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
 RATIOS = {"3/2": 1.5, "1": 1.0, "2/3": 2.0 / 3.0, "1/2": 0.5}
 CONVERTER_INPUTS = {"3/2": "1.3", "1": "1.8", "2/3": "2.6", "1/2": "3.2"}
 WHOLE_CONVERTER = {"converter", "range", "crossing", "start", "sleep", "wake", "powerdown"}
+CONFIG = os.path.join(ROOT, "signoff", "rolling_ratio.toml")
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 
 class DatasheetError(Exception):
@@ -79,7 +82,64 @@ def run_folder(report, bench, corner, **at):
     raise DatasheetError(f"no {bench} run at {corner} {at} in {report}")
 
 
+def table_cells(line):
+    return [field.strip() for field in line.strip().strip("|").split("|")]
+
+
+def read_table(path):
+    """Rows of signoff's spec/table.md, each a dictionary by column"""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing; run make test first")
+    with open(path) as handle:
+        lines = [line for line in handle if line.strip().startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path} holds no rows")
+    header = table_cells(lines[0])
+    if header != TABLE_COLUMNS:
+        raise DatasheetError(f"{path} has the columns {', '.join(header)}, not {', '.join(TABLE_COLUMNS)}")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        fields = table_cells(line)
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}: table line {number} has {len(fields)} cells, the header {len(header)}")
+        rows.append(dict(zip(header, fields)))
+    return rows
+
+
+def spec_rows(config):
+    """Rows of a sign-off configuration and the limits it includes: about -> (name, bench)"""
+    specs = []
+    paths = [config]
+    while paths:
+        path = paths.pop()
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"cannot read {path}: {error}")
+        specs += data.get("spec", [])
+        if "include" in data:
+            paths.append(os.path.join(ROOT, data["include"]))
+    rows = {}
+    for spec in specs:
+        if "about" not in spec or "." not in spec.get("figure", ""):
+            raise DatasheetError(f"row {spec.get('name', '?')} in {config} has no about or bench figure")
+        rows[spec["about"]] = (spec["name"], spec["figure"].split(".")[0])
+    return rows
+
+
 # Tables of rows
+def signoff_rows(table, specs):
+    """Each row of the report with its name and netlist, in the report's order"""
+    result = []
+    for row in table:
+        if row["Row"] not in specs:
+            raise DatasheetError(f"the report's row '{row['Row']}' is not in the configuration")
+        name, bench = specs[row["Row"]]
+        result.append((name, row, netlist_of(bench)))
+    return result
+
+
 def spread(rows, name):
     if name not in rows:
         raise DatasheetError(f"row {name} is not in values.csv")
@@ -239,8 +299,9 @@ def budget_rows(report, rows):
     return spreads, result
 
 
-def write(report, run, out, png):
+def write(report, run, out, png, config=CONFIG):
     rows = read_values(os.path.join(report, "spec", "values.csv"))
+    judged = signoff_rows(read_table(os.path.join(report, "spec", "table.md")), spec_rows(config))
     model_folder = run_folder(report, "model", "typical", iload="0.0002", vin="1.8")
     model = run_figures(report, "model", model_folder)
     spreads, budget = budget_rows(report, rows)
@@ -305,6 +366,19 @@ def write(report, run, out, png):
     add("|---|---|---|---|---|---|---|")
     for label, specification, low, typical, high, unit, netlist in characteristics(rows):
         add(f"| {label} | {specification} | {low} | {typical} | {high} | {unit} | {netlist} |")
+    add("")
+    add("## Sign-off rows")
+    add("")
+    add(f"Every row of {run}, as `signoff` judged it (its `spec/table.md`), with the netlist of its bench. "
+        "Worst at names the corner and parameters of the worst value. `signoff` calls the whole-converter rows "
+        "\"on the schematic\" because the sensing blocks are schematics, while their power core is the extracted "
+        "layout.")
+    add("")
+    add("| Row | Parameter | Limit | Least | Greatest | Unit | Worst at | Status | Netlist |")
+    add("|---|---|---|---|---|---|---|---|---|")
+    for name, row, netlist in judged:
+        add(f"| `{name}` | {row['Row']} | {row['Limit']} | {row['Least']} | {row['Greatest']} | {row['Unit']} | "
+            f"{row['Where']} | {row['Status']} | {netlist} |")
     add("")
     add("## Output-voltage error budget")
     add("")

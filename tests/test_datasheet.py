@@ -76,5 +76,86 @@ class Values(unittest.TestCase):
             datasheet.read_values("/nonexistent/values.csv")
 
 
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Gate drive of S5 | at least 1 | 1.1697 | V | slow_cold vin=1.2 | 1.1697 | 1.8252 | met on the schematic |
+| Start time | at most 700 | 447.1 | us | slow_cold vin=1.2 | 292 | 447.1 | met on the schematic |
+"""
+
+CONFIG = """include = "{limits}"
+
+[[spec]]
+name = "s5_drive"
+about = "Gate drive of S5"
+figure = "s5_switch.s5_drive_v"
+min = 1.0
+"""
+
+LIMITS = """kind = "models"
+
+[[spec]]
+name = "startup"
+about = "Start time"
+figure = "start.startup_us"
+max = 700
+"""
+
+
+class SignoffRows(unittest.TestCase):
+    def write(self, text, suffix=".md"):
+        handle = tempfile.NamedTemporaryFile("w", suffix=suffix, delete=False)
+        handle.write(text)
+        handle.close()
+        return handle.name
+
+    def config(self):
+        limits = self.write(LIMITS, ".toml")
+        return self.write(CONFIG.format(limits=limits), ".toml")
+
+    def test_rows_with_names_and_netlists(self):
+        print("rows: each row of the report gets its name and its bench's netlist, in the report's order")
+        table = datasheet.read_table(self.write(TABLE))
+        judged = datasheet.signoff_rows(table, datasheet.spec_rows(self.config()))
+        self.assertEqual([name for name, _, _ in judged], ["s5_drive", "startup"])
+        self.assertEqual([netlist for _, _, netlist in judged], ["schematic", "extracted core"])
+        self.assertEqual(judged[1][1]["Greatest"], "447.1")
+        self.assertEqual(judged[0][1]["Where"], "slow_cold vin=1.2")
+
+    def test_row_missing_from_configuration_fails(self):
+        print("rows: a row of the report that the configuration lacks must fail")
+        table = datasheet.read_table(self.write(TABLE.replace("Start time", "Stop time")))
+        with self.assertRaises(DatasheetError):
+            datasheet.signoff_rows(table, datasheet.spec_rows(self.config()))
+
+    def test_other_columns_fail(self):
+        print("rows: a table with other columns must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_table(self.write(TABLE.replace("| Worst |", "| Best |")))
+
+    def test_short_line_fails(self):
+        print("rows: a table line with a cell missing must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_table(self.write(TABLE.replace(" 447.1 | met", " met")))
+
+    def test_empty_and_missing_tables_fail(self):
+        print("rows: an empty or missing table must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.read_table(self.write(""))
+        with self.assertRaises(DatasheetError):
+            datasheet.read_table("/nonexistent/table.md")
+
+    def test_garbled_configuration_fails(self):
+        print("rows: a configuration that is not TOML must fail")
+        with self.assertRaises(DatasheetError):
+            datasheet.spec_rows(self.write("[[spec]\nname = ", ".toml"))
+
+    def test_project_configuration_reads(self):
+        print("rows: the project's own configuration names a bench for every row")
+        rows = datasheet.spec_rows(datasheet.CONFIG)
+        names = {name for name, _ in rows.values()}
+        self.assertIn("function_typical", names)
+        self.assertIn("s5_drive", names)
+
+
 if __name__ == "__main__":
     unittest.main()
