@@ -71,6 +71,7 @@ def measure(table):
         "switching_us": table["busy"][-1],
         "vout_min": min(over("vout", stepped)),
         "vout_max": max(over("vout", stepped)),
+        "vhi_margin_mv": 1e3 * record.rail_margin(table, stepped, time[-1]),
         "moments": [(run[0], run[1]) for run in after],
     }
 
@@ -90,7 +91,8 @@ def main(argv):
         return 3
     for code, start in figures.pop("moments"):
         print(f"ratio code {code} from {start * 1e6:.3f} us")
-    for name in ["vin_peak", "vhi_peak", "vin_min", "changes", "vout_min", "vout_max", "switching_us"]:
+    for name in ["vin_peak", "vhi_peak", "vin_min", "changes", "vout_min", "vout_max", "switching_us",
+                 "vhi_margin_mv"]:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -99,5 +99,14 @@ def between(time, values, start, end):
     return [value_at(time, values, start)] + inside + [value_at(time, values, end)]
 
 
+def rail_margin(table, start, end):
+    """Least margin of VHI over the higher of VIN and VOUT from start to end (V)"""
+    found = [h - max(i, o) for t, h, i, o in zip(table["time"], table["vhi"], table["vin"], table["vout"])
+             if start <= t <= end]
+    if not found:
+        raise RecordError(f"no sample from {start:.4e} to {end:.4e} for the rail margin")
+    return min(found)
+
+
 def product(first, second):
     return [a * b for a, b in zip(first, second)]

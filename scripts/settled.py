@@ -79,8 +79,6 @@ def measure_window(table, start, end):
         return integral(time, power, start, end)
 
     supplied = energy("vin", "i(vsense)") + energy("vdd", "i(vvdd)", -1.0)
-    margin = min(h - max(i, o) for t, h, i, o in zip(time, table["vhi"], table["vin"], table["vout"])
-                 if start <= t <= end)
     return {
         "start": start,
         "end": end,
@@ -95,7 +93,7 @@ def measure_window(table, start, end):
         "iload": mean("i(vload)"),
         "p_in": (supplied - (stored(table, end) - stored(table, start))) / span,
         "p_load": energy("vout", "i(vload)") / span,
-        "margin": margin,
+        "margin": record.rail_margin(table, start, end),
     }
 
 

@@ -18,10 +18,11 @@ WOKEN = 2e-6
 STEPPED = 5e-6
 
 
-def write(codes, old=2, new=3, vin=None, vout=None, stop=20e-6):
+def write(codes, old=2, new=3, vin=None, vout=None, vhi=None, stop=20e-6):
     """Record whose ratio code follows codes, a list of (from time, code)"""
     vin = vin or (lambda t: 2.98)
     vout = vout or (lambda t: 1.95)
+    vhi = vhi or (lambda t: max(vin(t), vout(t)))
     handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
     handle.write(" ".join(HEADER) + "\n")
     i = 0
@@ -29,7 +30,7 @@ def write(codes, old=2, new=3, vin=None, vout=None, stop=20e-6):
         t = i * STEP
         code = [c for start, c in codes if start <= t][-1]
         stage = 0 if t < WOKEN else 1 if t < STEPPED else 2
-        row = [t, vin(t), vout(t), max(vin(t), vout(t)), VDD, VDD if code & 1 else 0.0,
+        row = [t, vin(t), vout(t), vhi(t), VDD, VDD if code & 1 else 0.0,
                VDD if code & 2 else 0.0, stage, old if t < STEPPED else new,
                max(0.0, (t - STEPPED) * 1e6) if code == new else 0.0]
         handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
@@ -96,6 +97,38 @@ class Crossing(unittest.TestCase):
             self.assertAlmostEqual(figures["vout_min"], 1.40, delta=1e-6)
             self.assertAlmostEqual(figures["vout_max"], 2.45, delta=1e-6)
 
+    def test_rail_margin_after_the_step_only(self):
+        # VHI 120 mV under the pin before the step, 40 mV under it at 9 us, 25 mV under the output at 14 us
+        def vin(t):
+            return 2.98
+
+        def vout(t):
+            return 3.1 if abs(t - 14e-6) < 5e-9 else 1.95
+
+        def vhi(t):
+            if abs(t - 4e-6) < 5e-9:
+                return 2.86
+            if abs(t - 9e-6) < 5e-9:
+                return 2.94
+            if abs(t - 14e-6) < 5e-9:
+                return 3.075
+            return max(vin(t), vout(t)) + 0.01
+
+        figures = self.measure(write([(0, 2), (8e-6, 3)], vin=vin, vout=vout, vhi=vhi))
+        self.assertAlmostEqual(figures["vhi_margin_mv"], -40.0, delta=1e-3)
+
+    def test_rail_margin_worst_in_either_order(self):
+        for early, late in ((0.03, 0.06), (0.06, 0.03)):
+            def vhi(t, early=early, late=late):
+                if abs(t - 7e-6) < 5e-9:
+                    return 2.98 - early
+                if abs(t - 16e-6) < 5e-9:
+                    return 2.98 - late
+                return 2.98
+
+            figures = self.measure(write([(0, 2), (8e-6, 3)], vhi=vhi))
+            self.assertAlmostEqual(figures["vhi_margin_mv"], -60.0, delta=1e-3)
+
     def test_switching_time_is_the_last_count(self):
         figures = self.measure(write([(0, 2), (8e-6, 3)], stop=20e-6))
         self.assertAlmostEqual(figures["switching_us"], 15.0, delta=1e-3)
@@ -115,6 +148,7 @@ class Crossing(unittest.TestCase):
         self.assertEqual(result.returncode, 0)
         self.assertIn("changes = 1", result.stdout)
         self.assertIn("vin_peak = 2.98", result.stdout)
+        self.assertIn("vhi_margin_mv = 0", result.stdout)
 
     def test_repeated_time_point_is_read(self):
         path = write([(0, 2), (8e-6, 3)])

@@ -21,23 +21,38 @@ def ramp(t, t0, t1, low, high):
     return low + (high - low) * (t - t0) / (t1 - t0)
 
 
-def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=300e-6, step=50e-9, duty=0.4):
-    """Start record: output through 1.35 V at window_at, S1 closing every 1 us from switch_at"""
-    names = ["voc", "vin", "vout", "vhi", "g1", "r0", "r1", "vdd"]
-    lines = [" ".join(["time"] + [f"v({n})" if n in ("voc", "vin", "vout", "vdd") else f"v(xdut.{n})"
-                                  for n in names])]
+def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=300e-6, step=50e-9, duty=0.4,
+           first_code=0, own=1, full=0, vhi_dip=None, switch=1):
+    """Start record: output through 1.35 V at window_at, S1 closing every 1 us from switch_at
+
+    The ratio code is first_code until code_at and code after it. Another switch
+    (switch, S5 as 5) closes 0.5 us ahead of S1 from switch_at, and VHI dips by
+    vhi_dip = (time, volts) for one sample.
+    """
+    gates = [f"g{number}" for number in range(1, 12)]
+    names = ["voc", "vin", "vout", "vhi", "b1"] + gates + ["r0", "r1", "vdd", "own", "full"]
+    plain = ("voc", "vin", "vout", "vdd", "own", "full")
+    lines = [" ".join(["time"] + [f"v({n})" if n in plain else f"v(xdut.{n})" for n in names])]
     t = 0.0
     while t <= stop + step / 2:
         voc = ramp(t, 1e-6, 1.1e-6, 0.0, pin + 0.2)
         vin = ramp(t, 1e-6, 11e-6, 0.0, pin)
         vout = ramp(t, 1e-6, window_at, 0.0, 1.35) if t < window_at else ramp(t, window_at, stop, 1.35, vout_end)
-        vhi = vin
+        vhi = max(vin, vout)
+        if vhi_dip is not None and abs(t - vhi_dip[0]) < step / 2:
+            vhi -= vhi_dip[1]
         closed = t >= switch_at and (t - switch_at) % 1e-6 < duty * 1e-6
-        g1 = 0.0 if closed else vhi
-        now = code if t >= code_at else 0
+        other = t >= switch_at - 0.5e-6 and (t - switch_at + 0.5e-6) % 1e-6 < 0.4e-6
+        levels = {gate: (0.0 if gate in ("g8", "g9", "g5") else vhi) for gate in gates}
+        levels["g1"] = 0.0 if closed else vhi
+        if other and switch != 1:
+            name = f"g{switch}"
+            levels[name] = vhi if name in ("g8", "g9", "g5") else 0.0
+        now = code if t >= code_at else first_code
         r0 = VDD if now & 1 else 0.0
         r1 = VDD if now & 2 else 0.0
-        lines.append(" ".join(f"{v:.9g}" for v in [t, voc, vin, vout, vhi, g1, r0, r1, VDD]))
+        values = [t, voc, vin, vout, vhi, 0.0] + [levels[gate] for gate in gates] + [r0, r1, VDD, own, full]
+        lines.append(" ".join(f"{v:.9g}" for v in values))
         t += step
     handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
     handle.write("\n".join(lines) + "\n")
@@ -84,6 +99,89 @@ class KnownAnswers(unittest.TestCase):
         self.assertAlmostEqual(figures["startup_us"], 169.3, delta=0.1)
 
 
+class RailMargin(unittest.TestCase):
+    def test_dip_after_switching_counts(self):
+        print("start: a VHI dip of 80 mV after the first switching period is the margin")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6, vhi_dip=(200e-6, 0.08)))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vhi_margin_mv"], -80.0, delta=0.01)
+
+    def test_dip_before_switching_is_left_out(self):
+        print("start: a VHI dip before any switch closes is not counted")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6, vhi_dip=(120e-6, 0.08)))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vhi_margin_mv"], 0.0, delta=0.01)
+
+    def test_first_period_of_another_switch_counts(self):
+        print("start: a first period that closes S5 before S1 counts")
+        for switch, dip_at in ((5, 159.9e-6), (9, 159.9e-6), (3, 159.9e-6)):
+            code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6,
+                                          vhi_dip=(dip_at, 0.12), switch=switch))
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["vhi_margin_mv"], -120.0, delta=0.01)
+
+    def test_larger_dip_wins_either_order(self):
+        print("start: the deeper of two dips is the margin, in either order")
+        for first, second in ((0.03, 0.07), (0.07, 0.03)):
+            path = record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6, vhi_dip=(180e-6, first))
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+            header = lines[0].split()
+            column = header.index("v(xdut.vhi)")
+            for number, line in enumerate(lines[1:], start=1):
+                fields = line.split()
+                if abs(float(fields[0]) - 250e-6) < 25e-9:
+                    fields[column] = f"{float(fields[column]) - second:.9g}"
+                    lines[number] = " ".join(fields)
+            with open(path, "w") as handle:
+                handle.write("\n".join(lines) + "\n")
+            code, figures, _ = run(path)
+            self.assertEqual(code, 0)
+            self.assertAlmostEqual(figures["vhi_margin_mv"], -70.0, delta=0.01)
+
+
+class FullRun(unittest.TestCase):
+    def test_own_ratio_time_and_highest_output(self):
+        print("start: a full run gives the time to the source's own ratio and the highest output")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, first_code=0,
+                                      code=1, vout_end=2.3, full=1, duty=1.0))
+        self.assertEqual(code, 0)
+        self.assertNotIn("startup_us", figures)
+        self.assertAlmostEqual(figures["own_ratio_us"], 239.0, delta=0.1)
+        self.assertAlmostEqual(figures["vout_max"], 2.3, delta=0.01)
+
+    def test_output_peak_before_the_end(self):
+        print("start: the highest output is found before the end of the run")
+        path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0)
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        header = lines[0].split()
+        column = header.index("v(vout)")
+        fields = lines[4000].split()
+        fields[column] = "2.41"
+        lines[4000] = " ".join(fields)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        code, figures, _ = run(path)
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["vout_max"], 2.41, delta=1e-6)
+
+    def test_full_run_in_another_ratio_gives_nothing(self):
+        print("start: a full run that ends short of the source's own ratio gives no figure")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6, code=0, pin=1.5,
+                                      own=1, full=1))
+        self.assertEqual(code, 3)
+        self.assertEqual(figures, {})
+
+    def test_normal_run_gives_no_own_ratio_time(self):
+        print("start: a start that stops in the first right ratio gives no time to the own ratio")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6, code=0, pin=1.5,
+                                      own=1))
+        self.assertEqual(code, 0)
+        self.assertIn("startup_us", figures)
+        self.assertNotIn("own_ratio_us", figures)
+
+
 class NoStart(unittest.TestCase):
     def test_output_below_window(self):
         print("start: an output that ends below the window gives no figure")
@@ -102,6 +200,43 @@ class NoStart(unittest.TestCase):
         code, figures, _ = run(record(window_at=150e-6, switch_at=400e-6, code_at=100e-6))
         self.assertEqual(code, 3)
         self.assertEqual(figures, {})
+
+
+class Settling(unittest.TestCase):
+    def reshape(self, path, shape):
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        column = lines[0].split().index("v(vout)")
+        for number, line in enumerate(lines[1:], start=1):
+            fields = line.split()
+            fields[column] = f"{shape(float(fields[0]), float(fields[column])):.9g}"
+            lines[number] = " ".join(fields)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        return path
+
+    def test_output_falling_at_the_end_gives_nothing(self):
+        print("start: an output that falls back inside the window at the end gives no figure")
+        path = record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6)
+        self.reshape(path, lambda t, v: v if t < 280e-6 else 1.5 - 0.005 * (t - 280e-6) * 1e6)
+        code, figures, text = run(path)
+        self.assertEqual(code, 3)
+        self.assertIn("falls", text)
+        self.assertEqual(figures, {})
+
+    def test_output_rising_just_inside_the_window_counts(self):
+        print("start: an output just inside the window and rising gives the start time")
+        code, figures, _ = run(record(window_at=290e-6, switch_at=160.3e-6, code_at=100e-6, vout_end=1.36))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["startup_us"], 289.0, delta=0.1)
+
+    def test_full_run_may_settle_downwards(self):
+        print("start: a full run whose output settles downwards in its own ratio still counts")
+        path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0)
+        self.reshape(path, lambda t, v: v if t < 280e-6 else 1.5 - 0.005 * (t - 280e-6) * 1e6)
+        code, figures, _ = run(path)
+        self.assertEqual(code, 0)
+        self.assertIn("own_ratio_us", figures)
 
 
 class BadInput(unittest.TestCase):
@@ -126,7 +261,7 @@ class BadInput(unittest.TestCase):
         print("start: a garbled line fails")
         path = record(window_at=150e-6, switch_at=160.3e-6, code_at=100e-6)
         with open(path, "a") as handle:
-            handle.write("3.1e-4 1.8 x 1.6 1.8 1.8 0 0 1.2\n")
+            handle.write("3.1e-4 1.8 x 1.6 1.8 0" + " 1.8" * 11 + " 0 0 1.2 1 0\n")
         code, figures, _ = run(path)
         self.assertEqual(code, 1)
         self.assertEqual(figures, {})
