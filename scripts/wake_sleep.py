@@ -90,8 +90,7 @@ def measure(table, timing):
     def over(name, start, end=None):
         return [v for t, v in zip(time, table[name]) if t >= start and (end is None or t <= end)]
 
-    margin = min(h - max(i, o) for t, h, i, o in zip(time, table["vhi"], table["vin"], table["vout"])
-                 if t >= switched)
+    margin = record.rail_margin(table, switched, time[-1])
     window_end = enabled + CHANGE_WINDOW
     after = [run for run in runs if run[2] > switched + SETTLE_CODE and run[1] <= window_end]
     return {
