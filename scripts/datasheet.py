@@ -153,7 +153,7 @@ def typical_value(rows, name):
 
 
 def netlist_of(bench):
-    names = {"model": "model, fitted to the extracted core", "logic": "RTL in Icarus", "flow": "routed gates"}
+    names = {"model": "model from block runs of the extracted core", "logic": "RTL in Icarus", "flow": "routed gates"}
     if bench in names:
         return names[bench]
     return "extracted core" if bench in WHOLE_CONVERTER else "schematic"
@@ -199,7 +199,7 @@ def wake_plot(report, png):
         lines = [line.split() for line in handle if line.strip()]
     header = [name.lower() for name in lines[0]]
     columns = {name: [float(row[i]) for row in lines[1:]] for i, name in enumerate(header)}
-    needed = ["time", "v(en)", "v(xdut.vrefb)", "v(xdut.vhi)", "v(xdut.g1)"]
+    needed = ["time", "v(en)", "v(xdut.vrefb)", "v(xdut.vhi)", "v(xdut.g3)"]
     for name in needed:
         if name not in columns:
             raise DatasheetError(f"{path} has no column {name}")
@@ -210,13 +210,13 @@ def wake_plot(report, png):
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper right", fontsize=8)
     axes[1].plot(time, columns["v(xdut.vhi)"], label="VHI")
-    axes[1].plot(time, columns["v(xdut.g1)"], label="G1 (S1 closed when low)")
+    axes[1].plot(time, columns["v(xdut.g3)"], label="G3 (S3 closed when low)")
     axes[1].set_ylabel("V")
     axes[1].set_xlabel("time (us)")
     axes[1].legend(loc="upper right", fontsize=8)
     for axis in axes:
         axis.grid(True, alpha=0.3)
-    figure.suptitle("Wake-up at typical, 1.8 V: EN before an edge, then after an edge", fontsize=10)
+    figure.suptitle("Wake-up at typical, 1.8 V: EN before and after a rising edge, after a falling edge", fontsize=10)
     figure.tight_layout()
     figure.savefig(png, dpi=90)
     plt.close(figure)
@@ -412,10 +412,11 @@ def write(report, run, out, png, config=CONFIG):
     add("## Model")
     add("")
     add("The real-number model (`model/rolling_ratio_model.sv`) runs the product's ratio logic with comparators at "
-        "the fitted trips, an averaged power stage with one output resistance and one switched capacitance a ratio, "
-        f"and the VDD current of each ratio. `make model` fits it at typical. In {run}:")
+        "the trip bench's trips, an averaged power stage whose output resistance comes from the switches and flying "
+        "capacitors of block runs through the two-phase RC formula, the plates' charge, the drivers' charge and the "
+        f"sensing currents. `make model` takes them from block runs at typical. In {run}:")
     add("")
-    add("| Ratio | Output resistance (ohm) | Switched capacitance (pF) | VDD current (uA) |")
+    add("| Ratio | Output resistance (ohm) | Equivalent switched capacitance (pF) | VDD current (uA) |")
     add("|---|---|---|---|")
     for key, ratio in (("3_2", "3/2"), ("1", "1"), ("2_3", "2/3"), ("1_2", "1/2")):
         add(f"| {ratio} | {model[f'rout_{key}_ohm']:.1f} | {model[f'csw_{key}_pf']:.2f} | {model[f'idd_{key}_ua']:.2f} |")
