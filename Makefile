@@ -58,7 +58,7 @@ sim: check-args
 	  $$(scripts/check_args.sh --signoff "$(CORNER)" "$(VIN)" "$(ILOAD)" "$(TEMP)") \
 	  | scripts/report_line.sh converter vout ratio efficiency_pct
 
-## wake CORNER= [TEMP=]  steps EN before and after a clock edge and prints the worse wake-up
+## wake CORNER= [TEMP=]  steps EN before and after a rising clock edge and after a falling one, and prints the worst wake-up
 wake: check-args
 	@$(MAKE) --no-print-directory build
 	@echo "wake-up at $(CORNER)$(if $(TEMP), $(TEMP) C)"

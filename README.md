@@ -38,55 +38,22 @@ The floating switch S5 between the two flying capacitors is what sets the design
 | CLK | in | VDD logic | 1 MHz switching clock |
 | VREF | in | 0.6 V | reference of the ratio thresholds |
 
+## Operation
+
+At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, so after a sleep in which the pin rose or fell across a trip the converter runs forward from its first edge. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock.
+
+While running, the logic changes ratio after two consecutive samples that agree. A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
+
 ## Results
 
-Every figure below comes from ngspice with the kit's models, except the model's agreement, which compares the model with the transistors, and the logic's rows, which come from Icarus and the stock flow. Two kinds of netlist are used, named in the last column:
+Every figure of the converter is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which names the run that made it at its top. `make datasheet` writes it from the last `signoff run` in `build/signoff/rolling_ratio`, so the datasheet and its figures always come from one run. Its section "Sign-off rows" lists every row of that run as `signoff` judged it, with its limit, its least and greatest value, the corner of its worst value and its netlist, and its other sections give the main figures, the output-voltage error budget and the model's parameters. This README gives no figure of its own from a sign-off run, so it cannot fall behind the datasheet.
 
-- **extracted core**: the whole-converter benches (converter, range, crossing, start, sleep, wake, powerdown) run the drawn and extracted power core with the sensing blocks and the logic as schematics with estimated wire loads. `signoff` labels these rows "on the schematic" because the sensing blocks are schematics.
+Every figure comes from ngspice with the kit's models, except the model's agreement, which compares the model with the transistors, and the logic's rows, which come from Icarus and the stock flow. Two kinds of netlist are used:
+
+- **extracted core**: the whole-converter benches (converter, range, crossing, start, sleep, wake, wake_sleep, powerdown) run the drawn and extracted power core with the sensing blocks and the logic as schematics with estimated wire loads. `signoff` labels these rows "on the schematic" because the sensing blocks are schematics.
 - **schematic**: the block benches (trip, buffer_loop, vout_monitor, precharge, switch_body, s5_switch).
 
-Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23: `signoff run` of both configurations at the four corners, with 30 mismatch samples at typical for the trip and monitor rows. It took 45 minutes of wall time on 8 cores and exited 0 with SIGNOFF OPEN, every failure being on the pending list. Run D is `.ci/run` on a clean clone of commit 4bcfe47 on 2026-12-23, with the model, the logic bench, the stock flow and the registered comparators. Its `make test` exited 0 with SIGNOFF OPEN in 74 minutes of wall time and 394.5 CPU minutes (`time` of the run; a gate-level wake run of 34 minutes overlapped its first minutes). Every figure that both runs give is the same in run D as in run C, except the hold 1 output at slow_cold, 1.4665 V, after the range bench's trim change. Its last step, `make datasheet`, stopped because the datasheet writer did not read the converter's post log; the writer now reads it, and `doc/datasheet.md` was written from run D's report.
-
-| Figure | Specification | Result | Run, netlist |
-|---|---|---|---|
-| Output at 1.8 V and 200 uA, typical | 1.35 to 2.5 V | 1.7966 V | C, extracted core |
-| Output at 1.3, 1.8, 2.6 and 3.2 V, 200 uA, every corner | 1.35 to 2.5 V | 1.5675 V (fast_hot, 3.2 V) to 1.8540 V (slow_cold, 1.3 V) | C, extracted core |
-| Efficiency at the same inputs, every corner, both rails | at least 55 % | 69.6 % (fast_hot, 3.2 V) to 95.2 % (slow_cold, 1.8 V) | C, extracted core |
-| Output resistance at typical, 1.3, 1.8, 2.6 and 3.2 V (3/2, 1, 2/3, 1/2) | (for the model) | 518, 22.6, 249, 143 ohm | C, extracted core |
-| Net output current in the first window | within 5 % of the load (project row) | -2.28 to +0.75 % | C, extracted core |
-| Power of both rails at 3.3 V with no load, typical | at most 180 uW | 127.3 uW | C, extracted core |
-| Least margin of VHI over max(VIN, VOUT) while switching | at least -50 mV (project row) | -45.9 mV (fast_hot, 3.2 V) | C, extracted core |
-| Least dead time at the switch gates | at least 5 ns (plan) | 19.9 ns (fast_hot) to 33.0 ns (slow_hot) | C, extracted core |
-| Output at hold 1 (1/2 just above 2.96 V, the 3.0 V trip's falling edge), every corner | 1.35 to 2.5 V | 1.4602 to 1.4639 V | C, extracted core |
-| Highest output, hold 4 (ratio 1 just below 2.4 V) at every corner | at most 2.5 V | 2.3773 V | C, extracted core |
-| Output at the other six holds, typical | 1.35 to 2.5 V | 1.5368 to 2.2659 V | C, extracted core |
-| Efficiency at the holds, typical | at least 75 % (stretch) | 70.99 % (3.3 V) to 94.85 % (ratio 1 below 2.4 V); missed | C, extracted core |
-| Highest pin voltage after a change to a lower ratio, every corner | at most 3.3 V (project row) | 2.033 to 2.036, 2.872, 3.261 to 3.263 V for the 1.6, 2.4 and 3.0 V trips | C, extracted core |
-| Output during a crossing of one trip, rising crossings at every corner, falling at typical | 1.35 to 2.5 V | 1.4571 to 2.3962 V, one ratio change each, 9.5 to 10 us of switching in the new ratio | C, extracted core |
-| Start from an empty output and input to the window, right ratio | at most 700 us (project row) | 292.0 us (typical, 1.8 V), 315.5 us (typical, 3.3 V), 447.1 us (slow_cold, 1.2 V) | C, extracted core |
-| Highest pin voltage in a start | at most 3.3 V (project row) | 2.768 V (typical, 3.3 V) | C, extracted core |
-| Highest voltage across two terminals of an hv switch or the S5 shifter | at most 3.6 V (project row) | 3.451 V (slow_hot, crossing 3) | C, extracted core |
-| Least margin of VHI over VOUT in sleep, pin falling below VOUT | at least -50 mV (project row) | -4.7 mV (slow_hot) | C, extracted core |
-| Highest forward bias of a switch terminal over the wells in sleep | at most 300 mV (project row) | 174.6 to 344.0 mV; missed at slow_cold (344.0 and 331.4 mV), pending | C, extracted core |
-| Wake-up, worse of EN before and after an edge | at most 5 us | 3.016 to 3.031 us | C, extracted core |
-| Wake-up, stretch | at most 2 us | 3.031 us; missed | C, extracted core |
-| Reference settling to 1 mV | at most 2 us | 0.654 to 0.832 us | C, extracted core |
-| Power-down input current at 3.3 V | at most 500 nA | 1.75 to 26.5 nA | C, extracted core |
-| Rising trips over corners | within 40 mV of 1.6, 2.4, 3.0 V | 1.5985 to 1.5995, 2.3974 to 2.3999, 2.9962 to 3.0029 V | C, schematic |
-| Rising trips, 3 sigma of 30 samples | within 40 mV | 1.5887 to 1.6084, 2.3822 to 2.4163, 2.9789 to 3.0243 V | C, schematic |
-| Hysteresis over corners and 3 sigma of 30 samples | 30 to 50 mV | 40.2 to 43.0 mV | C, schematic |
-| Buffer phase margin | at least 55 deg | 66.1 deg (fast_hot) | C, schematic |
-| S5 drive and on-resistance at a 1.2 V input | at least 1.0 V, at most 40 ohm (project rows) | 1.17 V (slow_cold), 21.5 ohm (slow_hot) | C, schematic |
-| S5 after B1 rises under it | at most 50 mV left across it (project row) | 0.090 mV | C, schematic |
-| S3 with body effect, 1/2 at 2.91 V, well on VIN | at most 150 ohm (project row) | 110.9 ohm (slow_cold) | C, schematic |
-| S1 and S5 in the drawn core at a 1.2 V input | at most 150 and 40 ohm (project rows) | 114.7 ohm (slow_cold), 31.7 ohm (slow_hot) | C, extracted core alone (`core_switch`) |
-| Output monitor thresholds, corners and 3 sigma | within 2 % | -0.86 to +1.72 % | C, schematic |
-| Model against transistors, output at 1.8 V and 200 uA, typical | at most 30 mV | 0.895 mV (model 1.7957 V, transistors 1.7966 V) | D, model fitted to the extracted core |
-| Model's output resistance in 3/2, typical | at most 600 ohm (project row) | 500.3 ohm | D, extracted core |
-| Logic bench failures and outputs unknown after reset | 0 and 0 | 0 and 0 | D, RTL in Icarus |
-| Routed logic: worst setup and hold slack, slow and fast, 5 % derate; routing violations | at least 0 ns; 0 | 12.66 ns, 0.118 ns; 0 | D, stock flow |
-
-The locked rows "lowest" and "highest output over the input range" run the range bench at its default hold, hold 1; the project rows `output_max_hold`, `output_min_holds` and `output_max_holds` carry the other holds. The range and crossing runs report that their operating point converged only through ngspice's transient fallback; the benches then read only settled windows after the output preset is released.
+The range and crossing runs report that their operating point converged only through ngspice's transient fallback; the benches then read only settled windows after the output preset is released.
 
 The whole set is judged by `make test`, which leaves its table in `build/signoff/rolling_ratio/spec/table.md`. Rows still unmet, and every part not built yet, stand in `signoff/pending`, which CI prints.
 
@@ -101,21 +68,23 @@ make sim                  # whole converter at typical, 1.8 V, 200 uA: output vo
 make test                 # unit tests, signoff run on every configuration, then signoff/pending
 ```
 
+`make sim` exits 0 once it has printed its three figures, and fails when any is missing, whatever the cause. `signoff sim` also lists the converter bench's rows at other operating points (the quiescent power at no load, for example) as not measured; the command leaves those out. CI runs `make sim` at its defaults after `make test`, so this first command is proven on every landing.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make netlist` | netlists every xschem leaf cell into `build/spice` |
 | `make build` | netlists, compiles the logic for co-simulation, and draws the power core into `build/layout/power_core.gds` |
-| `make sim CORNER=typ VIN=1.8 ILOAD=200u` | runs the whole converter and prints output voltage, ratio and efficiency |
-| `make wake CORNER=slow TEMP=-20` | steps EN just before and just after a clock edge and prints the worse wake-up time |
+| `make sim CORNER=typ VIN=1.8 ILOAD=200u` | runs the whole converter and prints output voltage, ratio and efficiency; it fails when a figure is missing |
+| `make wake CORNER=slow TEMP=-20` | steps EN just before and just after a rising clock edge and just after a falling one, and prints the worst wake-up time |
 | `make layout` | draws the power core with Magic (`layout/power_core.tcl`), prints its size and extracts its netlist |
 | `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
 | `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
 | `make sweep CORNER=typ TEMP=85 JOBS=2` | runs the whole converter from 1.2 to 3.3 V in both directions at 200 uA and writes a table and two plots into `build/sweep` |
 | `make sweep-doc CORNER=typ [TEMP=85]` | copies the plots of that sweep into `doc/` |
 | `make crossings` | runs each block's shortest bench at six corner crossings off the sign-off corners (`scripts/crossings.sh`) |
-| `make model` | runs the converter in each ratio, the trip and the wake benches at typical, fits the real-number model and prints its agreement with the transistors |
+| `make model` | runs the block benches of the extracted core and the sensing blocks, the trip bench and the converter at 1.3, 1.8, 2.6 and 3.2 V at typical, builds the real-number model from the block runs alone and prints its agreement with the converter at each input |
 | `make logic` | runs the logic bench and the reset test in Icarus (`make logic-bench`), then the stock flow (`make flow`) |
 | `make flow` | runs the stock OpenROAD flow on `ratio_fsm` at the slow and fast corners with a 5 % derate and prints slack and routing violations |
 | `make wake-gates VIN=1.8` | runs the wake bench at typical with the routed `ratio_fsm` as standard cells at transistor level |
@@ -146,17 +115,18 @@ The converter and range benches wake the converter with the output preset near i
 | converter | vin, iload, start_offset | vout, efficiency_pct or pq_uw, rout_ohm, drift_pct, vin_pin, ratio, vhi_margin_mv, dead_time_ns (`scripts/dead_time.py`), stress_v (`scripts/stress.py`) |
 | sweep | pin, rising, trip1 to trip3, hyst, iload | vout, efficiency_pct, vin_pin, ratio, rout_ohm, drift_pct, vhi_margin_mv at one point of `make sweep` |
 | range | hold 1 to 8, iload | the same as converter and vout_min, vout_max, efficiency_peak_pct; holds 1.2 V (2), below 1.6 V (3), below 2.4 V (4), below 3.0 V (5), 3.3 V (6), above 2.36 V (7), above 1.56 V (8), above 2.96 V (1) |
-| crossing | cross 1 to 6, iload | vin_peak, vhi_peak, vin_min, changes, vout_min, vout_max, switching_us, stress_v; crossings 1 to 3 step the source up across 1.6, 2.4 and 3.0 V, 4 to 6 down across 2.96, 2.36 and 1.56 V |
-| start | vin | startup_us, vin_min, vin_peak, stress_v from an empty pin and output (`scripts/start_time.py`) |
+| crossing | cross 1 to 6, iload | vin_peak, vhi_peak, vin_min, changes, vout_min, vout_max, switching_us, vhi_margin_mv (`scripts/crossing.py`), stress_v; crossings 1 to 3 step the source up across 1.6, 2.4 and 3.0 V, 4 to 6 down across 2.96, 2.36 and 1.56 V |
+| start | vin | startup_us, vin_min, vin_peak, vout_max, vhi_margin_mv, stress_v from an empty pin and output (`scripts/start_time.py`) |
 | sleep | case 1 or 2 | sleep_margin_mv and well_forward_mv while the pin falls below (1) or rises above (2) VOUT in sleep |
-| wake | vin | wake_us, the worse of EN 5 ns before an edge from cold and 5 ns after an edge after a sleep, and ref_settle_us |
+| wake | vin | wake_us, the worst of EN 5 ns before a rising edge from cold, 5 ns after one after a sleep and 5 ns after a falling edge after another sleep, ref_settle_us and vhi_margin_mv |
+| wake_sleep | trip 1 to 4, iload | wake_us, vin_wake, vin_peak, vhi_margin_mv, vout_min, vout_max and changes of a wake after 60 us of sleep (`scripts/wake_sleep.py`); trips 1 to 3 settle 30 mV below the 1.6, 2.4 and 3.0 V rising trips and the pin rises past them in sleep, trip 4 settles in 2/3 just above 2.36 V and the source falls to 2.30 V in sleep |
 | powerdown | vin | iin_na with EN low |
 | buffer_loop | | phase_margin_deg of the reference buffer with its comparator load |
 | trip | | rising trips and hysteresis of the three comparators |
 | vout_monitor | | threshold errors, settling, enable time, power and power-down currents of the output monitor |
 | precharge | vin | ipre_empty_ua, the precharge current into an empty output |
 | switch_body | | s3_ron_ohm, S3 in 1/2 at 2.91 V with its well on VIN |
-| s5_switch | | drive, on-resistance and off level of S5, and the residual after B1 rises under it |
+| s5_switch | vin | drive, on-resistance and off level of S5 in 3/2, and the residual after B1 rises under it; it prints nothing at an input outside 3/2's range of 1.2 to 1.6 V |
 | core_switch (power_core.toml) | | on-resistance of S1 and S5 in the drawn core |
 | model | vin, iload | the model's fitted parameters, vout_model against vout_transistor, vout_error_mv (`scripts/model_bench.py`, a command bench) |
 | logic | | failures and reset_unknowns of `benches/logic/ratio_fsm_tb.sv` over the cases in `tests/cases/logic` (a command bench) |
@@ -217,13 +187,13 @@ Each planted fault is a patch under `tests/faults/` that `signoff run` applies t
 | `small_coupling_cap` | the S5 shifter's coupling capacitor drawn 8 um square in place of 26 um | row `s5_drive` |
 | `swapped_centroid_unit` | one unit of the capacitor array's centroid pattern drawn as the other capacitor | LVS of `power_core` |
 | `one_sample_change` | the logic confirms a ratio change on one sample | row `logic_bench` |
-| `small_flying_caps` | both flying capacitors sized at 90 units in place of 120 in both views, as from a wrong MIM density | row `model_rout_3_2` (the model's output resistance in 3/2, at most 600 ohm) |
+| `small_flying_caps` | both flying capacitors sized at 90 units in place of 120 in both views, as from a wrong MIM density | row `model_rout_3_2` (the model's output resistance in 3/2 from the switch and capacitor block run at 1.3 V, `compare=0`, at most 600 ohm) |
 
 ## Layout of the power core
 
 ![Power core layout](doc/power_core.png)
 
-The power core holds the eleven switches, the two flying capacitors, the fourteen level shifters and drivers, S5's gate shifter, the gate-drive rail and the precharge. In run C it is 1574.0 by 1562.3 um (2.459 mm2), drawn by `layout/power_core.tcl` in Magic, and `signoff/power_core.toml` checks it: LVS matches 250 devices and 35 ports, extraction adds 36.5 pF of wiring capacitance, and the planted fault `swapped_centroid_unit` is caught by LVS. DRC is clean but for the recommended rule MIM.gR (at most 174,800 um2 of MIM a chip), which the specification's two 1 nF flying capacitors cannot meet on MIM; it stands in `signoff/pending`.
+The power core holds the eleven switches, the two flying capacitors, the fourteen level shifters and drivers, S5's gate shifter, the gate-drive rail with its sleep keeper and the precharge. It is 1574.0 by 1562.3 um (2.459 mm2), drawn by `layout/power_core.tcl` in Magic, and `signoff/power_core.toml` checks it: with the sleep keeper drawn, LVS matches 278 devices and 35 ports, extraction adds 36.99 pF of wiring capacitance, and the planted fault `swapped_centroid_unit` is caught by LVS (`signoff run signoff/power_core.toml` in the work tree, 2026-12-24). DRC is clean but for the recommended rule MIM.gR (at most 174,800 um2 of MIM a chip), which the specification's two 1 nF flying capacitors cannot meet on MIM; it stands in `signoff/pending`.
 
 ## Layout of the repository
 
