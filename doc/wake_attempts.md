@@ -99,3 +99,5 @@ The stock flow was not run on either variant. The clock of attempt 2 passes thro
 ## Decision
 
 Attempt 2 is not taken into the product. It meets the row only because its first decision reads a copy of CMP registered on the edge that starts phase A, which gives a marginal flop about one dead time to resolve. That undoes, for the first sample, the half period that finding 17 of the design review asks for, and finding 17 is rated serious while this row is a stretch goal. The attempt also derives the machine's clock through a latch and an exclusive-OR, which needs its own review of glitches at EN and a generated clock in the flow, and it was not run at slow_hot or fast_hot. The logic keeps the sequence of the plan: the row stays unmet at 3.02 us (typical, EN just after an edge) and is printed as a stretch row, which gates nothing. It is not listed in `signoff/pending`, because `signoff` asks for a pending row under which nothing fails to be removed, and a missed stretch row does not fail.
+
+The wake search added later moves the row further away. It takes its first comparison at the third falling edge after EN and two more half a period apart, so switching starts 4.02 us after EN just after a rising edge and 4.52 us after EN just after a falling edge (`signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=2.6`, extracted core), against the specification's 5 us. A wake under 2 us would now need the search and the settled flag of the plan's section on modes beyond the specification together, and neither attempt above has been repeated with the search.
