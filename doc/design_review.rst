@@ -231,7 +231,7 @@ The converter with its drawn core, model, logic flow, sweep and datasheet was re
    * - 32
      - A rail held on VIN puts VHI under VOUT at every wake in 3/2.
      - Serious
-     - Both rail switches stay open through the search, and the search's comparison of VOUT against VIN sets the rail at the first switching edge; a guard compares VOUT with VIN in the CLK-low half, so the rail stays live.
+     - Both rail switches stay open through the search, and the search's comparison of VOUT against VIN sets the rail at the first switching edge. The rail is held through a guard, and while it is on VOUT the guard compares VOUT with VIN in the CLK-low half, so it leaves VOUT once VOUT falls below VIN.
      - ``wake`` bench prints ``vhi_margin_mv`` (row ``wake_vhi_margin``): -27.2 mV at typical and 1.3 V (``signoff sim signoff/rolling_ratio.toml wake --corner typical --at vin=1.3``); logic case ``wake_no_ratio``.
    * - 33
      - A settled flag with one sampling edge gives 2.02 to 2.37 us, not 2 us.

@@ -322,8 +322,11 @@ module ratio_fsm (
   // In the search the selection changes every half period. In the
   // precharge the monitor compares VOUT with 0.8 times the lower of VIN
   // and the ratio times VIN, and while running with VIN, which chooses the
-  // gate-drive rail. A guard compares with the ratio times VIN while CLK is
-  // high and with VIN while it is low, so the rail stays live.
+  // gate-drive rail. A guard compares with the ratio times VIN. While its
+  // rail is on VOUT it compares with VIN in the CLK-low half too, so the
+  // rail leaves VOUT once VOUT falls below VIN; on VIN the guard stays on one
+  // threshold, since a monitor that changes threshold every half period kept
+  // the simulator busy through guards of up to 300 us.
   logic [1:0] check_ratio;
   logic       check_derated;
 
@@ -337,8 +340,8 @@ module ratio_fsm (
       PRECHARGE: check = {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b1};
       RUN:       check = high_half || !(sample_valid && sample_ratio < ratio_q) ? CHECK_1
                                                                            : pending_check;
-      default:   check = high_half ? {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b0}
-                                   : CHECK_1;
+      default:   check = high_half || !rail_out ? {ratio_q == RATIO_3_2 ? RATIO_1 : ratio_q, 1'b0}
+                                                : CHECK_1;
     endcase
   end
 

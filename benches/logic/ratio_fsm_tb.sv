@@ -274,8 +274,8 @@ module ratio_fsm_tb;
       PRECHARGE: return make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 1);
       RUN:       return high_half || decode(ref_cmp_q) < 0 || decode(ref_cmp_q) >= ref_ratio
                         ? make_check(RATIO_1, 0) : derated_check(decode(ref_cmp_q));
-      GUARD:     return high_half ? make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 0)
-                                  : make_check(RATIO_1, 0);
+      GUARD:     return high_half || !ref_rail ? make_check(ref_ratio == RATIO_3_2 ? RATIO_1 : ref_ratio, 0)
+                                           : make_check(RATIO_1, 0);
       default:   return make_check(RATIO_1, 0);
     endcase
   endfunction

@@ -181,6 +181,8 @@ The figures in this section come from the phase generator's bench and copies of 
 
 **Observations from the routed logic.** The rail selects VHIIN and VHIOUT move at the falling CLK edge, inside the dead time before PHB, because they follow the falling-edge copy of the monitor, and no phase switch moves there. Synthesis merged the latches of S10 and S11 in the PHA half, whose sets are always equal.
 
+**A guard that changed threshold every half period was slow to simulate.** To keep the rail live, a guard first compared VOUT with k VIN while CLK was high and with VIN while it was low. The monitor then switched threshold and output twice a period through guards of up to 300 us, and crossing 2 at typical ran for over 20 minutes in a clean-clone `.ci/run` on a loaded machine, where crossing 1 took 11.4. The guard now compares with VIN in the CLK-low half only while its rail is on VOUT, the one case where VOUT falling below VIN would leave VHI under VIN, and stays on k VIN otherwise.
+
 **The wake search broke clock tree synthesis.** With the new logic, synthesis shared the PHB-gated output gates of several switch enables, CTS treated the shared net as a subtree of PHB and balanced it with 5,530 delay buffers, and detailed placement failed. `-delay_buffer_derate 0` did not stop it. The flow now builds a tree for CLK alone (`CTS_ARGS` with `-clk_nets clk`), and PHA and PHB drive their latches unbuffered: setup slack 12.03 ns, hold slack 0.113 ns, 0 routing violations (`signoff sim signoff/rolling_ratio.toml flow`, stock flow).
 
 ## Model
