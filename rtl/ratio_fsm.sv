@@ -170,7 +170,10 @@ module ratio_fsm (
   //   second  above: the next higher ratio's check; below: 0.8 k VIN
   //   third   the one check the second leaves open
   // Where no neighbour qualifies, the sampled ratio holds in a guard (VOUT
-  // above it) or precharges (VOUT below it).
+  // above it) or precharges (VOUT below it). Ratio 1 with VOUT above VIN
+  // runs as it is, on the VOUT rail: the monitor's offset is larger than
+  // ratio 1's own drop, and a backward ratio 1 can lift the pin no higher
+  // than VOUT, which the window keeps under 2.5 V.
   // The first is taken at the falling edge before the decision edge, the
   // second at that edge and the third half a period later, and switching
   // starts at the next rising edge. The monitor has no 3/2 threshold, so
@@ -231,10 +234,8 @@ module ratio_fsm (
         end
       end
       RATIO_1:
-        if (first_q) begin
-          wake_ratio = RATIO_3_2;
-          wake_rail  = 1'b1;
-        end else if (!cmpo_r) begin
+        if (first_q) wake_rail = cmpo_q;
+        else if (!cmpo_r) begin
           if (cmpo_q) wake_ratio = RATIO_2_3;
           else        wake_mode  = PRECHARGE;
         end

@@ -240,10 +240,8 @@ module ratio_fsm_tb;
         if (second) ref_rail = third;
         else        ref_state = PRECHARGE;
       RATIO_1:
-        if (above) begin
-          ref_ratio = RATIO_3_2;
-          ref_rail  = 1;
-        end else if (!second) begin
+        if (above) ref_rail = third;
+        else if (!second) begin
           if (third) ref_ratio = RATIO_2_3;
           else       ref_state = PRECHARGE;
         end
