@@ -182,7 +182,7 @@ The converter with its drawn core, model, logic flow, sweep and datasheet was re
      - A wake after a sleep in which the pin rose across a rising trip started the sampled, lower ratio with VOUT above k VIN and pumped the pin to 3.41 to 3.47 V.
      - Serious
      - Wake search in ``ratio_fsm``: three monitor comparisons pick the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, and every run starts in phase B, which returns the old charge to VOUT.
-     - ``wake_sleep`` bench, trips 1 to 3 at every corner, rows ``wake_sleep_vin_peak``, ``wake_sleep_output_min``, ``wake_sleep_output_max``, ``wake_sleep_changes``, ``wake_sleep_time``, ``wake_sleep_vhi_margin``; logic cases ``wake_pin_rose``, ``wake_no_ratio``. At typical the pin peaked at its open-circuit level (1.907, 2.573, 3.136 V), one change each, 4.52 us to switching (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1,2,3 --at iload=0.0002``).
+     - ``wake_sleep`` bench, trips 1 to 3 at every corner, rows ``wake_sleep_vin_peak``, ``wake_sleep_output_min``, ``wake_sleep_output_max``, ``wake_sleep_changes``, ``wake_sleep_time``, ``wake_sleep_vhi_margin``; logic cases ``wake_pin_rose``, ``wake_no_ratio``. At typical, before a wake in ratio 1 kept ratio 1, the pin peaked at its open-circuit level (1.907, 2.573, 3.136 V), one change each, 4.52 us to switching (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1,2,3 --at iload=0.0002``); every corner is in the CI run named in the README.
    * - 23
      - The model's agreement could not fail: it was fitted on the run it was compared with.
      - Serious

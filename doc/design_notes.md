@@ -133,11 +133,11 @@ With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as b
 
 **Every run starts in phase B.** The PHA half carries phase B in every ratio, so the first phase after a wake or a change returns the flying capacitors' old charge to VOUT (the plan asked this only after a change). S1 closes only in phase A, so the wake bench now marks the first switching by S3, which closes in phase B of every ratio and in ratio 1.
 
-**After the search the two-sample rule takes over at once.** At typical, 3/2 left just below 1.6 V woke with the pin at 1.907 V: ratio 1 sampled, 3/2 chosen with the rail on VOUT, and one period later the two samples of ratio 1 (taken before the run) changed to ratio 1 and its guard (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1 --at iload=0.0002`, extracted core). The same happens at the 2.4 and 3.0 V trips. The guard then holds every switch open until the load has brought VOUT below k VIN, a few hundred microseconds, with the output in the window throughout and one ratio change. The pin is at its open-circuit level above the trip, so the comparators are right to ask for the lower ratio. Running the search's ratio longer would need the logic to ignore them.
+**After the search the two-sample rule takes over at once.** At typical, ratio 1 left just below 2.4 V woke with the pin at 2.573 V: 2/3 sampled, ratio 1 chosen on the VIN rail, and one period later the two samples of 2/3 (taken before the run) changed to 2/3 and its guard (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=2 --at iload=0.0002`, extracted core). The same happens at the 3.0 V trip, and it happened at the 1.6 V trip until a wake in ratio 1 kept ratio 1 (below). The guard then holds every switch open until the load has brought VOUT below k VIN, a few hundred microseconds, with the output in the window throughout and one ratio change. The pin is at its open-circuit level above the trip, so the comparators are right to ask for the lower ratio. Running the search's ratio longer would need the logic to ignore them.
 
 **A change to a higher ratio after a falling pin crossed a second trip.** With the source fallen from 2.56 to 2.30 V in sleep, the wake chose 2/3 (VOUT 1.47 V, below 0.8 VIN), and two samples later the change to ratio 1 joined the 100 nF output at 1.47 V to the pin. The pin fell below the 1.56 V trip and the logic changed again to 3/2, two changes, with VHI 249 mV under max(VIN, VOUT) (wake_sleep, trip 4, typical, extracted core). A change to a higher ratio now waits for the monitor's check of 0.8 k VIN of the new ratio, taken in the CLK-low half while that ratio is pending, and precharges first where VOUT is below it. The same case then gives one change and a margin of -25.9 mV. The falling crossings now also run until the new ratio has switched for 10 us, since the precharge can last longer than their old 10 us stop (crossing 5 at typical: one change, pin down to 1.639 V, switching 10 us in ratio 1).
 
-**The ratio-1 wake check sits inside the monitor's offset.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. A wake in ratio 1 can therefore read VOUT above VIN and start in 3/2 for two periods, then return to ratio 1 through a guard, with the output inside the window. After a real sleep the pin has risen by the source's drop (0.24 V at 200 uA), which clears the offset. It was not seen in the runs of this section. A 3/2 threshold in the monitor would remove it.
+**A wake in ratio 1 read VOUT above VIN and ran 3/2.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. In a clean-clone `.ci/run` the converter bench at slow_cold and 1.8 V woke with VOUT 5 mV under VIN, the search read VOUT above VIN and started 3/2, and the bench found 840 uA flowing into the output and printed nothing. A wake whose sample is ratio 1 now runs ratio 1 even with VOUT above VIN, on the VOUT rail. A backward ratio 1 can lift the pin no higher than VOUT, which the output window keeps under 2.5 V, so the 3.3 V limit is never at risk. The choice of 3/2 in that case would need a 3/2 threshold in the monitor.
 
 ## Layout of the power core
 
