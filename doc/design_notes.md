@@ -139,6 +139,8 @@ With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as b
 
 **A wake in ratio 1 read VOUT above VIN and ran 3/2.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. In a clean-clone `.ci/run` the converter bench at slow_cold and 1.8 V woke with VOUT 5 mV under VIN, the search read VOUT above VIN and started 3/2, and the bench found 840 uA flowing into the output and printed nothing. A wake whose sample is ratio 1 now runs ratio 1 even with VOUT above VIN, on the VOUT rail. A backward ratio 1 can lift the pin no higher than VOUT, which the output window keeps under 2.5 V, so the 3.3 V limit is never at risk. The choice of 3/2 in that case would need a 3/2 threshold in the monitor.
 
+**Still open: four rail and S5 faults in long starts and crossings.** Runs of the start and crossing benches that print the VHI margin from the first switching on, made with the logic before the wake search, showed four faults that are not fixed. (1) S5's inner gate decays during a guard of about 100 us, so when ratio 1 resumes S5 is half on with S8 and shorts the pin (about 2 mA): a start at typical and 1.8 V run on to ratio 1 reached it at 785.5 us and fell back to 3/2 at 923.5 us. (2) After the precharge the rail went to VOUT with VOUT below VIN, -223 mV at slow_cold and 1.2 V and -284 mV at typical and 1.8 V; the rail register of the wake search is meant to remove it, and this was not rerun. (3) In the first ratio-1 period after a guard the flying capacitors pull the pin about 100 mV under VOUT while VHI is on VIN, -75 to -86 mV in crossing 1 at every corner. (4) After a change from ratio 1 to 3/2 the rail stays on the falling pin until the next comparison against VIN, -285 mV in crossing 6. The rows that would hold these margins are not yet in the configuration.
+
 ## Layout of the power core
 
 **signoff's LVS refuses the kit's isolbox device.** S5 and its shifter's holding pair sit in isolated p-wells, whose junctions the schematic modelled with isolbox. The core has no isolbox; its two isolbox instances moved to the top cell, where they model the junctions in simulation.
