@@ -92,17 +92,21 @@ def read_table(path):
         raise DatasheetError(f"{path} is missing; run make test first")
     with open(path) as handle:
         lines = [line for line in handle if line.strip().startswith("|")]
-    if len(lines) < 3:
+    if not lines:
         raise DatasheetError(f"{path} holds no rows")
     header = table_cells(lines[0])
     if header != TABLE_COLUMNS:
         raise DatasheetError(f"{path} has the columns {', '.join(header)}, not {', '.join(TABLE_COLUMNS)}")
     rows = []
-    for number, line in enumerate(lines[2:], start=3):
+    for number, line in enumerate(lines[1:], start=2):
         fields = table_cells(line)
+        if fields == header or all(set(field) <= set("-:") and field for field in fields):
+            continue
         if len(fields) != len(header):
             raise DatasheetError(f"{path}: table line {number} has {len(fields)} cells, the header {len(header)}")
         rows.append(dict(zip(header, fields)))
+    if not rows:
+        raise DatasheetError(f"{path} holds no rows")
     return rows
 
 

@@ -127,6 +127,12 @@ class SignoffRows(unittest.TestCase):
         with self.assertRaises(DatasheetError):
             datasheet.signoff_rows(table, datasheet.spec_rows(self.config()))
 
+    def test_second_table_is_read_on(self):
+        print("rows: a second table with its own header adds its rows")
+        table = datasheet.read_table(self.write(TABLE + "\n" + TABLE.replace("Start time", "Stop time")))
+        self.assertEqual([row["Row"] for row in table], ["Gate drive of S5", "Start time", "Gate drive of S5",
+                                                         "Stop time"])
+
     def test_other_columns_fail(self):
         print("rows: a table with other columns must fail")
         with self.assertRaises(DatasheetError):
