@@ -19,6 +19,9 @@ WINDOW = (1.35, 2.5)
 SENSING_V = 1.0
 END_STRETCH = 5e-6
 PERIOD = 1e-6
+C_OUT = 100e-9
+LOAD = 200e-6
+SETTLED_SHARE = 0.05
 MIN_CLOSED = 0.2
 MIN_SWITCHING = 100e-9
 S5_ON_V = 0.5
@@ -119,12 +122,15 @@ def measure(table):
         raise NotStarted("S1 is not closing at the end")
 
     # A start stops soon after the output enters the window, so the output must
-    # still rise there with the load on; a full run ends settling in its ratio.
-    if not full:
-        early = record.integral(time, table["vout"], tail, tail + PERIOD) / PERIOD
-        late = record.integral(time, table["vout"], end - PERIOD, end) / PERIOD
-        if late < early:
-            raise NotStarted(f"the output falls from {early:.4f} to {late:.4f} V at the end")
+    # still rise there with the load on. A full run must end settled in its
+    # ratio, its net output current within 5 % of the load either way.
+    early = record.integral(time, table["vout"], tail, tail + PERIOD) / PERIOD
+    late = record.integral(time, table["vout"], end - PERIOD, end) / PERIOD
+    if not full and late < early:
+        raise NotStarted(f"the output falls from {early:.4f} to {late:.4f} V at the end")
+    drift = C_OUT * (late - early) / (END_STRETCH - PERIOD)
+    if full and abs(drift) > SETTLED_SHARE * LOAD:
+        raise NotStarted(f"the output is not settled, {drift * 1e6:.1f} uA into the output at the end")
 
     # moments the start is complete
     below = [t for t, v in zip(time, table["vout"]) if v < WINDOW[0]]
@@ -152,7 +158,7 @@ def measure(table):
                    (switching - step) * 1e6, (ratio_set - step) * 1e6, (first - step) * 1e6),
     }
     if full:
-        own_switching = first_closing(time, switches, runs[-1][1])
+        own_switching = first_switching(time, switches, runs[-1][1])
         if own_switching is None:
             raise NotStarted("no switch closes in the source's own ratio")
         figures["own_ratio_us"] = (max(own_switching, in_window) - step) * 1e6

@@ -22,12 +22,13 @@ def ramp(t, t0, t1, low, high):
 
 
 def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=300e-6, step=50e-9, duty=0.4,
-           first_code=0, own=1, full=0, vhi_dip=None, switch=1):
+           first_code=0, own=1, full=0, vhi_dip=None, switch=1, gap=None, flat_from=None):
     """Start record: output through 1.35 V at window_at, S1 closing every 1 us from switch_at
 
     The ratio code is first_code until code_at and code after it. Another switch
     (switch, S5 as 5) closes 0.5 us ahead of S1 from switch_at, and VHI dips by
-    vhi_dip = (time, volts) for one sample.
+    vhi_dip = (time, volts) for one sample. No switch closes inside gap = (from, to), and the
+    output stays at its level from flat_from on.
     """
     gates = [f"g{number}" for number in range(1, 12)]
     names = ["voc", "vin", "vout", "vhi", "b1"] + gates + ["r0", "r1", "vdd", "own", "full"]
@@ -37,12 +38,14 @@ def record(window_at, switch_at, code_at, code=1, pin=1.8, vout_end=1.6, stop=30
     while t <= stop + step / 2:
         voc = ramp(t, 1e-6, 1.1e-6, 0.0, pin + 0.2)
         vin = ramp(t, 1e-6, 11e-6, 0.0, pin)
-        vout = ramp(t, 1e-6, window_at, 0.0, 1.35) if t < window_at else ramp(t, window_at, stop, 1.35, vout_end)
+        at = t if flat_from is None else min(t, flat_from)
+        vout = ramp(at, 1e-6, window_at, 0.0, 1.35) if at < window_at else ramp(at, window_at, stop, 1.35, vout_end)
         vhi = max(vin, vout)
         if vhi_dip is not None and abs(t - vhi_dip[0]) < step / 2:
             vhi -= vhi_dip[1]
-        closed = t >= switch_at and (t - switch_at) % 1e-6 < duty * 1e-6
-        other = t >= switch_at - 0.5e-6 and (t - switch_at + 0.5e-6) % 1e-6 < 0.4e-6
+        quiet = gap is not None and gap[0] <= t < gap[1]
+        closed = not quiet and t >= switch_at and (t - switch_at) % 1e-6 < duty * 1e-6
+        other = not quiet and t >= switch_at - 0.5e-6 and (t - switch_at + 0.5e-6) % 1e-6 < 0.4e-6
         levels = {gate: (0.0 if gate in ("g8", "g9", "g5") else vhi) for gate in gates}
         levels["g1"] = 0.0 if closed else vhi
         if other and switch != 1:
@@ -144,15 +147,23 @@ class FullRun(unittest.TestCase):
     def test_own_ratio_time_and_highest_output(self):
         print("start: a full run gives the time to the source's own ratio and the highest output")
         code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, first_code=0,
-                                      code=1, vout_end=2.3, full=1, duty=1.0))
+                                      code=1, vout_end=2.3, full=1, duty=1.0, flat_from=280e-6))
         self.assertEqual(code, 0)
         self.assertNotIn("startup_us", figures)
         self.assertAlmostEqual(figures["own_ratio_us"], 239.0, delta=0.1)
-        self.assertAlmostEqual(figures["vout_max"], 2.3, delta=0.01)
+        self.assertAlmostEqual(figures["vout_max"], 2.1733, delta=0.001)
+
+    def test_own_ratio_time_after_a_guard(self):
+        print("start: the time to the own ratio is where switching resumes after the guard, not the old phase's tail")
+        code, figures, _ = run(record(window_at=150e-6, switch_at=160.3e-6, code_at=240.68e-6, first_code=0,
+                                      code=1, vout_end=2.0, full=1, gap=(240.7e-6, 270.3e-6), flat_from=280e-6))
+        self.assertEqual(code, 0)
+        self.assertAlmostEqual(figures["own_ratio_us"], 269.3, delta=0.1)
 
     def test_output_peak_before_the_end(self):
         print("start: the highest output is found before the end of the run")
-        path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0)
+        path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0,
+                      flat_from=280e-6)
         with open(path) as handle:
             lines = handle.read().splitlines()
         header = lines[0].split()
@@ -231,12 +242,29 @@ class Settling(unittest.TestCase):
         self.assertAlmostEqual(figures["startup_us"], 289.0, delta=0.1)
 
     def test_full_run_may_settle_downwards(self):
-        print("start: a full run whose output settles downwards in its own ratio still counts")
+        print("start: a full run whose output has settled downwards in its own ratio still counts")
         path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0)
-        self.reshape(path, lambda t, v: v if t < 280e-6 else 1.5 - 0.005 * (t - 280e-6) * 1e6)
+        self.reshape(path, lambda t, v: v if t < 260e-6 else max(1.45, 1.5 - 0.005 * (t - 260e-6) * 1e6))
         code, figures, _ = run(path)
         self.assertEqual(code, 0)
         self.assertIn("own_ratio_us", figures)
+
+    def test_full_run_still_moving_gives_nothing(self):
+        print("start: a full run whose output still moves by over 5 % of the load gives no figure, either way")
+        for slope in (0.0003, -0.0003):
+            path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0)
+            self.reshape(path, lambda t, v, slope=slope: v if t < 260e-6 else 1.6 + slope * (t - 260e-6) * 1e6)
+            code, figures, text = run(path)
+            self.assertEqual(code, 3)
+            self.assertIn("not settled", text)
+            self.assertEqual(figures, {})
+
+    def test_full_run_within_the_drift_counts(self):
+        print("start: a full run drifting by 2 % of the load counts")
+        path = record(window_at=150e-6, switch_at=160.3e-6, code_at=240e-6, code=1, full=1, duty=1.0)
+        self.reshape(path, lambda t, v: v if t < 260e-6 else 1.6 - 0.00004 * (t - 260e-6) * 1e6)
+        code, figures, _ = run(path)
+        self.assertEqual(code, 0)
 
 
 class BadInput(unittest.TestCase):
