@@ -2,9 +2,9 @@
 
 * The converter wakes outside the hysteresis and settles on one side of a
 * trip, then the source steps across it. crossing.py counts the ratio changes
-* and reads the highest and lowest pin, output and VHI from the step to the
-* end of the run, which comes once the converter has switched in the new
-* ratio for 10 us.
+* and reads the highest and lowest pin, output and VHI, and the least margin
+* of VHI over the higher of VIN and VOUT, from the step to the end of the run,
+* which comes once the converter has switched in the new ratio for 10 us.
 
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
@@ -170,6 +170,10 @@ save v(vin) v(vout) v(vdd) v(xdut.vhi) v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b
 + v(xdut.g7) v(xdut.g8) v(xdut.g9) v(xdut.g10) v(xdut.g11) v($gbnet) v(stage) v(expect) v(voc)
 + v(changed) v(busy)
 stop when v(busy) > $&busy_limit
+
+* The step stays capped at the 20 ns print step. With a 250 ns cap crossing 2
+* at slow_hot stopped on timestep too small at S5's p-well junction, at the
+* first phase edge after its 250 us guard.
 tran 20n $&tstop
 
 * record for the measurement scripts
