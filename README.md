@@ -78,6 +78,7 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make build` | netlists, compiles the logic for co-simulation, and draws the power core into `build/layout/power_core.gds` |
 | `make sim CORNER=typ VIN=1.8 ILOAD=200u` | runs the whole converter and prints output voltage, ratio and efficiency; it fails when a figure is missing |
 | `make wake CORNER=slow TEMP=-20` | steps EN just before and just after a rising clock edge and just after a falling one, and prints the worst wake-up time |
+| `make start-full CORNER=typ VIN=1.8` | runs a start from an empty pin and output until the converter switches in the source's own ratio, and prints the time to it, the highest output on the way and the run's CPU time |
 | `make layout` | draws the power core with Magic (`layout/power_core.tcl`), prints its size and extracts its netlist |
 | `make drc`, `make lvs`, `make pex` | runs one check of `signoff/power_core.toml` on the drawn core |
 | `make layout-png` | draws `doc/power_core.png` from the GDS with KLayout |
@@ -116,7 +117,7 @@ The converter and range benches wake the converter with the output preset near i
 | sweep | pin, rising, trip1 to trip3, hyst, iload | vout, efficiency_pct, vin_pin, ratio, rout_ohm, drift_pct, vhi_margin_mv at one point of `make sweep` |
 | range | hold 1 to 8, iload | the same as converter and vout_min, vout_max, efficiency_peak_pct; holds 1.2 V (2), below 1.6 V (3), below 2.4 V (4), below 3.0 V (5), 3.3 V (6), above 2.36 V (7), above 1.56 V (8), above 2.96 V (1) |
 | crossing | cross 1 to 6, iload | vin_peak, vhi_peak, vin_min, changes, vout_min, vout_max, switching_us, vhi_margin_mv (`scripts/crossing.py`), stress_v; crossings 1 to 3 step the source up across 1.6, 2.4 and 3.0 V, 4 to 6 down across 2.96, 2.36 and 1.56 V |
-| start | vin | startup_us, vin_min, vin_peak, vout_max, vhi_margin_mv, stress_v from an empty pin and output (`scripts/start_time.py`) |
+| start | vin, full | startup_us, vin_min, vin_peak, vout_max, vhi_margin_mv, stress_v from an empty pin and output (`scripts/start_time.py`); with full=1 it runs on to the source's own ratio and prints own_ratio_us in place of startup_us |
 | sleep | case 1 or 2 | sleep_margin_mv and well_forward_mv while the pin falls below (1) or rises above (2) VOUT in sleep |
 | wake | vin | wake_us, the worst of EN 5 ns before a rising edge from cold, 5 ns after one after a sleep and 5 ns after a falling edge after another sleep, ref_settle_us and vhi_margin_mv |
 | wake_sleep | trip 1 to 4, iload | wake_us, vin_wake, vin_peak, vhi_margin_mv, vout_min, vout_max and changes of a wake after 60 us of sleep (`scripts/wake_sleep.py`); trips 1 to 3 settle 30 mV below the 1.6, 2.4 and 3.0 V rising trips and the pin rises past them in sleep, trip 4 settles in 2/3 just above 2.36 V and the source falls to 2.30 V in sleep |
@@ -159,9 +160,15 @@ Run T is `make sweep CORNER=slow TEMP=85 JOBS=6` at commit 5ae899f on 2026-12-23
 
 ![Efficiency against input, slow, 85 C](doc/sweep_efficiency_slow_85.png)
 
+## Start to the source's own ratio
+
+A start from an empty pin and output ends in the first ratio that is right for the pin, and the start rows are read there. At typical and 1.8 V the precharge sags the pin below the 1.6 V trip, so that start ends in 3/2 with the pin at 1.23 V. `make start-full` runs the same start on until the converter switches in the source's own ratio (ratio 1 at 1.8 V) with its output settled, its net output current within 5 % of the load, and prints the time to it (own_ratio_us), the highest output on the way (vout_max), the lowest and highest pin, the least VHI margin and the device stress. A run that leaves the source's own ratio again after reaching it prints nothing. The run is too long for CI, so it gets 150 minutes in a copy of the configuration.
+
+Run U is `make start-full` (typical, 1.8 V) in the work tree on 2026-12-24, extracted core with the sensing blocks and the logic as schematics. It printed no figure and exited non-zero after 49.4 CPU minutes, on a machine whose other cores were busy. The output reached the window in 3/2 at 292 us and rose in 3/2 to 2.2745 V, inside the window, while the pin came back over the 1.6 V trip. The logic changed to ratio 1 at 785.5 us and held every switch open in the guard until 893.5 us. Ratio 1 then ran with S5 half on, so the pin and the output fell together at about 20 mV/us and the logic went back to 3/2 at 923.5 us with the pin at 1.29 V; the design notes (Transitions) give the cause. Its record (`build/start_full/sim`) gives a highest output of 2.2745 V, a lowest pin of 1.103 V from the first switching period to the start of ratio 1, a highest pin of 2.050 V and a least VHI margin of -284 mV, in the first period after the precharge. The run cannot finish under 10 CPU minutes: 500 us of it are switching in 3/2 at about 300 time points a microsecond, about 40 minutes.
+
 ## CPU time
 
-The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run) and 45 minutes of wall time. Run D took 394.5 CPU minutes and 74 minutes, over the 360 CPU minutes that a later machine with fewer cores allows: the model bench and its planted fault add two runs of about 17 CPU minutes each, and the model's fault runs after the slow_cold start, which sets the wall time. Its longest single run is the slow_cold start, 17.4 minutes.
+Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23, and run D the same on commit 4bcfe47 (with the model, the logic bench, the stock flow and the registered comparators). The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run) and 45 minutes of wall time. Run D took 394.5 CPU minutes and 74 minutes, over the 360 CPU minutes that a later machine with fewer cores allows: the model bench and its planted fault add two runs of about 17 CPU minutes each, and the model's fault runs after the slow_cold start, which sets the wall time. Its longest single run is the slow_cold start, 17.4 minutes.
 
 | Bench | Runs | CPU time | Longest run |
 |---|---|---|---|
@@ -177,6 +184,21 @@ The times below are the sums over the run folders of run C (from each deck's sta
 | buffer_loop, s5_switch, precharge, switch_body | 24 | under 0.2 min | |
 | core_switch (`signoff/power_core.toml`) | 4 | 0.3 min | 0.1 min |
 | layout, DRC, LVS and extraction of the core | | about 1 min | |
+
+The start now stops once the converter has switched for 10 us with the output in the window, and caps its step at 250 ns so that the quiet precharge takes its steps from the tolerances (design notes, Transitions). The crossing deck is unchanged but for its new figure. Every run below is a `signoff sim` on the extracted core in the work tree on 2026-12-24, with the other cores busy. The CPU time is `/usr/bin/time` of a single run, or, for crossings run together, the time from each run's log to its record with one ngspice a core. Eleven of the twelve rising crossings ran with a 250 ns step cap that was then taken out of the deck (design notes, Benches); crossing 2 at slow_hot, which stopped with it, ran again without it.
+
+| Run | CPU time | Before (run D) |
+|---|---|---|
+| start, slow_cold, 1.2 V | 9.7 min | 17.4 min |
+| start, typical, 1.8 V | 3.5 min | |
+| start, typical, 3.3 V | 3.1 min | |
+| crossings 1 to 3, four corners (12 runs) | 5.7 to 9.2 min each, 86.2 min together | |
+| crossings 4 to 6, typical (3 runs) | 3.3 to 4.4 min each, 11.3 min together | |
+| crossings, all 15 runs | 97.5 min | 83.1 min, 7.6 min longest |
+| `make sim` (converter, typical, 1.8 V) | 2.1 min | |
+| `make start-full` (start to ratio 1, typical, 1.8 V, not in CI) | 49.4 min | |
+
+The crossings took longer than in run D because the machine was busy, and no crossing run passes 10 minutes. The slow_cold start spends about 7 of its 9.7 minutes switching from the end of the precharge to the window, which no stop rule can shorten.
 
 ## Planted faults
 

@@ -64,6 +64,12 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **The first datasheet stopped on a missing figure.** `scripts/datasheet.py` read each run's `run.log`, but `signoff` writes a post script's figures to `post.log`, so the converter's rout_ohm was not found at the end of run D. The writer now reads both and takes its figure parser from `scripts/model_bench.py`.
 
+**A 250 ns step cap stalled a crossing.** The crossing deck's guard after a change to a lower ratio is up to 250 us with nothing switching, so the deck was given the start deck's 250 ns step cap. Crossing 1 at typical then took 26,631 in place of 32,117 time points with the same figures to 0.03 mV, but no less CPU time (421 against 408 s, run one after the other), and crossing 2 at slow_hot stopped on timestep too small at 261.7 us, at S5's p-well junction on the first phase edge after its guard, as in the slow_cold stalls above. The crossing deck keeps the 20 ns cap, and the same run then gave its figures in 9.2 CPU minutes (`signoff sim signoff/rolling_ratio.toml crossing --corner slow_hot --at cross=2 --at iload=0.0002`, extracted core). The start deck keeps its cap: each of its runs at typical and slow_cold went through, and the cap saves a third of the precharge's CPU time.
+
+**`make sim` failed at its defaults.** On a fresh clone it printed the output, ratio and efficiency at typical, 1.8 V and 200 uA and then exited non-zero, because `signoff sim` also reports the converter bench's other rows (the quiescent power at no load) as not measured there and exits 1 for them, and the make recipe passed that status on. `scripts/report_line.sh` now decides alone: it passes when every run of the bench printed every figure asked for and fails otherwise, and the make targets no longer use the status of `signoff sim`. `make sim` then printed 1.7966 V, ratio 1 and 94.183 % and exited 0 (2.1 CPU minutes), and `make sim ILOAD=0`, where the bench prints the quiescent power in place of an efficiency, printed the output and ratio, named the missing efficiency and exited non-zero (make's own status 2 on the script's 1), both on the extracted core.
+
+**The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.6 V (the 1.6 V rising trip, the top of 3/2; the block bench has no comparator, so it needs no margin below the trip), and the deck runs nothing outside 1.2 to 1.6 V. Over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
@@ -92,6 +98,16 @@ The trip bench's stall was the same kind as the whole converter's below: the ste
 **A start at 1.8 V ends in 3/2.** The precharge draws up to 0.53 mA through the source's 1 kohm, so at typical and 1.8 V (2.05 V open-circuit) the pin sags below the 1.6 V trip and the logic, sampling the pin as it is, starts in 3/2; the pin fell to 1.10 V and the output reached the window at 292 us with the pin at 1.23 V (`signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8,3.3`, extracted core). That is the right ratio for the pin, and the row counts it so. The later change to ratio 1, once the output has filled and the pin has come back over 1.6 V, lies after the end of the run and is not simulated. At slow_cold and 1.2 V the start took 447 us with the pin down to 0.93 V, and at typical and 3.3 V 315.5 us.
 
 **The slow_cold start took 29 CPU minutes.** It ran to a fixed 620 us although the output was in the window at 447 us. The start deck now stops once S1 has been closed for 10 us with the output above 1.45 V, about 20 us of switching in the window.
+
+**The slow_cold start still took 17.4 CPU minutes.** In a copy of the run the precharge took 357 us at 76 time points a microsecond, because the 20 ns print step also capped every step while nothing switched, and the output took 80 us of switching in 3/2 to climb from 1.35 to 1.45 V after the start time had been read; 60,000 of the run's 87,000 time points were switching (`signoff sim signoff/rolling_ratio.toml start --corner slow_cold --at vin=1.2`, extracted core, 20.0 CPU minutes on a loaded machine). The deck now caps the step at 250 ns, so a quiet microsecond takes about 35 time points (between two clock edges the step grows from 0.2 ns by doubling, which sets the count), and it stops once the converter has switched for 10 us with the output in the window. `scripts/start_time.py` then checks that the output still rises over the last 5 us with the load on, so a start that cannot hold the window gives no figure. The same run took 9.7 CPU minutes and gave the same start time, 447.07 us; the starts at typical took 3.5 minutes (1.8 V, 292.02 us) and 3.1 minutes (3.3 V, 315.51 us), unchanged from run C (the same command at each corner, extracted core). The switching from the hand-over to the window, 85 us at slow_cold, is about 7 of those minutes and cannot be shortened without a change of the circuit or a looser tolerance.
+
+**The first ratio 1 period after a guard pulls the pin below VOUT.** The crossing bench now prints the least margin of VHI over max(VIN, VOUT) from the source step on. Crossing 1 (3/2 to 1) gave -80.6 mV at typical, -86.2 at slow_cold, -85.8 at slow_hot and -75.2 mV at fast_hot. When the guard ends, VOUT is a few mV below VIN and the rail is on VIN; closing the ratio 1 switches puts the flying capacitors, still at their 3/2 charge, on the pin, which falls by 100 mV (2.034 to 1.932 V at typical, 144.53 us) while VOUT, on its 100 nF, stays at 2.01 V, so VHI follows the pin about 80 mV under VOUT for 100 ns. Crossings 2 and 3 gave -30.0 to -42.5 mV at every corner (`signoff sim signoff/rolling_ratio.toml crossing --corner typical,slow_cold,slow_hot,fast_hot --at cross=1,2,3 --at iload=0.0002`, extracted core, run with a 250 ns step cap that was then taken out again, see Benches; crossing 1 at typical gave the same margin to 0.02 mV without it). The fix lies in the logic, which could keep the rail on VOUT, or open both rail switches, for the first period after a guard. The row `crossing_vhi_margin` stands in `signoff/pending` until then.
+
+**The change from ratio 1 to 3/2 leaves the rail on the falling pin.** Crossing 6 steps the source down across the 1.56 V trip at typical. When ratio 1 ends (16 us), the pin falls toward its source, to 1.31 V, while VOUT stays at 1.58 V on its 100 nF, and the first 3/2 period runs with the rail still on VIN, because the last registered comparison of VOUT against VIN dates from ratio 1, where the two were equal. VHI sat 272 to 285 mV under VOUT for about 1 us, until the next falling edge registered VOUT above VIN. Crossings 4 and 5 gave -38.7 and -26.2 mV (`signoff sim signoff/rolling_ratio.toml crossing --corner typical --at cross=4,5,6 --at iload=0.0002`, extracted core). The rail must follow 3/2 at once on a change into 3/2, as it does at a start (VOUT in 3/2), or stay open with the passive selector until a comparison made in the new ratio is registered. The row `crossing_vhi_margin_down` stands in `signoff/pending` until then.
+
+**S5 stays half on when ratio 1 resumes after a long guard.** A start at typical and 1.8 V run on to the source's own ratio (`make start-full`) reached the window in 3/2 at 292 us, charged the output in 3/2 to 2.27 V while the pin came back over the 1.6 V trip at 738 us, changed to ratio 1 at 785.5 us and held every switch open in the guard until VOUT fell below VIN at 893.5 us. Through that 108 us guard S5's inner gate GB5 decayed from 2.36 to 0.93 V, below B1 (1.30 V), so the holding device no longer tied G5 to B1. When S8 then pulled B1 to ground, G5 stayed 0.84 V above it, S5 conducted from T2 (on the pin through S2) to ground, and the pin and the output fell together at about 20 mV/us, 2 mA, down through the 1.56 V falling trip; the logic went back to 3/2 at 923.5 us with the pin at 1.29 V. Crossing 1 has a guard of the same length but its GB5 stayed at 2.16 V, so it did not show this. The fix lies in S5's gate shifter or the logic: G5 must be tied to B1 whenever S5 is open, also through a guard, for example by refreshing the holding device's gate while the phase generator idles. The run printed no figure (49.4 CPU minutes, extracted core).
+
+**The rail sits on VOUT below VIN in the first period after the precharge.** The start bench now prints the least margin of VHI over max(VIN, VOUT) from the first period in which a switch closes. At slow_cold and 1.2 V the first phase A after the precharge (363.5 us) moved VHI from VIN onto VOUT at 1.026 V with the pin at 1.254 V, a margin of -223 mV for half a period, and -45 mV at worst after that; at typical and 1.8 V it gave -284 mV, at typical and 3.3 V -28 mV (the runs above). In PRECHARGE the logic registers no comparison of VOUT against VIN, so the rail falls back to the ratio (VOUT in 3/2). The fix is in the logic: both rail switches stay open, the passive selector holding VHI, until that comparison has been registered. The rows `start_vhi_margin` and `start_vhi_margin_slow` hold the margin at -50 mV and stand in `signoff/pending` until then.
 
 **The first switching period took its rail from a derated check.** The logic chose VOUT or VIN for VHI from the monitor's last decision, which at the start is the derated one (0.8 k VIN), so at a wake the first period could put VHI on VOUT with VOUT below VIN; the pin fell from 3.2 to 2.27 V at one wake. The logic now keeps the decision against VIN (`vin_compare_q`) apart from the start check.
 
