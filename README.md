@@ -189,16 +189,16 @@ The start now stops once the converter has switched for 10 us with the output in
 
 | Run | CPU time | Before (run D) |
 |---|---|---|
-| start, slow_cold, 1.2 V | 9.7 min | 17.4 min |
-| start, typical, 1.8 V | 3.5 min | |
-| start, typical, 3.3 V | 3.1 min | |
+| start, slow_cold, 1.2 V | 9.7 min (14.4 min with nine runs on the eight cores) | 17.4 min |
+| start, typical, 1.8 V | 3.5 min (4.6 min) | |
+| start, typical, 3.3 V | 3.1 min (4.4 min) | |
 | crossings 1 to 3, four corners (12 runs) | 5.7 to 9.2 min each, 86.2 min together | |
 | crossings 4 to 6, typical (3 runs) | 3.3 to 4.4 min each, 11.3 min together | |
 | crossings, all 15 runs | 97.5 min | 83.1 min, 7.6 min longest |
 | `make sim` (converter, typical, 1.8 V) | 2.1 min | |
 | `make start-full` (start to ratio 1, typical, 1.8 V, not in CI) | 49.4 min | |
 
-The crossings took longer than in run D because the machine was busy, and no crossing run passes 10 minutes. The slow_cold start spends about 7 of its 9.7 minutes switching from the end of the precharge to the window, which no stop rule can shorten.
+The CPU time of a run grows with the load on the machine. The slow_cold start took 9.7 minutes with about five runs on the eight cores and 14.4 minutes with nine, for the same 41,000 time points; the old deck took 20.0 minutes for 87,400 time points on the same machine. CI keeps every core busy, so the slow_cold start may still pass 10 CPU minutes there: 25,000 of its time points are the 85 us of switching from the end of the precharge to the window, which no stop rule can shorten. The crossings took longer than in run D for the same reason, and none passed 10 minutes.
 
 ## Planted faults
 

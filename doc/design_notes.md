@@ -99,7 +99,7 @@ The trip bench's stall was the same kind as the whole converter's below: the ste
 
 **The slow_cold start took 29 CPU minutes.** It ran to a fixed 620 us although the output was in the window at 447 us. The start deck now stops once S1 has been closed for 10 us with the output above 1.45 V, about 20 us of switching in the window.
 
-**The slow_cold start still took 17.4 CPU minutes.** In a copy of the run the precharge took 357 us at 76 time points a microsecond, because the 20 ns print step also capped every step while nothing switched, and the output took 80 us of switching in 3/2 to climb from 1.35 to 1.45 V after the start time had been read; 60,000 of the run's 87,000 time points were switching (`signoff sim signoff/rolling_ratio.toml start --corner slow_cold --at vin=1.2`, extracted core, 20.0 CPU minutes on a loaded machine). The deck now caps the step at 250 ns, so a quiet microsecond takes about 35 time points (between two clock edges the step grows from 0.2 ns by doubling, which sets the count), and it stops once the converter has switched for 10 us with the output in the window. `scripts/start_time.py` then checks that the output still rises over the last 5 us with the load on, so a start that cannot hold the window gives no figure. The same run took 9.7 CPU minutes and gave the same start time, 447.07 us; the starts at typical took 3.5 minutes (1.8 V, 292.02 us) and 3.1 minutes (3.3 V, 315.51 us), unchanged from run C (the same command at each corner, extracted core). The switching from the hand-over to the window, 85 us at slow_cold, is about 7 of those minutes and cannot be shortened without a change of the circuit or a looser tolerance.
+**The slow_cold start still took 17.4 CPU minutes.** In a copy of the run the precharge took 357 us at 76 time points a microsecond, because the 20 ns print step also capped every step while nothing switched, and the output took 80 us of switching in 3/2 to climb from 1.35 to 1.45 V after the start time had been read; 60,000 of the run's 87,000 time points were switching (`signoff sim signoff/rolling_ratio.toml start --corner slow_cold --at vin=1.2`, extracted core, 20.0 CPU minutes on a loaded machine). The deck now caps the step at 250 ns, so a quiet microsecond takes about 35 time points (between two clock edges the step grows from 0.2 ns by doubling, which sets the count), and it stops once the converter has switched for 10 us with the output in the window. `scripts/start_time.py` then checks that the output still rises over the last 5 us with the load on, so a start that cannot hold the window gives no figure. The same run took 41,000 time points and 9.7 CPU minutes (14.4 minutes with every core of the machine busy) and gave the same start time, 447.07 us; the starts at typical took 3.5 minutes (1.8 V, 292.02 us) and 3.1 minutes (3.3 V, 315.51 us), unchanged from run C (the same command at each corner, extracted core). The switching from the hand-over to the window, 85 us and 25,000 time points at slow_cold, cannot be shortened without a change of the circuit or a looser tolerance, so with every core busy the run stays over 10 CPU minutes. KLU in place of ngspice's default sparse solver and device bypass each left the CPU time of the precharge unchanged.
 
 **The first ratio 1 period after a guard pulls the pin below VOUT.** The crossing bench now prints the least margin of VHI over max(VIN, VOUT) from the source step on. Crossing 1 (3/2 to 1) gave -80.6 mV at typical, -86.2 at slow_cold, -85.8 at slow_hot and -75.2 mV at fast_hot. When the guard ends, VOUT is a few mV below VIN and the rail is on VIN; closing the ratio 1 switches puts the flying capacitors, still at their 3/2 charge, on the pin, which falls by 100 mV (2.034 to 1.932 V at typical, 144.53 us) while VOUT, on its 100 nF, stays at 2.01 V, so VHI follows the pin about 80 mV under VOUT for 100 ns. Crossings 2 and 3 gave -30.0 to -42.5 mV at every corner (`signoff sim signoff/rolling_ratio.toml crossing --corner typical,slow_cold,slow_hot,fast_hot --at cross=1,2,3 --at iload=0.0002`, extracted core, run with a 250 ns step cap that was then taken out again, see Benches; crossing 1 at typical gave the same margin to 0.02 mV without it). The fix lies in the logic, which could keep the rail on VOUT, or open both rail switches, for the first period after a guard. The row `crossing_vhi_margin` stands in `signoff/pending` until then.
 
