@@ -46,7 +46,7 @@ While running, the logic changes ratio after two consecutive samples that agree.
 
 ## Results
 
-Every figure of the converter is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which names the run that made it at its top. `make datasheet` writes it from the last `signoff run` in `build/signoff/rolling_ratio`, so the datasheet and its figures always come from one run. Its section "Sign-off rows" lists every row of that run as `signoff` judged it, with its limit, its least and greatest value, the corner of its worst value and its netlist, and its other sections give the main figures, the output-voltage error budget and the model's parameters. This README gives no figure of its own from a sign-off run, so it cannot fall behind the datasheet.
+Every figure of the converter is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which names the run that made it at its top. `make datasheet` writes it from the last `signoff run` in `build/signoff/rolling_ratio`, so the datasheet and its figures always come from one run. Its section "Sign-off rows" lists every row of that run as `signoff` judged it, with its limit, its least and greatest value, the corner of its worst value and its netlist, and its other sections give the main figures, the output-voltage error budget and the model's parameters. This README gives no figure of its own from a sign-off run, so it cannot fall behind the datasheet. The datasheet in the repository was written from run D, before the section "Sign-off rows" existed; the next `make datasheet` adds it.
 
 Every figure comes from ngspice with the kit's models, except the model's agreement, which compares the model with the transistors, and the logic's rows, which come from Icarus and the stock flow. Two kinds of netlist are used:
 
