@@ -619,8 +619,9 @@ foreach net {VHI VSS VIN VOUT} offset {3.0 4.6 6.2 7.8} {
     reach $row_b $net [expr {$b_end - $offset}]
     down_riser [expr {$b_end - $offset}] [dict get $row_b top $net] [dict get $rail_y $net]
 }
-# Land T1 and T2 just inside the ends of their buses (1385 um)
-foreach net {T1 T2} x {1372.0 1378.0} {
+# Land T1 and T2 near the ends of their buses, which reach past them
+set t_land {1372.0 1378.0}
+foreach net {T1 T2} x $t_land {
     reach $row_a $net $x
     track_riser $x [dict get $row_a top $net] [dict get $bus_y $net]
 }
@@ -811,7 +812,7 @@ for {set column 0} {$column < $dec_columns} {incr column} {
 }
 set dec_x2 [expr {$dec_x + ($dec_columns - 1) * $pitch_x + $unit}]
 set core_x2 [expr {max($dec_x2 + 20.0, $drive_end + 10.0, $keeper_end + 10.0)}]
-set bus_x2 [expr {max($rx2 + 5.0, $switches_end)}]
+set bus_x2 [expr {max($rx2 + 5.0, $switches_end, [lindex $t_land end] + 7.0)}]
 
 # ---------------------------------------------------------------------------
 # Top-metal rails and buses
