@@ -266,6 +266,9 @@ module ratio_fsm (
   // falling trip. While a higher ratio is pending, the monitor checks that
   // level in the CLK-low half, and the change waits for that check, which
   // right after a wake comes one period after the two samples.
+  // Samples taken before the first switching edge see the pin at its
+  // open-circuit level, which the load then pulls down, so the first
+  // sample that counts after a wake is the one half a period into the run.
   logic [2:0] pending_check;
 
   assign pending_check = {sample_ratio == RATIO_3_2 ? RATIO_1 : sample_ratio, 1'b1};
@@ -298,9 +301,10 @@ module ratio_fsm (
             mode    <= SEARCH;
           end
         SEARCH: begin
-          mode     <= wake_mode;
-          ratio_q  <= wake_ratio;
-          rail_out <= wake_rail;
+          mode       <= wake_mode;
+          ratio_q    <= wake_ratio;
+          rail_out   <= wake_rail;
+          last_valid <= 1'b0;
         end
         PRECHARGE:
           if (confirmed)   ratio_q <= sample_ratio;

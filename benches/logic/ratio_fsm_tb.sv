@@ -353,7 +353,8 @@ module ratio_fsm_tb;
       default: ;
     endcase
 
-    if (before_state != SLEEP && before_state != SYNC) ref_last = sample;
+    if (before_state == SEARCH) ref_last = -1;
+    else if (before_state != SLEEP && before_state != SYNC) ref_last = sample;
     ref_cmpo_r   = cmpo_now;
     ref_vin_r    = vin_now;
     ref_check_r  = in_force;
