@@ -267,18 +267,25 @@ module ratio_fsm (
   // level in the CLK-low half, and the change waits for that check, which
   // right after a wake comes one period after the two samples.
   // Samples taken before the first switching edge see the pin at its
-  // open-circuit level, which the load then pulls down, so the first
-  // sample that counts after a wake is the one half a period into the run.
+  // open-circuit level, so the first sample that counts after a wake is
+  // the one half a period into the run. The load pulls the pin down within
+  // that half period, but the divider and a comparator left high by the
+  // open-circuit pin take up to two periods more to follow it just under a
+  // falling trip. A change to a lower ratio, which only a higher pin asks
+  // for, therefore counts samples from 2.5 periods into the run.
   logic [2:0] pending_check;
 
   assign pending_check = {sample_ratio == RATIO_3_2 ? RATIO_1 : sample_ratio, 1'b1};
 
   logic       last_valid;
   logic [1:0] last_ratio;
+  logic [1:0] settle;
+  logic       last_settled;
   logic       confirmed;
 
   assign confirmed = sample_valid && last_valid && sample_ratio == last_ratio
-                     && sample_ratio != ratio_q;
+                     && sample_ratio != ratio_q
+                     && (last_settled || sample_ratio < ratio_q);
 
   always_ff @(posedge clk or negedge live)
     if (!live) begin
@@ -288,9 +295,13 @@ module ratio_fsm (
       rail_out   <= 1'b0;
       last_valid <= 1'b0;
       last_ratio <= RATIO_3_2;
+      settle       <= '0;
+      last_settled <= 1'b0;
     end else begin
-      last_valid <= sample_valid;
-      last_ratio <= sample_ratio;
+      last_valid   <= sample_valid;
+      last_ratio   <= sample_ratio;
+      last_settled <= settle == '0;
+      if (settle != '0) settle <= settle - 2'd1;
       if (vin_compare_q)      rail_out <= cmpo_q;
       else if (vin_compare_r) rail_out <= cmpo_r;
       case (mode)
@@ -305,6 +316,7 @@ module ratio_fsm (
           ratio_q    <= wake_ratio;
           rail_out   <= wake_rail;
           last_valid <= 1'b0;
+          settle     <= 2'd2;
         end
         PRECHARGE:
           if (confirmed)   ratio_q <= sample_ratio;

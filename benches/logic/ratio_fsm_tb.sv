@@ -165,6 +165,8 @@ module ratio_fsm_tb;
   int         ref_synced;
   int         ref_falls;
   int         ref_last;
+  int         ref_settle;
+  bit         ref_settled;
   logic [3:1] ref_cmp_q;
   logic [3:1] ref_cmp_prev;
   bit         ref_cmpo_q;
@@ -283,6 +285,8 @@ module ratio_fsm_tb;
     ref_state    = SLEEP;
     ref_ratio    = RATIO_3_2;
     ref_last     = -1;
+    ref_settle   = 0;
+    ref_settled  = 0;
     ref_falls    = 0;
     ref_cmp_q    = '0;
     ref_cmp_prev = '0;
@@ -319,7 +323,8 @@ module ratio_fsm_tb;
     in_force     = ref_check(ref_toggle_r != ref_toggle_f);
     vin_now      = in_force.k == RATIO_1 && !in_force.derated;
     sample       = decode(ref_cmp_q);
-    confirmed    = sample >= 0 && sample == ref_last && sample != ref_ratio;
+    confirmed    = sample >= 0 && sample == ref_last && sample != ref_ratio
+                   && (ref_settled || !lower_ratio(ref_ratio, sample));
     if (ref_state != SYNC && ref_vin_q)      ref_rail = ref_cmpo_q;
     else if (ref_state != SYNC && ref_vin_r) ref_rail = ref_cmpo_r;
 
@@ -353,8 +358,15 @@ module ratio_fsm_tb;
       default: ;
     endcase
 
-    if (before_state == SEARCH) ref_last = -1;
-    else if (before_state != SLEEP && before_state != SYNC) ref_last = sample;
+    if (before_state == SEARCH) begin
+      ref_last    = -1;
+      ref_settle  = 2;
+      ref_settled = 0;
+    end else if (before_state != SLEEP && before_state != SYNC) begin
+      ref_last    = sample;
+      ref_settled = ref_settle == 0;
+      if (ref_settle > 0) ref_settle--;
+    end
     ref_cmpo_r   = cmpo_now;
     ref_vin_r    = vin_now;
     ref_check_r  = in_force;
