@@ -281,6 +281,7 @@ module ratio_fsm (
   logic [1:0] last_ratio;
   logic [1:0] settle;
   logic       last_settled;
+  logic       resume;
   logic       confirmed;
 
   assign confirmed = sample_valid && last_valid && sample_ratio == last_ratio
@@ -297,7 +298,9 @@ module ratio_fsm (
       last_ratio <= RATIO_3_2;
       settle       <= '0;
       last_settled <= 1'b0;
+      resume       <= 1'b0;
     end else begin
+      resume       <= 1'b0;
       last_valid   <= sample_valid;
       last_ratio   <= sample_ratio;
       last_settled <= settle == '0;
@@ -330,8 +333,11 @@ module ratio_fsm (
             if (!cmpo_r) mode <= PRECHARGE;
           end
         default:
-          if (confirmed)                            ratio_q <= sample_ratio;
-          else if (!cmpo_q || ratio_q == RATIO_3_2) mode    <= RUN;
+          if (confirmed) ratio_q <= sample_ratio;
+          else if (!cmpo_q || ratio_q == RATIO_3_2) begin
+            mode   <= RUN;
+            resume <= 1'b1;
+          end
       endcase
     end
 
@@ -375,8 +381,16 @@ module ratio_fsm (
   // selector holds the rail until a comparison of VOUT against VIN, or
   // one that implies it, has been registered. The choice is then held
   // and follows every later comparison against VIN, also through a guard.
-  assign vhiout = en & (mode == RUN || mode == GUARD) & rail_out;
-  assign vhiin  = en & (mode == RUN || mode == GUARD || mode == PRECHARGE) & !rail_out;
+  // Leave the rail to the selector in two places where the pin can fall
+  // under VOUT before the next comparison: the first period after a
+  // guard, while the flying capacitors recharge from the pin, and 3/2
+  // while VOUT is still below VIN, as after a precharge. The rail
+  // capacitor then holds VHI at its last level, which is above both.
+  logic rail_free;
+
+  assign rail_free = mode == RUN && (resume || (ratio_q == RATIO_3_2 && !rail_out));
+  assign vhiout    = en & (mode == RUN || mode == GUARD) & rail_out & !rail_free;
+  assign vhiin     = en & (mode == RUN || mode == GUARD || mode == PRECHARGE) & !rail_out & !rail_free;
 
   // Map phases to clock halves
   // The PHA half carries phase B, so every run, after a wake or a ratio

@@ -167,6 +167,7 @@ module ratio_fsm_tb;
   int         ref_last;
   int         ref_settle;
   bit         ref_settled;
+  bit         ref_resume;
   logic [3:1] ref_cmp_q;
   logic [3:1] ref_cmp_prev;
   bit         ref_cmpo_q;
@@ -287,6 +288,7 @@ module ratio_fsm_tb;
     ref_last     = -1;
     ref_settle   = 0;
     ref_settled  = 0;
+    ref_resume   = 0;
     ref_falls    = 0;
     ref_cmp_q    = '0;
     ref_cmp_prev = '0;
@@ -367,6 +369,7 @@ module ratio_fsm_tb;
       ref_settled = ref_settle == 0;
       if (ref_settle > 0) ref_settle--;
     end
+    ref_resume   = before_state == GUARD && ref_state == RUN;
     ref_cmpo_r   = cmpo_now;
     ref_vin_r    = vin_now;
     ref_check_r  = in_force;
@@ -417,7 +420,10 @@ module ratio_fsm_tb;
     out.pre   = ref_state == PRECHARGE;
     out.phen  = ref_state == RUN;
     out.ratio = waking(ref_state) ? 2'd0 : ref_ratio[1:0];
-    if (ref_state == RUN || ref_state == GUARD) begin
+    if (ref_state == RUN && (ref_resume || (ref_ratio == RATIO_3_2 && !ref_rail))) begin
+      out.vhiout = 0;
+      out.vhiin  = 0;
+    end else if (ref_state == RUN || ref_state == GUARD) begin
       out.vhiout = ref_rail;
       out.vhiin  = !ref_rail;
     end else if (ref_state == PRECHARGE)
