@@ -9,6 +9,9 @@
 .include $ROOT/spice/logic_bank.spice
 .include $ROOT/spice/power_core.spice
 
+* KLU solves the extracted core's matrix about 15 % faster, same figures
+.options klu
+
 * always-on rail
 vvdd vdd 0 {vdd}
 

@@ -14,6 +14,9 @@
 * for a run of a few CPU minutes, trtol 1 against stalls at the phase edges.
 .options reltol=1e-3 trtol=1
 
+* KLU solves the extracted core's matrix about 15 % faster, same figures
+.options klu
+
 * hold: pin target, ratio code and the level the logic wakes at
 * A comparator wakes with either tap, so a pin inside the hysteresis can wake
 * in either ratio. Holds 1, 7 and 8 wake above the rising trip and then lower

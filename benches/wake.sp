@@ -13,6 +13,9 @@
 .include $ROOT/spice/logic_bank.spice
 .include $ROOT/spice/power_core.spice
 
+* KLU solves the extracted core's matrix about 15 % faster, same figures
+.options klu
+
 * expected ratio code and start voltages
 .param code0 = {vin < 1.6 ? 0 : vin < 2.4 ? 1 : vin < 3.0 ? 2 : 3}
 .param ratio0 = {vin < 1.6 ? 1.5 : vin < 2.4 ? 1 : vin < 3.0 ? 0.6667 : 0.5}
