@@ -68,7 +68,7 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **`make sim` failed at its defaults.** On a fresh clone it printed the output, ratio and efficiency at typical, 1.8 V and 200 uA and then exited non-zero, because `signoff sim` also reports the converter bench's other rows (the quiescent power at no load) as not measured there and exits 1 for them, and the make recipe passed that status on. `scripts/report_line.sh` now decides alone: it passes when every run of the bench printed every figure asked for and fails otherwise, and the make targets no longer use the status of `signoff sim`. `make sim` then printed 1.7966 V, ratio 1 and 94.183 % and exited 0 (2.1 CPU minutes), and `make sim ILOAD=0`, where the bench prints the quiescent power in place of an efficiency, printed the output and ratio, named the missing efficiency and exited non-zero (make's own status 2 on the script's 1), both on the extracted core.
 
-**The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.6 V (the 1.6 V rising trip, the top of 3/2; the block bench has no comparator, so it needs no margin below the trip), and the deck runs nothing outside 1.2 to 1.6 V. Over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
+**The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.55 V (just below the 1.6 V rising trip, the top of 3/2), and the deck runs nothing outside 1.2 to 1.6 V. With the rows first at 1.2 and 1.6 V, over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
 
 ## Corner crossings
 
