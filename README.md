@@ -42,7 +42,7 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, so after a sleep in which the pin rose or fell across a trip the converter runs forward from its first edge. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). A sample of ratio 1 with VOUT above VIN runs ratio 1 on the VOUT rail, since the monitor cannot tell that case from ratio 1's own small drop and a backward ratio 1 cannot lift the pin over VOUT. Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock; the worst of the three placements of the wake bench was 4.516 to 4.531 us over the four corners in a clean-clone `.ci/run` of commit 6e5fdab (extracted core), a run that was stopped before its end.
 
-While running, the logic changes ratio after two consecutive samples that agree. A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
+While running, the logic changes ratio after two consecutive samples that agree. Samples taken before the first switching edge after a wake do not count, because they see the pin at its open-circuit level, and a change to a lower ratio counts samples only from 2.5 periods into the run, when the divider and comparators have followed the loaded pin. A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. The gate-drive rail follows each comparison of VOUT against VIN, except in 3/2 while VOUT is below VIN and in the first period after a guard, where the pin can fall under VOUT before the next comparison; both rail switches are then open and the rail capacitor holds VHI. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
 
 ## Results
 
