@@ -174,10 +174,10 @@ save v(vin) v(vout) v(vdd) v(xdut.vhi) v(xdut.t1) v(xdut.b1) v(xdut.t2) v(xdut.b
 + v(changed) v(busy)
 stop when v(busy) > $&busy_limit
 
-* The step stays capped at the 20 ns print step. With a 250 ns cap crossing 2
-* at slow_hot stopped on timestep too small at S5's p-well junction, at the
-* first phase edge after its 250 us guard.
-tran 20n $&tstop
+* The step is capped at 100 ns for the guard, where nothing switches. With a
+* 250 ns cap crossing 2 at slow_hot once stopped on timestep too small at S5's
+* p-well junction, at the first phase edge after its 250 us guard.
+tran 20n $&tstop 0 100n
 
 * record for the measurement scripts
 set wr_singlescale

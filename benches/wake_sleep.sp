@@ -134,7 +134,8 @@ bclosed closed 0 v = min(1, u(v(xdut.vhi)/2 - v(xdut.g1)) + u(v(xdut.vhi)/2 - v(
 .control
 set num_threads=1
 save v(vin) v(vout) v(vdd) v(en) v(xdut.vhi) v(xdut.r0) v(xdut.r1) v(voc) v(closed)
-tran 20n $&tstop
+* The step is capped at 100 ns for the sleep, where nothing switches
+tran 20n $&tstop 0 100n
 
 * record for the measurement script
 set wr_singlescale

@@ -66,6 +66,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **A 250 ns step cap stalled a crossing.** The crossing deck's guard after a change to a lower ratio is up to 250 us with nothing switching, so the deck was given the start deck's 250 ns step cap. Crossing 1 at typical then took 26,631 in place of 32,117 time points with the same figures to 0.03 mV, but no less CPU time (421 against 408 s, run one after the other), and crossing 2 at slow_hot stopped on timestep too small at 261.7 us, at S5's p-well junction on the first phase edge after its guard, as in the slow_cold stalls above. The crossing deck keeps the 20 ns cap, and the same run then gave its figures in 9.2 CPU minutes (`signoff sim signoff/rolling_ratio.toml crossing --corner slow_hot --at cross=2 --at iload=0.0002`, extracted core). The start deck keeps its cap: each of its runs at typical and slow_cold went through, and the cap saves a third of the precharge's CPU time.
 
+**Whole-converter runs spent their time in the sparse solver and in idle stretches.** The extracted core makes a matrix that ngspice's default solver factors slowly. With `.options klu` the converter at typical and 1.8 V took 130 in place of 153 CPU seconds, with every printed figure the same to the last digit (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.8 --at iload=0.0002`, and the same deck with KLU run by ngspice in a copy of its folder, extracted core), so every whole-converter deck uses KLU. A guard or a sleep switches nothing, yet a 20 ns step cap gave it about 100 time points a microsecond, half of them from the cap. A 100 ns cap in the crossing deck took crossing 1 at typical from 32,386 to 27,572 time points and crossing 2 at slow_hot from 10.9 to 9.7 CPU minutes, each with the same figures to 0.02 mV (`signoff sim signoff/rolling_ratio.toml crossing --corner typical --at cross=1 --at iload=0.0002`, and at slow_hot with cross 2, extracted core, both with the other cores busy). The wake_sleep deck takes the same cap for its sleep, which took trip 2 at typical from 15,550 to 12,780 time points and from 303 to 228 CPU seconds with the same figures (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=2 --at iload=0.0002`, extracted core).
+
 **`make sim` failed at its defaults.** On a fresh clone it printed the output, ratio and efficiency at typical, 1.8 V and 200 uA and then exited non-zero, because `signoff sim` also reports the converter bench's other rows (the quiescent power at no load) as not measured there and exits 1 for them, and the make recipe passed that status on. `scripts/report_line.sh` now decides alone: it passes when every run of the bench printed every figure asked for and fails otherwise, and the make targets no longer use the status of `signoff sim`. `make sim` then printed 1.7966 V, ratio 1 and 94.183 % and exited 0 (2.1 CPU minutes), and `make sim ILOAD=0`, where the bench prints the quiescent power in place of an efficiency, printed the output and ratio, named the missing efficiency and exited non-zero (make's own status 2 on the script's 1), both on the extracted core.
 
 **The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.55 V (just below the 1.6 V rising trip, the top of 3/2), and the deck runs nothing outside 1.2 to 1.6 V. With the rows first at 1.2 and 1.6 V, over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
@@ -107,7 +109,7 @@ The trip bench's stall was the same kind as the whole converter's below: the ste
 
 **S5 stays half on when ratio 1 resumes after a long guard.** A start at typical and 1.8 V run on to the source's own ratio (`make start-full`) reached the window in 3/2 at 292 us, charged the output in 3/2 to 2.27 V while the pin came back over the 1.6 V trip at 738 us, changed to ratio 1 at 785.5 us and held every switch open in the guard until VOUT fell below VIN at 893.5 us. Through that 108 us guard S5's inner gate GB5 decayed from 2.36 to 0.93 V, below B1 (1.30 V), so the holding device no longer tied G5 to B1. When S8 then pulled B1 to ground, G5 stayed 0.84 V above it, S5 conducted from T2 (on the pin through S2) to ground, and the pin and the output fell together at about 20 mV/us, 2 mA, down through the 1.56 V falling trip; the logic went back to 3/2 at 923.5 us with the pin at 1.29 V. Crossing 1 has a guard of the same length but its GB5 stayed at 2.16 V, so it did not show this. The fix lies in S5's gate shifter or the logic: G5 must be tied to B1 whenever S5 is open, also through a guard, for example by refreshing the holding device's gate while the phase generator idles. The run printed no figure (49.4 CPU minutes, extracted core).
 
-**The rail sits on VOUT below VIN in the first period after the precharge.** The start bench now prints the least margin of VHI over max(VIN, VOUT) from the first period in which a switch closes. At slow_cold and 1.2 V the first phase A after the precharge (363.5 us) moved VHI from VIN onto VOUT at 1.026 V with the pin at 1.254 V, a margin of -223 mV for half a period; at typical and 1.8 V it gave -284 mV, at typical and 3.3 V -28 mV. In the precharge the logic registered no comparison of VOUT against VIN, so the rail fell back to the ratio (VOUT in 3/2). Three attempts followed at typical and 1.8 V (`signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8`, extracted core). With the rail register of the wake search, which follows each comparison of VOUT against VIN, the margin was -103.7 mV: 3/2 pulls the pin down by 40 to 120 mV at each phase edge while VOUT rises, and the pin fell under VOUT a period before a comparison could show it. With both rail switches open in 3/2 while VOUT is below VIN, the rail capacitor holds VHI at the pin's level from the precharge, but the drivers' gate charge lowers it by about 65 mV a period, and after two periods it sat 51.0 mV under VOUT at a phase edge. That last rule is kept, since it is the best of the three, and the row `start_vhi_margin` stands in `signoff/pending` with -51.0 mV. A faster comparison would not help, because the pin falls under VOUT in the half period after a phase edge; a threshold between 0.8 VIN and VIN in the output monitor would, by moving the rail to VOUT before the crossing.
+**The rail sits on VOUT below VIN in the first period after the precharge.** The start bench now prints the least margin of VHI over max(VIN, VOUT) from the first period in which a switch closes. At slow_cold and 1.2 V the first phase A after the precharge (363.5 us) moved VHI from VIN onto VOUT at 1.026 V with the pin at 1.254 V, a margin of -223 mV for half a period; at typical and 1.8 V it gave -284 mV, at typical and 3.3 V -28 mV. In the precharge the logic registered no comparison of VOUT against VIN, so the rail fell back to the ratio (VOUT in 3/2). Three attempts followed at typical and 1.8 V (`signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8`, extracted core). With the rail register of the wake search, which follows each comparison of VOUT against VIN, the margin was -103.7 mV: 3/2 pulls the pin down by 40 to 120 mV at each phase edge while VOUT rises, and the pin fell under VOUT a period before a comparison could show it. With both rail switches open in 3/2 while VOUT is below VIN, the rail capacitor holds VHI at the pin's level from the precharge, but the drivers' gate charge lowers it by about 65 mV a period, and after two periods it sat 51.0 mV under VOUT at a phase edge. That last rule is kept, since it is the best of the three, and the row `start_vhi_margin` stands in `signoff/pending` with -51.0 mV. With it the start at slow_cold and 1.2 V gives -44.2 mV and meets its row (`signoff sim signoff/rolling_ratio.toml start --corner slow_cold --at vin=1.2`, extracted core, 14.0 CPU minutes with the other cores busy). A faster comparison would not help, because the pin falls under VOUT in the half period after a phase edge; a threshold between 0.8 VIN and VIN in the output monitor would, by moving the rail to VOUT before the crossing.
 
 **The first switching period took its rail from a derated check.** The logic chose VOUT or VIN for VHI from the monitor's last decision, which at the start is the derated one (0.8 k VIN), so at a wake the first period could put VHI on VOUT with VOUT below VIN; the pin fell from 3.2 to 2.27 V at one wake. The logic now keeps the decision against VIN (`vin_compare_q`) apart from the start check.
 
