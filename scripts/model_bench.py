@@ -133,6 +133,16 @@ def run_deck(name, deck, vin, iload):
     folder = os.path.join(os.environ["SIGNOFF_DIR"], name)
     os.makedirs(folder, exist_ok=True)
     title, body = bench_lines(deck)
+
+    # Link the logic into the folder under a lower-case name
+    # ngspice lower-cases the netlist, sim_args too, so a path with capitals
+    # in it never reaches Icarus and the logic's outputs stay low.
+    logic = os.path.join(ROOT, "build", "rtl", "ratio_fsm.vvp")
+    link = os.path.join(folder, "ratio_fsm_logic.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(logic, link)
+    body = [line.replace(logic, "ratio_fsm_logic.vvp") for line in body]
     text = [title] + header_lines(os.environ["SIGNOFF_HEADER"], vin, iload)
     text += [f".include {os.environ['SIGNOFF_NETLIST']}"] + body
     path = os.path.join(folder, "run.sp")
