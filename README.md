@@ -40,7 +40,7 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 ## Operation
 
-At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, so after a sleep in which the pin rose or fell across a trip the converter runs forward from its first edge. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). A sample of ratio 1 with VOUT above VIN runs ratio 1 on the VOUT rail, since the monitor cannot tell that case from ratio 1's own small drop and a backward ratio 1 cannot lift the pin over VOUT. Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock; the worst of the three placements of the wake bench was 4.516 to 4.531 us over the four corners in a clean-clone `.ci/run` of commit 6e5fdab (extracted core), a run that was stopped before its end.
+At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, so after a sleep in which the pin rose or fell across a trip the converter runs forward from its first edge. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). A sample of ratio 1 with VOUT above VIN runs ratio 1 on the VOUT rail, since the monitor cannot tell that case from ratio 1's own small drop and a backward ratio 1 cannot lift the pin over VOUT. Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock; the worst of the three placements of the wake bench was 4.516 to 4.531 us over the four corners and inputs in run H (see CPU time, extracted core).
 
 While running, the logic changes ratio after two consecutive samples that agree. Samples taken before the first switching edge after a wake do not count, because they see the pin at its open-circuit level, and a change to a lower ratio counts samples only from 2.5 periods into the run, when the divider and comparators have followed the loaded pin. A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. The gate-drive rail follows each comparison of VOUT against VIN, except in 3/2 while VOUT is below VIN and in the first period after a guard, where the pin can fall under VOUT before the next comparison; both rail switches are then open and the rail capacitor holds VHI. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
 
@@ -168,37 +168,26 @@ Run U is `make start-full` (typical, 1.8 V) in the work tree on 2026-12-24, extr
 
 ## CPU time
 
-Run C is `.ci/run` on a clean clone of commit 2a86511 on 2026-12-23, and run D the same on commit 4bcfe47 (with the model, the logic bench, the stock flow and the registered comparators). The times below are the sums over the run folders of run C (from each deck's start to its last file), read with all 8 cores busy, so they are close to CPU time. They are recorded as a benchmark, not held by a test. The whole of `.ci/run` took 258.5 CPU minutes (`time` of the run) and 45 minutes of wall time. Run D took 394.5 CPU minutes and 74 minutes, over the 360 CPU minutes that a later machine with fewer cores allows: the model bench and its planted fault add two runs of about 17 CPU minutes each, and the model's fault runs after the slow_cold start, which sets the wall time. Its longest single run is the slow_cold start, 17.4 minutes.
+Run H is `.ci/run` on a clean clone of commit e344af4 on 2026-12-24, with the sample and rail rules of the logic, KLU in the whole-converter decks and the 100 ns step cap of the crossing deck, but not yet the wake_sleep deck's cap or the model bench's fix below. It took 408.1 CPU minutes (`/usr/bin/time` of the whole run, user and system) and 81 minutes of wall time on 8 cores, with two more ngspice runs of other work on the machine. That is far above the 220 CPU minutes that a 2-core machine would allow. About 60 of those minutes are the model bench at 1.3, 2.6 and 3.2 V, whose converter runs had no logic and ran into the bench's 20-minute limit: ngspice lower-cases the co-simulation path, and the clean clone's folder had capitals in its name. The model bench now links the logic into each run folder under a lower-case name.
 
-| Bench | Runs | CPU time | Longest run |
+The table gives the sums over the run folders of run H, from each deck's start to its last file. They are wall times of runs that shared the cores, so they overstate the CPU time of a run on a quiet machine by up to about half: the converter at typical and 1.8 V takes 2.6 CPU minutes alone (`make sim`) and 5.4 minutes in run H. They are recorded as a benchmark, not held by a test.
+
+| Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| crossing | 15 | 83.1 min | 7.6 min |
-| converter | 17 | 43.0 min | 3.0 min |
-| range | 14 | 33.5 min | 3.1 min |
-| start | 3 | 27.8 min | 17.4 min (slow_cold, 1.2 V) |
-| trip | 34 | 24.3 min | 0.7 min |
-| wake | 16 | 20.1 min | 1.6 min |
-| vout_monitor | 34 | 14.1 min | 0.4 min |
-| sleep | 8 | 9.1 min | 1.3 min |
-| powerdown | 4 | 2.9 min | 0.8 min |
-| buffer_loop, s5_switch, precharge, switch_body | 24 | under 0.2 min | |
-| core_switch (`signoff/power_core.toml`) | 4 | 0.3 min | 0.1 min |
-| layout, DRC, LVS and extraction of the core | | about 1 min | |
+| crossing | 15 | 106.8 min | 9.5 min (crossing 2, typical) |
+| converter | 17 | 92.0 min | 7.1 min |
+| wake_sleep | 14 | 69.8 min | 5.8 min |
+| range | 14 | 58.8 min | 5.9 min |
+| wake | 16 | 55.2 min | 4.0 min |
+| trip | 34 | 33.1 min | 1.3 min |
+| start | 3 | 20.3 min | 13.3 min (slow_cold, 1.2 V) |
+| vout_monitor | 34 | 20.3 min | 0.7 min |
+| sleep | 8 | 10.9 min | 1.5 min |
+| powerdown | 4 | 4.2 min | 1.2 min |
+| flow | 1 | 3.6 min | |
+| buffer_loop, s5_switch, precharge, switch_body, logic | 29 | under 0.3 min | |
 
-The start now stops once the converter has switched for 10 us with the output in the window, and caps its step at 250 ns so that the quiet precharge takes its steps from the tolerances (design notes, Transitions). The crossing deck is unchanged but for its new figure. Every run below is a `signoff sim` on the extracted core in the work tree on 2026-12-24, with the other cores busy. The CPU time is `/usr/bin/time` of a single run, or, for crossings run together, the time from each run's log to its record with one ngspice a core. Eleven of the twelve rising crossings ran with a 250 ns step cap that was then taken out of the deck (design notes, Benches); crossing 2 at slow_hot, which stopped with it, ran again without it.
-
-| Run | CPU time | Before (run D) |
-|---|---|---|
-| start, slow_cold, 1.2 V | 9.7 min (14.4 min with nine runs on the eight cores) | 17.4 min |
-| start, typical, 1.8 V | 3.5 min (4.6 min) | |
-| start, typical, 3.3 V | 3.1 min (4.4 min) | |
-| crossings 1 to 3, four corners (12 runs) | 5.7 to 9.2 min each, 86.2 min together | |
-| crossings 4 to 6, typical (3 runs) | 3.3 to 4.4 min each, 11.3 min together | |
-| crossings, all 15 runs | 97.5 min | 83.1 min, 7.6 min longest |
-| `make sim` (converter, typical, 1.8 V) | 2.1 min | |
-| `make start-full` (start to ratio 1, typical, 1.8 V, not in CI) | 49.4 min | |
-
-The CPU time of a run grows with the load on the machine. The slow_cold start took 9.7 minutes with about five runs on the eight cores and 14.4 minutes with nine, for the same 41,000 time points; the old deck took 20.0 minutes for 87,400 time points on the same machine. CI keeps every core busy, so the slow_cold start may still pass 10 CPU minutes there: 25,000 of its time points are the 85 us of switching from the end of the precharge to the window, which no stop rule can shorten. The crossings took longer than in run D for the same reason, and none passed 10 minutes.
+The slow_cold start is the one run over 10 minutes: 25,000 of its time points are the 85 us of switching from the end of the precharge to the window, which no stop rule can shorten, and it took 14.0 CPU minutes with the other cores busy. The wake_sleep deck's 100 ns cap through the sleep took a trip 2 run from 303 to 228 CPU seconds after run H (design notes, Benches). `make start-full` (start to ratio 1, typical, 1.8 V, not in CI) took 49.4 CPU minutes in run U.
 
 ## Planted faults
 
