@@ -68,6 +68,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **Whole-converter runs spent their time in the sparse solver and in idle stretches.** The extracted core makes a matrix that ngspice's default solver factors slowly. With `.options klu` the converter at typical and 1.8 V took 130 in place of 153 CPU seconds, with every printed figure the same to the last digit (`signoff sim signoff/rolling_ratio.toml converter --corner typical --at vin=1.8 --at iload=0.0002`, and the same deck with KLU run by ngspice in a copy of its folder, extracted core), so every whole-converter deck uses KLU. A guard or a sleep switches nothing, yet a 20 ns step cap gave it about 100 time points a microsecond, half of them from the cap. A 100 ns cap in the crossing deck took crossing 1 at typical from 32,386 to 27,572 time points and crossing 2 at slow_hot from 10.9 to 9.7 CPU minutes, each with the same figures to 0.02 mV (`signoff sim signoff/rolling_ratio.toml crossing --corner typical --at cross=1 --at iload=0.0002`, and at slow_hot with cross 2, extracted core, both with the other cores busy). The wake_sleep deck takes the same cap for its sleep, which took trip 2 at typical from 15,550 to 12,780 time points and from 303 to 228 CPU seconds with the same figures (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=2 --at iload=0.0002`, extracted core).
 
+**The model bench's converter runs had no logic in a clean clone.** In run H the model bench's own runs of the converter deck printed "Unable to open input file" for the logic and ran with every switch open: ngspice lower-cases the netlist, `sim_args` too, and the clone's folder had capitals in its name, so at 1.8 V the bench found 3/2 in its first window and at the other inputs it ran into its 20-minute limit. The bench now links the logic into each run folder under a lower-case name, as `signoff` does for its own decks, and the same bench in that clone then gave `model_agreement` 0.146 mV (`signoff sim signoff/rolling_ratio.toml model --corner typical --at vin=1.8 --at iload=0.0002`, model against the extracted core).
+
 **`make sim` failed at its defaults.** On a fresh clone it printed the output, ratio and efficiency at typical, 1.8 V and 200 uA and then exited non-zero, because `signoff sim` also reports the converter bench's other rows (the quiescent power at no load) as not measured there and exits 1 for them, and the make recipe passed that status on. `scripts/report_line.sh` now decides alone: it passes when every run of the bench printed every figure asked for and fails otherwise, and the make targets no longer use the status of `signoff sim`. `make sim` then printed 1.7966 V, ratio 1 and 94.183 % and exited 0 (2.1 CPU minutes), and `make sim ILOAD=0`, where the bench prints the quiescent power in place of an efficiency, printed the output and ratio, named the missing efficiency and exited non-zero (make's own status 2 on the script's 1), both on the extracted core.
 
 **The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.55 V (just below the 1.6 V rising trip, the top of 3/2), and the deck runs nothing outside 1.2 to 1.6 V. With the rows first at 1.2 and 1.6 V, over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
