@@ -182,7 +182,7 @@ The converter with its drawn core, model, logic flow, sweep and datasheet was re
      - A wake after a sleep in which the pin rose across a rising trip started the sampled, lower ratio with VOUT above k VIN and pumped the pin to 3.41 to 3.47 V.
      - Serious
      - Wake search in ``ratio_fsm``: three monitor comparisons pick the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, and every run starts in phase B, which returns the old charge to VOUT. Samples taken before the run do not count towards a change, and a change to a lower ratio counts samples from 2.5 periods into the run, while the divider and comparators follow the loaded pin.
-     - ``wake_sleep`` bench, trips 1 to 3 at every corner, rows ``wake_sleep_vin_peak``, ``wake_sleep_output_min``, ``wake_sleep_output_max``, ``wake_sleep_changes``, ``wake_sleep_time``, ``wake_sleep_vhi_margin``; logic cases ``wake_pin_rose``, ``wake_pin_sags``, ``wake_no_ratio``. Trip 2 gave 0 changes at every corner, where the search's own samples had given 2 to 4 (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical,slow_cold,slow_hot,fast_hot --at trip=2 --at iload=0.0002``). At typical, before a wake in ratio 1 kept ratio 1, the pin peaked at its open-circuit level (1.907, 2.573, 3.136 V), one change each, 4.52 us to switching (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1,2,3 --at iload=0.0002``); every corner is in the CI run named in the README.
+     - ``wake_sleep`` bench, trips 1 to 3 at every corner, rows ``wake_sleep_vin_peak``, ``wake_sleep_output_min``, ``wake_sleep_output_max``, ``wake_sleep_changes``, ``wake_sleep_time``, ``wake_sleep_vhi_margin``; logic cases ``wake_pin_rose``, ``wake_pin_sags``, ``wake_no_ratio``. Trip 2 gave 0 changes at every corner, where the search's own samples had given 2 to 4 (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical,slow_cold,slow_hot,fast_hot --at trip=2 --at iload=0.0002``, extracted core). At typical, before a wake in ratio 1 kept ratio 1, the pin peaked at its open-circuit level (1.907, 2.573, 3.136 V), one change each, 4.52 us to switching (``signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=1,2,3 --at iload=0.0002``); every corner is in the CI run named in the README.
    * - 23
      - The model's agreement could not fail: it was fitted on the run it was compared with.
      - Serious
@@ -202,7 +202,7 @@ The converter with its drawn core, model, logic flow, sweep and datasheet was re
      - After a precharge in 3/2 the rail went to VOUT with VOUT at about 0.8 VIN.
      - Minor
      - The rail is a register that changes only on a comparison of VOUT against VIN, or one that implies it, and both rail switches stay open until the first one. In 3/2 while VOUT is below VIN, and in the first period after a guard, both rail switches are open and the rail capacitor holds VHI.
-     - Logic cases ``precharge`` and ``guard``; the start, wake and crossing benches print ``vhi_margin_mv`` with rows of at least -50 mV. The start at typical and 1.8 V gives -51.0 mV after three attempts and stands in ``signoff/pending`` (design notes, Transitions).
+     - Logic cases ``precharge`` and ``guard``; the start, wake and crossing benches print ``vhi_margin_mv`` with rows of at least -50 mV. The start at typical and 1.8 V gives -51.0 mV after three attempts (``signoff sim signoff/rolling_ratio.toml start --corner typical --at vin=1.8``, extracted core, and the same in the final clean-clone run of c1443ec) and stands in ``signoff/pending`` (design notes, Transitions).
    * - 27
      - The start from empty at 1.8 V ended in 3/2 with the pin sagged, and the way to ratio 1 was never simulated.
      - Minor

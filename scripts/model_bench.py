@@ -138,11 +138,12 @@ def run_deck(name, deck, vin, iload):
     # ngspice lower-cases the netlist, sim_args too, so a path with capitals
     # in it never reaches Icarus and the logic's outputs stay low.
     logic = os.path.join(ROOT, "build", "rtl", "ratio_fsm.vvp")
-    link = os.path.join(folder, "ratio_fsm_logic.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(logic, link)
-    body = [line.replace(logic, "ratio_fsm_logic.vvp") for line in body]
+    if any(logic in line for line in body):
+        link = os.path.join(folder, "ratio_fsm_logic.vvp")
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(logic, link)
+        body = [line.replace(logic, "ratio_fsm_logic.vvp") for line in body]
     text = [title] + header_lines(os.environ["SIGNOFF_HEADER"], vin, iload)
     text += [f".include {os.environ['SIGNOFF_NETLIST']}"] + body
     path = os.path.join(folder, "run.sp")

@@ -170,7 +170,7 @@ Run U is `make start-full` (typical, 1.8 V) in the work tree on 2026-12-24, extr
 
 Run H is `.ci/run` on a clean clone of commit e344af4 on 2026-12-24, with the sample and rail rules of the logic, KLU in the whole-converter decks and the 100 ns step cap of the crossing deck, but not yet the wake_sleep deck's cap or the model bench's fix below. It took 408.1 CPU minutes (`/usr/bin/time` of the whole run, user and system) and 81 minutes of wall time on 8 cores, with two more ngspice runs of other work on the machine. That is far above the 220 CPU minutes that a 2-core machine would allow. About 60 of those minutes are the model bench at 1.3, 2.6 and 3.2 V, whose converter runs had no logic and ran into the bench's 20-minute limit: ngspice lower-cases the co-simulation path, and the clean clone's folder had capitals in its name. The model bench now links the logic into each run folder under a lower-case name.
 
-The table gives the sums over the run folders of run H, from each deck's start to its last file. They are wall times of runs that shared the cores, so they overstate the CPU time of a run on a quiet machine by up to about half: the converter at typical and 1.8 V takes 2.6 CPU minutes alone (`make sim`) and 5.4 minutes in run H. They are recorded as a benchmark, not held by a test.
+The table gives the sums over the run folders of run H, from each deck's start to its last file. They are wall times of runs that shared the cores, so they overstate the CPU time of a run on a quiet machine by up to about half: the converter at typical and 1.8 V took 2.6 CPU minutes alone (`make sim` in the work tree on 2026-12-24, extracted core, before KLU) and 5.4 minutes in run H. They are recorded as a benchmark, not held by a test.
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|

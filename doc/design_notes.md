@@ -159,6 +159,8 @@ With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as b
 
 **A wake in ratio 1 read VOUT above VIN and ran 3/2.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. In a clean-clone `.ci/run` the converter bench at slow_cold and 1.8 V woke with VOUT 5 mV under VIN, the search read VOUT above VIN and started 3/2, and the bench found 840 uA flowing into the output and printed nothing. A wake whose sample is ratio 1 now runs ratio 1 even with VOUT above VIN, on the VOUT rail. A backward ratio 1 can lift the pin no higher than VOUT, which the output window keeps under 2.5 V, so the 3.3 V limit is never at risk. The choice of 3/2 in that case would need a 3/2 threshold in the monitor.
 
+**Crossing 3 puts VHI 50 to 64 mV under the higher rail.** With the rail rules above, crossings 1 and 2 give -30.2 to -39.0 mV at every corner, but crossing 3 (2/3 to 1/2 at the 3.0 V trip) gives -55.2 mV at typical, -51.4 at slow_hot, -63.7 at fast_hot and -49.5 mV at slow_cold, the same in run H and in the final clean-clone run of c1443ec (extracted core). Its cause has not been examined yet, so no fix has been tried, and the row `crossing_vhi_margin` stands in `signoff/pending`.
+
 **Rail and S5 faults in long starts and crossings.** Runs of the start and crossing benches that print the VHI margin from the first switching on, made with the logic before the wake search, showed four faults, each described above. The rail after the precharge, the first ratio 1 period after a guard and the change from ratio 1 to 3/2 are now handled by the logic's rail rules; the start's margin at typical and 1.8 V is still 1 mV short of its row. S5's inner gate decaying through a long guard is not fixed by the logic.
 
 ## Layout of the power core
@@ -170,6 +172,8 @@ With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as b
 **MIM.gR is missed.** The kit recommends at most 174,800 um2 of MIM on a chip; the core holds 1,548,656 um2, because the specification's two 1 nF flying capacitors alone need about 1.4 mm2 of MIM at the kit's density. No layout can meet it with those capacitors on MIM; the row stays in `signoff/pending`.
 
 **Extraction wrote every finger.** Magic's extraction kept each finger of the large switches as a device, which made the whole converter 2.5 times slower. `layout/extract.tcl` merges parallel devices and drops coupling capacitors under 0.1 fF, and the MIM units merge into one device with m; a copy of the converter deck at typical then took about 1.04 times the CPU on the extracted core that it took on the schematic.
+
+**A smaller array left the sleep keeper unconnected.** The sleep keeper lands T1 and T2 at fixed points near the ends of their buses, and the buses ended just past the array's guard ring. The planted fault `small_flying_caps` draws 12 columns in place of 16, so its buses stopped short, the keeper's T1 and T2 switches were left open, and the faulted copy's extraction had 154 nets against the schematic's 152; the fault then gave no value and the landing CI failed. The buses now reach past the landings whatever the array's width, which leaves the drawn core unchanged, and the faulted copy passes LVS with 278 devices (`make build` and `make lvs` in a patched copy, extracted core).
 
 **S5's shifter raced in the drawn core.** With X and XB from two drivers, the wiring let X rise before XB fell, so the holding device fought the kick. X5 is now the inverse of X5B from an `hv_inverter`, so the kick always follows.
 
