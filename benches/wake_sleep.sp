@@ -4,8 +4,11 @@
 * the pin rises to the source's open-circuit level above that trip, and
 * wakes 5 ns after a falling clock edge, the latest phase of EN. Case 4
 * settles in 2/3 just above the falling 2.36 V trip instead, and the source
-* falls below it while the tag sleeps. The LDO draws nothing in sleep.
-* wake_sleep.py reads the pin, the output and the rail from the wake on.
+* falls below it while the tag sleeps. Case 5 settles in 3/2 from a source
+* of 1.615 V, above the 1.6 V trip but below the level at which ratio 1
+* holds its loaded pin, so 3/2 is the only right ratio after the sleep.
+* The LDO draws nothing in sleep. wake_sleep.py reads the pin, the output
+* and the rail from the wake on.
 
 .include $ROOT/spice/rolling_ratio.spice
 .include $ROOT/spice/sense_bank.spice
@@ -22,16 +25,28 @@
 * trip: 1 to 3 settle 30 mV below the 1.6, 2.4 and 3.0 V rising trips,
 * 4 settles 15 mV above the falling 2.36 V trip and the source falls to
 * 2.30 V in sleep. With no load the input current is the quiescent one, so
-* the pin settles 12 mV below its trip to end above it in sleep.
+* the pin settles 12 mV below its trip to end above it in sleep. 5 holds
+* the source at 1.615 V, and the pin settles where 3/2 loads it.
 .param trip = 1
-.param code0 = {trip == 1 ? 0 : trip == 2 ? 1 : 2}
-.param level = {trip == 1 ? 1.6 : trip == 2 ? 2.4 : trip == 3 ? 3.0 : 2.36}
+.param code0 = {trip == 1 ? 0 : trip == 2 ? 1 : trip == 5 ? 0 : 2}
+.param level = {trip == 1 ? 1.6 : trip == 2 ? 2.4 : trip == 3 ? 3.0 : trip == 5 ? 1.6 : 2.36}
 .param start0 = {trip == 4 ? level + 0.015 : iload > 0 ? level - 0.03 : level - 0.012}
-.param approach = {trip == 1 ? 1.52 : trip == 2 ? 2.32 : trip == 3 ? 2.92 : 2.46}
+.param approach = {trip == 1 ? 1.52 : trip == 2 ? 2.32 : trip == 3 ? 2.92 : trip == 5 ? 1.30 : 2.46}
 .param fallen = 2.30
+.param held = 1.615
+.param fixed = {trip == 5 ? 1 : 0}
+.param start_level = {trip == 5 ? 0 : start0}
 .csparam trip_level = {level}
 .csparam rising = {trip == 4 ? 0 : 1}
 .csparam code_before = {code0}
+.csparam source_held = {trip == 5 ? held : 0}
+
+* Ratio that holds the loaded pin after the sleep, where only one does: in
+* case 4 ratio 1 loads the fallen source to about 2.09 V and 2/3 to about
+* 2.15 V, both in ratio 1's band, and in case 5 only 3/2 loads the pin
+* under 1.56 V. In cases 1 to 3 the old ratio's loaded pin lies inside the
+* hysteresis band, so either neighbour is right.
+.csparam right_code = {trip == 4 ? 1 : trip == 5 ? 0 : -1}
 
 * ratio, output resistance and start voltages
 .param ratio0 = {code0 == 0 ? 1.5 : code0 == 1 ? 1 : 2/3}
@@ -52,13 +67,19 @@
 .param wake_at = 70.005
 .csparam sleep_time = {sleep_at*1u}
 .csparam wake_time = {wake_at*1u}
-.csparam tstop = {(wake_at + 21)*1u}
+* run length after the wake (us)
+.param after = 21
+.csparam tstop = {(wake_at + after)*1u}
 
 * always-on rail
 vvdd vdd 0 {vdd}
 
 * rectifier: open-circuit voltage behind 1 kohm, 10 nF at the pin
-vtarget target 0 pwl(0 {approach} {preset_from*1u} {approach} {preset_to*1u} {start0})
+* The pin target moves from the wake level to its settled level during the
+* preset. In case 5 that level is the held source less the trimmed drop.
+vmoving moving 0 pwl(0 0 {preset_from*1u} 0 {preset_to*1u} 1)
+bsettled settled 0 v = {fixed}*({held} - v(trimin)) + {start_level}
+btarget target 0 v = {approach} + v(moving)*(v(settled) - {approach})
 rrect voc vin 1k
 cpin vin 0 10n
 vsense vin vin_ip 0
@@ -74,11 +95,11 @@ vref refs 0 0.6
 rref refs vref 10k
 
 * output: 100 nF and the load, which sleeps with the tag
+* The load follows EN. A current source behind an open switch would still
+* draw its current through the switch's off resistance.
 vcout vout coutn 0
 cout coutn 0 100n
-sload vout lsink en 0 loadswitch
-.model loadswitch sw vt={vdd/2} vh=0 ron=1 roff=1e12
-iload lsink 0 {iload}
+bload vout 0 i = {iload}*min(max(v(en)/{vdd}, 0), 1)
 
 xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 
@@ -116,7 +137,7 @@ bpin vin 0 i = v(holding)*(v(vin) - v(target))/2
 
 * test set: the output preset moves to its estimated balance at the start
 brout rout 0 v = min(max(({ratio0}*v(trimpin) - v(trimout))/max(v(trimcout)/1000 + {iload}, 20e-6), 0), 2000)
-bpreset vout 0 i = v(holding)*(v(vout) - (1 - v(late))*v(startlevel) - v(late)*({ratio0}*{start0} - {iload}*v(rout)))/2
+bpreset vout 0 i = v(holding)*(v(vout) - (1 - v(late))*v(startlevel) - v(late)*({ratio0}*v(settled) - {iload}*v(rout)))/2
 
 * test set: a switch is closed
 * A PMOS switch is closed with its gate below half of VHI, an NMOS switch with its
@@ -146,5 +167,7 @@ echo "wake_time = $&wake_time" >> timing.txt
 echo "trip_level = $&trip_level" >> timing.txt
 echo "rising = $&rising" >> timing.txt
 echo "code_before = $&code_before" >> timing.txt
+echo "source_held = $&source_held" >> timing.txt
+echo "right_code = $&right_code" >> timing.txt
 .endc
 .end

@@ -8,7 +8,7 @@ from crossing import code_runs
 from record import RecordError
 
 COLUMNS = ["vin", "vout", "vdd", "en", "vhi", "r0", "r1", "voc", "closed"]
-TIMING = ["sleep_time", "wake_time", "trip_level", "rising", "code_before"]
+TIMING = ["sleep_time", "wake_time", "trip_level", "rising", "code_before", "source_held", "right_code"]
 
 # the pin counts as at its open-circuit level within this
 SETTLED_V = 0.01
@@ -18,6 +18,15 @@ CHANGE_WINDOW = 20e-6
 
 # the ratio code at the wake is read this long after the first switching
 SETTLE_CODE = 100e-9
+
+# a held source must be within this of its level at the wake
+HELD_V = 1e-3
+
+# the loaded pin before the sleep is read over this time
+LOADED_WINDOW = 2e-6
+
+# falling trip below a rising one
+HYSTERESIS_V = 0.04
 
 
 class WrongPoint(Exception):
@@ -90,6 +99,11 @@ def measure(table, timing):
     def over(name, start, end=None):
         return [v for t, v in zip(time, table[name]) if t >= start and (end is None or t <= end)]
 
+    # first switching in the right ratio, where the deck names one
+    right_us = None
+    if timing["right_code"] >= 0:
+        right_us = right_ratio_time(table, timing, runs, enabled, sleep_at)
+
     margin = record.rail_margin(table, switched, time[-1])
     window_end = enabled + CHANGE_WINDOW
     after = [run for run in runs if run[2] > switched + SETTLE_CODE and run[1] <= window_end]
@@ -102,7 +116,38 @@ def measure(table, timing):
         "vout_max": max(over("vout", sleep_at)),
         "changes": max(len(after) - 1, 0),
         "codes": [(run[0], run[1]) for run in after],
+        "right_ratio_us": right_us,
     }
+
+
+def right_ratio_time(table, timing, runs, enabled, sleep_at):
+    """EN to the first switching in the ratio that holds the loaded pin (us), or None
+
+    The deck names that ratio. Where it holds the source through the sleep,
+    the ratio before the sleep is the right one once the pin was loaded below
+    its falling trip, where no lower ratio holds, and the source at the wake
+    must be the held one.
+    """
+    time = table["time"]
+    right = round(timing["right_code"])
+    if timing["source_held"] > 0:
+        source = record.value_at(time, table["voc"], enabled)
+        if abs(source - timing["source_held"]) > HELD_V:
+            raise WrongPoint(f"source {source:.4f} V at the wake, not the held {timing['source_held']:.4f} V")
+        loaded = record.between(time, table["vin"], sleep_at - LOADED_WINDOW, sleep_at - 20e-9)
+        falling_trip = timing["trip_level"] - HYSTERESIS_V
+        if max(loaded) >= falling_trip:
+            raise WrongPoint(f"pin up to {max(loaded):.4f} V before the sleep, not below the {falling_trip:.2f} V trip")
+        if right != round(timing["code_before"]):
+            raise RecordError(f"right ratio code {right} is not the code {round(timing['code_before'])} "
+                              "held before the sleep")
+    edge = crossing_after(time, table["closed"], 0.5, enabled)
+    while edge is not None:
+        if [run[0] for run in runs if run[1] <= edge <= run[2]][:1] == [right]:
+            return 1e6 * (edge - enabled)
+        later = [t for t in time if t > edge]
+        edge = crossing_after(time, table["closed"], 0.5, later[0] + 1e-15) if later else None
+    return None
 
 
 def main(argv):
@@ -123,6 +168,12 @@ def main(argv):
         print(f"ratio code {code} from {start * 1e6:.3f} us")
     for name in ["wake_us", "vin_wake", "vin_peak", "vhi_margin_mv", "vout_min", "vout_max", "changes"]:
         print(f"{name} = {figures[name]:.6g}")
+    if timing["right_code"] >= 0:
+        if figures["right_ratio_us"] is None:
+            print(f"right_ratio_us: no switching in ratio code {round(timing['right_code'])} "
+                  f"by the end of the record, {1e6 * (table['time'][-1] - timing['wake_time']):.1f} us after EN")
+        else:
+            print(f"right_ratio_us = {figures['right_ratio_us']:.6g}")
     return 0
 
 

@@ -19,15 +19,15 @@ WAKE = 40.005e-6
 STOP = 62e-6
 
 
-def timing_file(rising=1, trip=2.4, code=1):
+def timing_file(rising=1, trip=2.4, code=1, held=0, right=-1):
     handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
     handle.write(f"sleep_time = {SLEEP}\nwake_time = {WAKE}\ntrip_level = {trip}\n"
-                 f"rising = {rising}\ncode_before = {code}\n")
+                 f"rising = {rising}\ncode_before = {code}\nsource_held = {held}\nright_code = {right}\n")
     handle.close()
     return handle.name
 
 
-def write(codes, switched=44.5e-6, vin=None, vout=None, vhi=None, voc=2.6):
+def write(codes, switched=44.5e-6, vin=None, vout=None, vhi=None, voc=2.6, closed=None):
     """Record whose ratio code follows codes, a list of (from time, code)"""
     vin = vin or (lambda t: 2.38 if t < SLEEP else 2.6)
     vout = vout or (lambda t: 2.37)
@@ -39,13 +39,18 @@ def write(codes, switched=44.5e-6, vin=None, vout=None, vhi=None, voc=2.6):
         t = i * STEP
         code = [c for start, c in codes if start <= t][-1]
         en = VDD if t < SLEEP or t > WAKE + 2e-9 else 0.0
-        closed = 1.0 if t < SLEEP or t >= switched else 0.0
+        shut = closed(t) if closed else 1.0 if t < SLEEP or t >= switched else 0.0
         row = [t, vin(t), vout(t), VDD, en, vhi(t), VDD if code & 1 else 0.0, VDD if code & 2 else 0.0,
-               voc, closed]
+               voc, shut]
         handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
         i += 1
     handle.close()
     return handle.name
+
+
+def phases(t):
+    """Switches closed before the sleep and for a phase every half period from 44.5 us"""
+    return 1.0 if t < SLEEP or (t >= 44.5e-6 and (t - 44.5e-6) % 0.5e-6 < 0.46e-6) else 0.0
 
 
 class WakeSleep(unittest.TestCase):
@@ -112,6 +117,50 @@ class WakeSleep(unittest.TestCase):
         with self.assertRaises(wake_sleep.WrongPoint):
             self.measure(write([(0, 2), (SLEEP, 0), (44.5e-6, 2)], vin=lambda t: 2.40, voc=2.40),
                          timing_file(rising=0, trip=2.36, code=2))
+
+    def held(self, codes, pin_before=1.30, voc=1.615, held=1.615):
+        """Figures of a wake at a held source of 1.615 V, 3/2 before the sleep"""
+        pin = lambda t: pin_before if t < SLEEP else voc
+        return self.measure(write(codes, vin=pin, vout=lambda t: 1.846, voc=voc, closed=phases),
+                            timing_file(trip=1.6, code=0, held=held, right=0))
+
+    def test_right_ratio_first(self):
+        figures = self.held([(0, 0), (SLEEP, 0)])
+        self.assertAlmostEqual(figures["right_ratio_us"], 44.5 - 40.005, delta=0.02)
+
+    def test_right_ratio_after_a_wrong_one(self):
+        # ratio 1 from the first edge, 3/2 from 50 us: the figure is the first 3/2 edge
+        figures = self.held([(0, 0), (SLEEP, 0), (44.4e-6, 1), (49.98e-6, 0)])
+        self.assertAlmostEqual(figures["right_ratio_us"], 50.0 - 40.005, delta=0.02)
+        self.assertAlmostEqual(figures["wake_us"], 44.5 - 40.005, delta=0.02)
+
+    def test_wrong_ratio_after_a_right_one(self):
+        figures = self.held([(0, 0), (SLEEP, 0), (44.4e-6, 0), (49.98e-6, 1)])
+        self.assertAlmostEqual(figures["right_ratio_us"], 44.5 - 40.005, delta=0.02)
+
+    def test_never_right(self):
+        figures = self.held([(0, 0), (SLEEP, 0), (44.4e-6, 1)])
+        self.assertIsNone(figures["right_ratio_us"])
+
+    def test_unheld_source_has_no_right_ratio(self):
+        figures = self.measure(write([(0, 1), (SLEEP, 0), (44.5e-6, 1)]))
+        self.assertIsNone(figures["right_ratio_us"])
+
+    def test_fallen_source_right_ratio(self):
+        # the source falls from 2.46 to 2.30 V in sleep: 2/3 first, ratio 1 from 50 us
+        pin = lambda t: 2.375 if t < SLEEP else 2.30
+        figures = self.measure(write([(0, 2), (SLEEP, 0), (44.4e-6, 2), (49.98e-6, 1)], vin=pin, voc=2.30,
+                                     closed=phases),
+                               timing_file(rising=0, trip=2.36, code=2, right=1))
+        self.assertAlmostEqual(figures["right_ratio_us"], 50.0 - 40.005, delta=0.02)
+
+    def test_held_source_off_its_level(self):
+        with self.assertRaises(wake_sleep.WrongPoint):
+            self.held([(0, 0), (SLEEP, 0)], voc=1.625)
+
+    def test_pin_not_loaded_below_the_falling_trip(self):
+        with self.assertRaises(wake_sleep.WrongPoint):
+            self.held([(0, 0), (SLEEP, 0)], pin_before=1.57)
 
     def test_never_switches(self):
         with self.assertRaises(wake_sleep.WrongPoint):
