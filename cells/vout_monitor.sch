@@ -11,11 +11,12 @@ C {ipin.sym} -200 80 0 0 {name=pEN lab=EN}
 C {ipin.sym} -200 120 0 0 {name=pSEL1 lab=SEL1}
 C {ipin.sym} -200 160 0 0 {name=pSEL23 lab=SEL23}
 C {ipin.sym} -200 200 0 0 {name=pSEL12 lab=SEL12}
-C {ipin.sym} -200 240 0 0 {name=pDER lab=DER}
-C {ipin.sym} -200 280 0 0 {name=pIBIAS lab=IBIAS}
-C {iopin.sym} -200 320 0 0 {name=pVDD lab=VDD}
-C {iopin.sym} -200 360 0 0 {name=pVSS lab=VSS}
-C {opin.sym} -200 400 0 0 {name=pOUT lab=OUT}
+C {ipin.sym} -200 240 0 0 {name=pSEL107 lab=SEL107}
+C {ipin.sym} -200 280 0 0 {name=pDER lab=DER}
+C {ipin.sym} -200 320 0 0 {name=pIBIAS lab=IBIAS}
+C {iopin.sym} -200 360 0 0 {name=pVDD lab=VDD}
+C {iopin.sym} -200 400 0 0 {name=pVSS lab=VSS}
+C {opin.sym} -200 440 0 0 {name=pOUT lab=OUT}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 100 0 0 {name=MI1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 100 0 1 {name=l2 sig_type=std_logic lab=EN}
@@ -112,10 +113,14 @@ C {lab_pin.sym} 1260 700 0 1 {name=l62 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 1300 730 0 0 {name=l63 sig_type=std_logic lab=TOPO}
 C {lab_pin.sym} 1300 700 0 0 {name=l64 sig_type=std_logic lab=VOUT}
 T {string gate, as MPI; well on VOUT} 1220 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 700 0 0 {name=RI1 w=0.5e-6 l=4135.13u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 700 0 0 {name=RI1 w=0.5e-6 l=4011.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 670 0 0 {name=l65 sig_type=std_logic lab=TOPI}
-C {lab_pin.sym} 1640 730 0 0 {name=l66 sig_type=std_logic lab=K1}
+C {lab_pin.sym} 1640 730 0 0 {name=l66 sig_type=std_logic lab=K107}
 T {upper VIN string; 3 Mohm for each string keeps both under 5 uW at 3.3 V} 1580 750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1640 4300 0 0 {name=RI107 w=0.5e-6 l=123.79u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1640 4270 0 0 {name=l309 sig_type=std_logic lab=K107}
+C {lab_pin.sym} 1640 4330 0 0 {name=l310 sig_type=std_logic lab=K1}
+T {k = 1.07 tap at 0.321 VIN; 0.21 um under 7 % of the length below K1, for its own two contact ends} 1580 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RI2 w=0.5e-6 l=590.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 670 0 0 {name=l67 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 2000 730 0 0 {name=l68 sig_type=std_logic lab=K23}
@@ -166,6 +171,12 @@ C {lab_pin.sym} 1260 1300 0 1 {name=l92 sig_type=std_logic lab=K12}
 C {lab_pin.sym} 1300 1330 0 0 {name=l93 sig_type=std_logic lab=SA12}
 C {lab_pin.sym} 1300 1300 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {VIN side, k = 1/2, as MA1} 1220 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4300 0 0 {name=MA107 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 4270 0 0 {name=l311 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 1980 4300 0 1 {name=l312 sig_type=std_logic lab=K107}
+C {lab_pin.sym} 2020 4330 0 0 {name=l313 sig_type=std_logic lab=SA107}
+C {lab_pin.sym} 2020 4300 0 0 {name=l314 sig_type=std_logic lab=VSS}
+T {VIN side, k = 1.07, as MA1} 1940 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1300 0 0 {name=MW1 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 1270 0 0 {name=l95 sig_type=std_logic lab=SA1}
 C {lab_pin.sym} 1620 1300 0 1 {name=l96 sig_type=std_logic lab=SEL1}
@@ -184,6 +195,12 @@ C {lab_pin.sym} 180 1600 0 1 {name=l104 sig_type=std_logic lab=SEL12}
 C {lab_pin.sym} 220 1630 0 0 {name=l105 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 220 1600 0 0 {name=l106 sig_type=std_logic lab=VSS}
 T {source select, as MW1} 140 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 4600 0 0 {name=MW107 l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 4570 0 0 {name=l315 sig_type=std_logic lab=SA107}
+C {lab_pin.sym} 180 4600 0 1 {name=l316 sig_type=std_logic lab=SEL107}
+C {lab_pin.sym} 220 4630 0 0 {name=l317 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 220 4600 0 0 {name=l318 sig_type=std_logic lab=VSS}
+T {source select, as MW1} 140 4650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1600 0 0 {name=MWB l=0.13u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1570 0 0 {name=l107 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 540 1600 0 1 {name=l108 sig_type=std_logic lab=VDD}
@@ -500,3 +517,7 @@ C {sg13g2_pr/cap_cpara.sym} 1280 4300 0 0 {name=CW12 model=cparasitic C=5f spice
 C {lab_pin.sym} 1280 4270 0 0 {name=l307 sig_type=std_logic lab=FS}
 C {lab_pin.sym} 1280 4330 0 0 {name=l308 sig_type=std_logic lab=VSS}
 T {tap wiring} 1220 4350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 560 4600 0 0 {name=CW13 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 560 4570 0 0 {name=l319 sig_type=std_logic lab=K107}
+C {lab_pin.sym} 560 4630 0 0 {name=l320 sig_type=std_logic lab=VSS}
+T {tap wiring} 500 4650 0 0 0.2 0.2 {}
