@@ -27,7 +27,7 @@ xcmp3 tap3r tap3f vrefb en ibias3 vdd 0 cmp3 comparator
 * Load the two new bias outputs: the output monitor, which takes no VREFB,
 * and the precharge diode with the precharge held off
 vvout vout 0 1.8
-xmon vin vout en vdd 0 0 0 ibias4 vdd 0 cmpo vout_monitor
+xmon vin vout en vdd 0 0 0 0 ibias4 vdd 0 cmpo vout_monitor
 xpre vin vout vin 0 0 ibias5 precharge
 
 * Break the loop at the feedback input, closed for DC through L, driven for AC through C

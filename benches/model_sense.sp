@@ -32,12 +32,13 @@ vsel1 sel1s 0 pwl(0 0 1u 0 1.002u {vdd})
 rsel1 sel1s sel1 100
 rsel23 sel23 0 100
 rsel12 sel12 0 100
+rsel107 sel107 0 100
 rder der 0 100
 
 * precharge bias into the core's diode, precharge off
 xdpre ibpre ibpre 0 0 sg13_hv_nmos w=2u l=2u ng=1 m=1
 
-xbank vin vout vref en vdd 0 sel1 sel23 sel12 der cmp1 cmp2 cmp3 cmpo vrefb ibpre sense_bank
+xbank vin vout vref en vdd 0 sel1 sel23 sel12 sel107 der cmp1 cmp2 cmp3 cmpo vrefb ibpre sense_bank
 
 .control
 set num_threads=1

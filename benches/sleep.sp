@@ -49,10 +49,10 @@ vref refs 0 0.6
 rref refs vref 10k
 
 * output: 100 nF at balance; the LDO draws nothing while the tag sleeps
+* The load follows EN. A current source behind an open switch would still
+* draw its current through the switch's off resistance.
 cout vout 0 100n
-sload vout lsink en 0 loadswitch
-.model loadswitch sw vt={vdd/2} vh=0 ron=1 roff=1e12
-iload lsink 0 200u
+bload vout 0 i = 200u*min(max(v(en)/{vdd}, 0), 1)
 
 xdut vin vout vdd 0 en clk vref rolling_ratio
 

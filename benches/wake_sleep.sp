@@ -69,7 +69,8 @@
 .csparam wake_time = {wake_at*1u}
 * run length after the wake (us)
 .param after = 21
-.csparam tstop = {(wake_at + after)*1u}
+.param run_after = {after}
+.csparam tstop = {(wake_at + run_after)*1u}
 
 * always-on rail
 vvdd vdd 0 {vdd}

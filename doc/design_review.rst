@@ -248,3 +248,8 @@ The converter with its drawn core, model, logic flow, sweep and datasheet was re
      - Serious
      - The plates' capacitance times each ratio's swing and the sensing currents are model parameters from block runs (row 23).
      - As row 23.
+   * - 36
+     - Wake from a source held at 1.615 V after 3/2: the unloaded pin reads ratio 1, which runs backwards.
+     - Serious
+     - A ratio-1 sample with VOUT above 1.07 VIN starts 3/2.
+     - ``wake_sleep`` trip 5; logic case ``wake_held_source``.

@@ -39,7 +39,7 @@ set_false_path -hold -from $async_inputs
 # The rail, threshold and precharge selects must be in place before the
 # next phase rises. The rail selects also move at the CLK fall, so the
 # budget counts from whichever edge launched them.
-set state_outputs [get_ports {vhiin vhiout pre sel1 sel23 sel12 der phen ratio[*]}]
+set state_outputs [get_ports {vhiin vhiout pre sel1 sel23 sel12 sel107 der phen ratio[*]}]
 set_max_delay $dead_time -to $state_outputs
 set_min_delay 0 -to $state_outputs
 

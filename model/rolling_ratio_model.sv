@@ -86,7 +86,7 @@ module rolling_ratio_model (
   // while high, so the falling trip is the rising one less the hysteresis.
   logic [3:1] cmp;
   logic       cmpo;
-  logic       sel1, sel23, sel12, der;
+  logic       sel1, sel23, sel12, sel107, der;
   real        threshold;
 
   always #(STEP_NS) begin
@@ -95,7 +95,7 @@ module rolling_ratio_model (
       cmp[trip] = settled && vin > (cmp[trip] ? trip_rise[trip] - trip_hyst[trip] : trip_rise[trip]);
 
     // Compare the output with k VIN
-    threshold = (sel1 ? 1.0 : sel23 ? 2.0 / 3.0 : sel12 ? 0.5 : 0.0) * (der ? 0.8 : 1.0) * vin;
+    threshold = (sel1 ? 1.0 : sel23 ? 2.0 / 3.0 : sel12 ? 0.5 : sel107 ? 1.07 : 0.0) * (der ? 0.8 : 1.0) * vin;
     cmpo      = settled && vout > threshold;
   end
 
@@ -126,6 +126,7 @@ module rolling_ratio_model (
     .sel1   (sel1),
     .sel23  (sel23),
     .sel12  (sel12),
+    .sel107 (sel107),
     .der    (der),
     .phen   (phen),
     .ratio  (ratio)

@@ -16,6 +16,7 @@ module ratio_fsm (
   output logic        sel1,
   output logic        sel23,
   output logic        sel12,
+  output logic        sel107,
   output logic        der,
   output logic        phen,
   output logic [1:0]  ratio
@@ -33,6 +34,9 @@ module ratio_fsm (
   localparam logic [2:0] GUARD     = 3'd3;
 
   // Monitor selection as {k code, derated}
+  // The 3/2 code selects k = 1.07, which tells a VOUT left by 3/2 from one
+  // a monitor error above VIN.
+  localparam logic [2:0] CHECK_107   = {RATIO_3_2, 1'b0};
   localparam logic [2:0] CHECK_1     = {RATIO_1,   1'b0};
   localparam logic [2:0] CHECK_1_D   = {RATIO_1,   1'b1};
   localparam logic [2:0] CHECK_2_3   = {RATIO_2_3, 1'b0};
@@ -170,10 +174,13 @@ module ratio_fsm (
   //   second  above: the next higher ratio's check; below: 0.8 k VIN
   //   third   the one check the second leaves open
   // Where no neighbour qualifies, the sampled ratio holds in a guard (VOUT
-  // above it) or precharges (VOUT below it). Ratio 1 with VOUT above VIN
-  // runs as it is, on the VOUT rail: the monitor's offset is larger than
-  // ratio 1's own drop, and a backward ratio 1 can lift the pin no higher
-  // than VOUT, which the window keeps under 2.5 V.
+  // above it) or precharges (VOUT below it).
+  // A sample of ratio 1 with VOUT above VIN is compared with 1.07 VIN.
+  // Above it the converter was left in 3/2, and 3/2 starts on the VOUT
+  // rail: ratio 1 would run backwards and hold the pin above its falling
+  // trip on VOUT, although the source cannot hold it there under load.
+  // Below it ratio 1 runs as it is, on the VOUT rail, because the monitor's
+  // k = 1 error is larger than ratio 1's own drop.
   // The first is taken at the falling edge before the decision edge, the
   // second at that edge and the third half a period later, and switching
   // starts at the next rising edge. The monitor has no 3/2 threshold, so
@@ -198,7 +205,7 @@ module ratio_fsm (
   function automatic logic [2:0] second_check(input logic [1:0] code, input logic above);
     case (code)
       RATIO_3_2: second_check = CHECK_1_D;
-      RATIO_1:   second_check = above ? CHECK_1 : CHECK_1_D;
+      RATIO_1:   second_check = above ? CHECK_107 : CHECK_1_D;
       RATIO_2_3: second_check = above ? CHECK_1 : CHECK_2_3_D;
       default:   second_check = above ? CHECK_2_3_D : CHECK_1_2_D;
     endcase
@@ -234,8 +241,10 @@ module ratio_fsm (
         end
       end
       RATIO_1:
-        if (first_q) wake_rail = cmpo_q;
-        else if (!cmpo_r) begin
+        if (first_q) begin
+          wake_rail = cmpo_q;
+          if (cmpo_r) wake_ratio = RATIO_3_2;
+        end else if (!cmpo_r) begin
           if (cmpo_q) wake_ratio = RATIO_2_3;
           else        wake_mode  = PRECHARGE;
         end
@@ -368,10 +377,11 @@ module ratio_fsm (
     endcase
   end
 
-  assign sel1  = en & (check_ratio == RATIO_1);
-  assign sel23 = en & (check_ratio == RATIO_2_3);
-  assign sel12 = en & (check_ratio == RATIO_1_2);
-  assign der   = en & check_derated;
+  assign sel1   = en & (check_ratio == RATIO_1);
+  assign sel23  = en & (check_ratio == RATIO_2_3);
+  assign sel12  = en & (check_ratio == RATIO_1_2);
+  assign sel107 = en & (check_ratio == RATIO_3_2);
+  assign der    = en & check_derated;
 
   assign pre         = en & (mode == PRECHARGE);
   assign vin_compare = sel1 & !der;
@@ -472,6 +482,7 @@ module ratio_fsm_cosim (
   output logic        sel1,
   output logic        sel23,
   output logic        sel12,
+  output logic        sel107,
   output logic        der,
   output logic        phen,
   output logic [1:0]  ratio
@@ -495,6 +506,7 @@ module ratio_fsm_cosim (
     .sel1   (sel1),
     .sel23  (sel23),
     .sel12  (sel12),
+    .sel107 (sel107),
     .der    (der),
     .phen   (phen),
     .ratio  (ratio)

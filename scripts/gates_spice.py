@@ -7,14 +7,14 @@ import re
 import sys
 
 BANK_PORTS = ("CLK EN CMP1 CMP2 CMP3 CMPO VDD VSS SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 "
-              "SW9 SW10 SW11 VHIIN VHIOUT PRE SEL1 SEL23 SEL12 DER R0 R1").split()
+              "SW9 SW10 SW11 VHIIN VHIOUT PRE SEL1 SEL23 SEL12 SEL107 DER R0 R1").split()
 
 # Bank nodes for the logic's ports
 PORT_NODES = {
     "clk": "CLK", "en": "EN", "pha": "PHA", "phb": "PHB",
     "cmp[1]": "CMP1", "cmp[2]": "CMP2", "cmp[3]": "CMP3", "cmpo": "CMPO",
     "vhiin": "VHIIN", "vhiout": "VHIOUT", "pre": "PRE", "sel1": "SEL1",
-    "sel23": "SEL23", "sel12": "SEL12", "der": "DER", "phen": "PHEN",
+    "sel23": "SEL23", "sel12": "SEL12", "sel107": "SEL107", "der": "DER", "phen": "PHEN",
     "ratio[0]": "R0", "ratio[1]": "R1",
 }
 PORT_NODES.update({f"sw[{bit}]": f"SW{bit}" for bit in range(1, 12)})
@@ -95,7 +95,7 @@ def main():
     # Write the logic as cells
     names = {}
     lines = [".subckt ratio_fsm_gates CLK EN PHA PHB CMP1 CMP2 CMP3 CMPO SW1 SW2 SW3 SW4 SW5",
-             "+ SW6 SW7 SW8 SW9 SW10 SW11 VHIIN VHIOUT PRE SEL1 SEL23 SEL12 DER PHEN R0 R1",
+             "+ SW6 SW7 SW8 SW9 SW10 SW11 VHIIN VHIOUT PRE SEL1 SEL23 SEL12 SEL107 DER PHEN R0 R1",
              "+ VDD VSS"]
     for cell, instance, pins in instances:
         if cell not in cell_pins:
@@ -133,7 +133,7 @@ def main():
         f".subckt logic_bank {' '.join(BANK_PORTS)}",
         "Xclock CLK PHEN VDD VSS PHA PHB nonoverlap_clock",
         "Xlogic CLK EN PHA PHB CMP1 CMP2 CMP3 CMPO SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10",
-        "+ SW11 VHIIN VHIOUT PRE SEL1 SEL23 SEL12 DER PHEN R0 R1 VDD VSS ratio_fsm_gates",
+        "+ SW11 VHIIN VHIOUT PRE SEL1 SEL23 SEL12 SEL107 DER PHEN R0 R1 VDD VSS ratio_fsm_gates",
         ".ends logic_bank",
     ]
     args.bank.parent.mkdir(parents=True, exist_ok=True)

@@ -3,11 +3,11 @@
 .subckt rolling_ratio VIN VOUT VDD VSS EN CLK VREF
 
 * reference, divider, comparators and output monitor
-xsense VIN VOUT VREF EN VDD VSS SEL1 SEL23 SEL12 DER CMP1 CMP2 CMP3 CMPO VREFB IBPRE sense_bank
+xsense VIN VOUT VREF EN VDD VSS SEL1 SEL23 SEL12 SEL107 DER CMP1 CMP2 CMP3 CMPO VREFB IBPRE sense_bank
 
 * clock phases and ratio logic
 xlogic CLK EN CMP1 CMP2 CMP3 CMPO VDD VSS SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11
-+ VHIIN VHIOUT PRE SEL1 SEL23 SEL12 DER R0 R1 logic_bank
++ VHIIN VHIOUT PRE SEL1 SEL23 SEL12 SEL107 DER R0 R1 logic_bank
 
 * drawn core: shifters, drivers, rail, precharge, switches and flying capacitors
 xcore VIN VOUT VDD VSS SW1 SW2 SW3 SW4 SW5 SW6 SW7 SW8 SW9 SW10 SW11 VHIIN VHIOUT PRE IBPRE

@@ -43,6 +43,7 @@ module ratio_fsm_tb;
   wire         sel1;
   wire         sel23;
   wire         sel12;
+  wire         sel107;
   wire         der;
   wire         phen;
   wire [1:0]   ratio;
@@ -61,6 +62,7 @@ module ratio_fsm_tb;
     .sel1   (sel1),
     .sel23  (sel23),
     .sel12  (sel12),
+    .sel107 (sel107),
     .der    (der),
     .phen   (phen),
     .ratio  (ratio)
@@ -190,9 +192,9 @@ module ratio_fsm_tb;
   endfunction
 
   // Monitor checks of the wake search
-  // A check is a ratio code for k (1, 2/3 or 1/2) and a derated flag
-  // (0.8 k VIN). The monitor has no 3/2 threshold, so 3/2 is judged
-  // against VIN and 0.8 VIN.
+  // A check is a ratio code for k (1, 2/3 or 1/2, and 1.07 on the 3/2 code)
+  // and a derated flag (0.8 k VIN). The monitor has no 3/2 threshold, so
+  // 3/2 is judged against VIN and 0.8 VIN.
   typedef struct packed {
     logic [1:0] k;
     logic       derated;
@@ -216,7 +218,7 @@ module ratio_fsm_tb;
   function automatic check_t second_check(input int sample, input bit above);
     case (sample)
       RATIO_3_2: return make_check(RATIO_1, 1);
-      RATIO_1:   return above ? make_check(RATIO_1, 0) : make_check(RATIO_1, 1);
+      RATIO_1:   return above ? make_check(RATIO_3_2, 0) : make_check(RATIO_1, 1);
       RATIO_2_3: return above ? make_check(RATIO_1, 0) : make_check(RATIO_2_3, 1);
       default:   return above ? make_check(RATIO_2_3, 1) : make_check(RATIO_1_2, 1);
     endcase
@@ -243,8 +245,10 @@ module ratio_fsm_tb;
         if (second) ref_rail = third;
         else        ref_state = PRECHARGE;
       RATIO_1:
-        if (above) ref_rail = third;
-        else if (!second) begin
+        if (above) begin
+          ref_rail = third;
+          if (second) ref_ratio = RATIO_3_2;
+        end else if (!second) begin
           if (third) ref_ratio = RATIO_2_3;
           else       ref_state = PRECHARGE;
         end
@@ -401,6 +405,7 @@ module ratio_fsm_tb;
     logic        sel1;
     logic        sel23;
     logic        sel12;
+    logic        sel107;
     logic        der;
     logic        phen;
     logic [1:0]  ratio;
@@ -415,7 +420,8 @@ module ratio_fsm_tb;
     if (waking(ref_state) && decode(ref_cmp_q) < 0) in_force = make_check(RATIO_1, 0);
     out.sel1  = in_force.k == RATIO_1;
     out.sel23 = in_force.k == RATIO_2_3;
-    out.sel12 = in_force.k == RATIO_1_2;
+    out.sel12  = in_force.k == RATIO_1_2;
+    out.sel107 = in_force.k == RATIO_3_2;
     out.der   = in_force.derated;
     out.pre   = ref_state == PRECHARGE;
     out.phen  = ref_state == RUN;
@@ -441,7 +447,7 @@ module ratio_fsm_tb;
   endfunction
 
   function automatic outputs_t observed();
-    return {sw, vhiin, vhiout, pre, sel1, sel23, sel12, der, phen, ratio};
+    return {sw, vhiin, vhiout, pre, sel1, sel23, sel12, sel107, der, phen, ratio};
   endfunction
 
   // Counters and reporting
@@ -488,9 +494,10 @@ module ratio_fsm_tb;
     if (got.vhiin !== want.vhiin)          text = {text, $sformatf(" vhiin %b", got.vhiin)};
     if (got.vhiout !== want.vhiout)        text = {text, $sformatf(" vhiout %b", got.vhiout)};
     if (got.pre !== want.pre)              text = {text, $sformatf(" pre %b", got.pre)};
-    if (mask.sel1 && {got.sel1, got.sel23, got.sel12} !== {want.sel1, want.sel23, want.sel12})
-      text = {text, $sformatf(" sel1/23/12 %b not %b", {got.sel1, got.sel23, got.sel12},
-                              {want.sel1, want.sel23, want.sel12})};
+    if (mask.sel1 && {got.sel1, got.sel23, got.sel12, got.sel107}
+                     !== {want.sel1, want.sel23, want.sel12, want.sel107})
+      text = {text, $sformatf(" sel1/23/12/107 %b not %b", {got.sel1, got.sel23, got.sel12, got.sel107},
+                              {want.sel1, want.sel23, want.sel12, want.sel107})};
     if (got.der !== want.der)              text = {text, $sformatf(" der %b", got.der)};
     if (got.phen !== want.phen)            text = {text, $sformatf(" phen %b", got.phen)};
     if (got.ratio !== want.ratio)          text = {text, $sformatf(" ratio %b not %b", got.ratio, want.ratio)};
@@ -509,10 +516,12 @@ module ratio_fsm_tb;
     if (en === 1'b1 && waking(ref_state) && decode(ref_cmp_q) < 0) begin
       mask.sel1  = 0;
       mask.sel23 = 0;
-      mask.sel12 = 0;
+      mask.sel12  = 0;
+      mask.sel107 = 0;
       mask.der   = 0;
-      if ({sel1, sel23, sel12} !== 3'b100 && {sel1, sel23, sel12} !== 3'b010
-          && {sel1, sel23, sel12} !== 3'b001) fail("idle on an invalid code: threshold select not one-hot");
+      if ({sel1, sel23, sel12, sel107} !== 4'b1000 && {sel1, sel23, sel12, sel107} !== 4'b0100
+          && {sel1, sel23, sel12, sel107} !== 4'b0010 && {sel1, sel23, sel12, sel107} !== 4'b0001)
+        fail("idle on an invalid code: threshold select not one-hot");
     end
     if (en !== 1'b1 || waking(ref_state))
       reset_unknowns += unknown_bits(got);
@@ -561,9 +570,9 @@ module ratio_fsm_tb;
   int  vout_mv;
   bit  model_out;
 
-  always @(sel1, sel23, sel12, der, vin_mv, vout_mv) begin
+  always @(sel1, sel23, sel12, sel107, der, vin_mv, vout_mv) begin
     real k;
-    k = sel23 === 1'b1 ? 2.0 / 3.0 : sel12 === 1'b1 ? 0.5 : 1.0;
+    k = sel23 === 1'b1 ? 2.0 / 3.0 : sel12 === 1'b1 ? 0.5 : sel107 === 1'b1 ? 1.07 : 1.0;
     if (der === 1'b1) k = 0.8 * k;
     model_out <= #150 vout_mv > k * vin_mv;
   end

@@ -40,7 +40,7 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 ## Operation
 
-At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, so after a sleep in which the pin rose or fell across a trip the converter runs forward from its first edge. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). A sample of ratio 1 with VOUT above VIN runs ratio 1 on the VOUT rail, since the monitor cannot tell that case from ratio 1's own small drop and a backward ratio 1 cannot lift the pin over VOUT. Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock; the worst of the three placements of the wake bench was 4.516 to 4.531 us over the four corners and inputs in run H (see CPU time, extracted core).
+At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, as far as its three comparisons reach. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). A sample of ratio 1 with VOUT above VIN is compared with 1.07 VIN. Above it, the sleep left the converter in 3/2, and 3/2 starts on the VOUT rail, because ratio 1 would run backwards and hold the pin at VOUT, above its falling trip, although the source may not hold it there under ratio 1's load. Below it, ratio 1 runs on the VOUT rail, because the monitor's k = 1 error is larger than ratio 1's own drop. A sample of ratio 1 with VOUT between 2/3 VIN and 0.8 VIN starts 2/3, which runs backwards until two samples change it to ratio 1 after a precharge. Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock, and the datasheet gives the worst case over the corners.
 
 While running, the logic changes ratio after two consecutive samples that agree. Samples taken before the first switching edge after a wake do not count, because they see the pin at its open-circuit level, and a change to a lower ratio counts samples only from 2.5 periods into the run, when the divider and comparators have followed the loaded pin. A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. The gate-drive rail follows each comparison of VOUT against VIN, except in 3/2 while VOUT is below VIN and in the first period after a guard, where the pin can fall under VOUT before the next comparison; both rail switches are then open and the rail capacitor holds VHI. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
 
@@ -120,7 +120,7 @@ The converter and range benches wake the converter with the output preset near i
 | start | vin, full | startup_us, vin_min, vin_peak, vout_max, vhi_margin_mv, stress_v from an empty pin and output (`scripts/start_time.py`); with full=1 it runs on to the source's own ratio and prints own_ratio_us in place of startup_us |
 | sleep | case 1 or 2 | sleep_margin_mv and well_forward_mv while the pin falls below (1) or rises above (2) VOUT in sleep |
 | wake | vin | wake_us, the worst of EN 5 ns before a rising edge from cold, 5 ns after one after a sleep and 5 ns after a falling edge after another sleep, ref_settle_us and vhi_margin_mv |
-| wake_sleep | trip 1 to 4, iload | wake_us, vin_wake, vin_peak, vhi_margin_mv, vout_min, vout_max and changes of a wake after 60 us of sleep (`scripts/wake_sleep.py`); trips 1 to 3 settle 30 mV below the 1.6, 2.4 and 3.0 V rising trips and the pin rises past them in sleep, trip 4 settles in 2/3 just above 2.36 V and the source falls to 2.30 V in sleep |
+| wake_sleep | trip 1 to 5, iload, after | wake_us, vin_wake, vin_peak, vhi_margin_mv, vout_min, vout_max and changes of a wake after 60 us of sleep, and right_ratio_us, the time from EN to switching in the one ratio that holds the loaded pin, where there is one (`scripts/wake_sleep.py`); trips 1 to 3 settle 30 mV below the 1.6, 2.4 and 3.0 V rising trips and the pin rises past them in sleep, trip 4 settles in 2/3 just above 2.36 V and the source falls to 2.30 V in sleep (ratio 1 is right after it), trip 5 settles in 3/2 from a source held at 1.615 V, where only 3/2 holds the loaded pin; the run ends `after` us after the wake (21 unless set) |
 | powerdown | vin | iin_na with EN low |
 | buffer_loop | | phase_margin_deg of the reference buffer with its comparator load |
 | trip | | rising trips and hysteresis of the three comparators |

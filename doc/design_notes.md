@@ -74,6 +74,10 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.55 V (just below the 1.6 V rising trip, the top of 3/2), and the deck runs nothing outside 1.2 to 1.6 V. With the rows first at 1.2 and 1.6 V, over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
 
+**The sleeping load still drew from the output.** The long-sleep and sleep decks put the load behind a switch that opened with EN, but the current source kept its current through the switch's 1e12 ohm off resistance, half of it from VOUT against the 1e12 ohm shunt at its node. In case 5 of the long-sleep bench VOUT fell from 1.823 to 1.765 V in the 58.7 us sleep, about 100 uA (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=5 --at iload=0.0002`, extracted core, logic of 4b89e14). Both decks now draw the load as a current that follows EN, and VOUT then held 1.823 V through the same sleep. The sleep bench then gave a VHI margin of -3.6 and -25.7 mV in case 1 and a forward bias of 42.0 and 49.3 mV in case 2 at typical and slow_cold (`signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1`, the same with case 2 and at slow_cold, extracted core), against -1.3, -20.9, 42.9 and 50.1 mV with the drawing load. With VOUT held through the sleep, the long-sleep wake at trip 2 draws less from the pin in ratio 1, the pin stays above the 2.36 V falling trip, and the samples change once to 2/3 at 78.5 us, 8.5 us after EN, where the drawing load gave no change; the row allows one (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=2 --at iload=0.0002`, extracted core).
+
+**A parameter product in a B-source read as one expression.** In the long-sleep deck `{1 - fixed}*{start0}` with fixed = 1 gave -0.57 V in place of 0, as if it read 1 - fixed*start0, and case 5 ran its source at 1.045 V. Each choice between two levels is now a parameter of its own.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
@@ -157,7 +161,11 @@ With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as b
 
 **A change to a higher ratio after a falling pin crossed a second trip.** With the source fallen from 2.56 to 2.30 V in sleep, the wake chose 2/3 (VOUT 1.47 V, below 0.8 VIN), and two samples later the change to ratio 1 joined the 100 nF output at 1.47 V to the pin. The pin fell below the 1.56 V trip and the logic changed again to 3/2, two changes, with VHI 249 mV under max(VIN, VOUT) (wake_sleep, trip 4, typical, extracted core). A change to a higher ratio now waits for the monitor's check of 0.8 k VIN of the new ratio, taken in the CLK-low half while that ratio is pending, and precharges first where VOUT is below it. The same case then gives one change and a margin of -25.9 mV. The falling crossings now also run until the new ratio has switched for 10 us, since the precharge can last longer than their old 10 us stop (crossing 5 at typical: one change, pin down to 1.639 V, switching 10 us in ratio 1).
 
-**A wake in ratio 1 read VOUT above VIN and ran 3/2.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. In a clean-clone `.ci/run` the converter bench at slow_cold and 1.8 V woke with VOUT 5 mV under VIN, the search read VOUT above VIN and started 3/2, and the bench found 840 uA flowing into the output and printed nothing. A wake whose sample is ratio 1 now runs ratio 1 even with VOUT above VIN, on the VOUT rail. A backward ratio 1 can lift the pin no higher than VOUT, which the output window keeps under 2.5 V, so the 3.3 V limit is never at risk. The choice of 3/2 in that case would need a 3/2 threshold in the monitor.
+**A wake in ratio 1 read VOUT above VIN and ran 3/2.** In ratio 1 VOUT is only the drop across R(1) below VIN (4.5 mV at 200 uA), while the monitor's k = 1 threshold error is -0.86 to +1.72 % over the corners and mismatch. In a clean-clone `.ci/run` the converter bench at slow_cold and 1.8 V woke with VOUT 5 mV under VIN, the search read VOUT above VIN and started 3/2, and the bench found 840 uA flowing into the output and printed nothing. A wake whose sample was ratio 1 then ran ratio 1 even with VOUT above VIN, on the VOUT rail. A backward ratio 1 can lift the pin no higher than VOUT, which the output window keeps under 2.5 V, so the 3.3 V limit is never at risk. That rule trapped a wake at a source just above the 1.6 V trip (next entry), and it now holds only up to 1.07 VIN.
+
+**A wake at a source just above the 1.6 V trip ran ratio 1 backwards.** Case 5 of the long-sleep bench settles 3/2 from a source held at 1.615 V behind 1 kohm, with the pin loaded to 1.283 V and VOUT at 1.823 V at 200 uA, and sleeps until the pin is at the source. The unloaded pin read ratio 1 and VOUT was above VIN, so by the rule above ratio 1 ran on the VOUT rail from 4.52 us. It ran backwards, the pin rose to 1.77 V on VOUT, above the 1.56 V falling trip, no sample could ask for 3/2, and no 3/2 switching came within the 21 us of the run (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=5 --at iload=0.0002`, extracted core, logic of 4b89e14). Loaded by ratio 1 the pin would sit near 1.40 V (1.615 V less 1 kohm times ratio 1's draw of about 215 uA), so only 3/2 holds it there. By the same count every source from the trip up to about 1.77 V gives the same fault at 200 uA, and the band widens at a smaller load or a larger source resistance. The cause is that the rule cannot tell a VOUT left by 3/2 from a VOUT that the monitor's error puts above ratio 1's own drop. The output monitor now has a k = 1.07 threshold (tap K107, input device MA107 and select MW107 on the new pin SEL107), and a sample of ratio 1 with VOUT above VIN takes its second comparison there. Above 1.07 VIN, 3/2 starts on the VOUT rail and the samples of the pin loaded by 3/2 decide any later change; below it, ratio 1 runs as before. At the wake of case 5 VOUT was 1.124 to 1.134 VIN over the four corners, and ratio 1 with the monitor's error reads at most about 1.02 VIN, so the threshold has about 5 % on each side. The same wake then switched 3/2 from 4.518 to 4.532 us at every corner and held it with no change, VHI margin -25.0 to -29.3 mV (the same command at typical, slow_cold, slow_hot and fast_hot, extracted core).
+
+The long-sleep wake at trip 1, where VOUT is 1.176 to 1.184 VIN, now also starts 3/2. It is right there, since 3/2 held the same source before the sleep with the pin at 1.568 V, inside the hysteresis band. That pin stays above the 1.56 V falling trip, so the samples change to ratio 1 at 78.5 us, 8.5 us after EN, and the guard then holds every switch open until VOUT is below VIN. VOUT fell at 2 mV/us in the guard, so at 200 uA that takes about 175 us, where before ratio 1 ran backwards from the first edge. Its rows stay met at every corner: one change, first switching at 4.517 to 4.531 us, VHI margin -29.6 to -34.3 mV (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical,slow_cold,slow_hot,fast_hot --at trip=1 --at iload=0.0002`, extracted core, run one corner at a time). The guard is of the length in which S5's inner gate can decay (the entry on S5 in a long guard above), and the run ends before ratio 1 resumes.
 
 **Crossing 3 puts VHI 50 to 64 mV under the higher rail.** With the rail rules above, crossings 1 and 2 give -30.2 to -39.0 mV at every corner, but crossing 3 (2/3 to 1/2 at the 3.0 V trip) gives -55.2 mV at typical, -51.4 at slow_hot, -63.7 at fast_hot and -49.5 mV at slow_cold, the same in run H and in the final clean-clone run of c1443ec (extracted core). Its cause has not been examined yet, so no fix has been tried, and the row `crossing_vhi_margin` stands in `signoff/pending`.
 
@@ -267,10 +275,10 @@ The figures in this section come from a bench of one shifter and driver and of t
 | float_gate_shifter | PH VDD B1 T2 G5 | X XB B1 VHI VSS G5 GB | the coupling edges come from a VHI shifter and drivers, so the cell takes both edges and needs VHI and VSS for its isolation; GB, the inner gate, is a pin only so that the stress script can read it (GB5 in the core) |
 | vhi_switch | (not planned as a cell) | VIN VOUT VHI GVIN GVOUT VSS VDD T1 T2 | the two VHI switches, the rail capacitor and the sleep keeper, whose comparator sinks are biased from VDD and which parks T1 and T2 on VOUT |
 | ref_buffer | VREF EN VDD VSS VREFB IBIAS1..3 | the same and VFB | the feedback input is a port so that the loop bench can break the loop; sense_bank ties VFB to VREFB |
-| ratio_fsm | CLK EN_N CMP[2:0] | clk en pha phb cmp[3:1] cmpo, sw[11:1] vhiin vhiout pre sel1 sel23 sel12 der phen ratio[1:0] | the switch enables are gated by the two clock phases inside the logic; it reads the output monitor (cmpo), selects its threshold (sel1, sel23, sel12, der), drives the two rail switches and the precharge, and enables the phase generator (phen) only while it switches |
+| ratio_fsm | CLK EN_N CMP[2:0] | clk en pha phb cmp[3:1] cmpo, sw[11:1] vhiin vhiout pre sel1 sel23 sel12 sel107 der phen ratio[1:0] | the switch enables are gated by the two clock phases inside the logic; it reads the output monitor (cmpo), selects its threshold (sel1, sel23, sel12, sel107, der), drives the two rail switches and the precharge, and enables the phase generator (phen) only while it switches |
 | ref_buffer (second cut) | VREF EN VDD VSS VREFB IBIAS1..3 VFB | the same and IBIAS4 IBIAS5 | bias currents for the output monitor and the precharge |
-| vout_monitor | (not planned as a cell) | VIN VOUT EN SEL1 SEL23 SEL12 DER IBIAS VDD VSS OUT | compares VOUT with k VIN (k = 1, 2/3, 1/2) or 0.8 k VIN, for the start and the guard after a ratio change |
+| vout_monitor | (not planned as a cell) | VIN VOUT EN SEL1 SEL23 SEL12 SEL107 DER IBIAS VDD VSS OUT | compares VOUT with k VIN (k = 1, 2/3, 1/2, and 1.07 for the wake search) or 0.8 k VIN, for the start, the wake search and the guard after a ratio change |
 | precharge | (not planned as a cell) | VIN VOUT VHI VSS ON IB | current-limited charge of an empty output from VIN |
 | hv_inverter | (not planned as a cell) | IN VHI VLO OUT | makes S5's X edge from X5B, so the kick always follows the release |
 | power_core | (not planned as a level) | VIN VOUT VDD VSS SW1..SW11 VHIIN VHIOUT PRE IBPRE VHI G1..G11 T1 B1 T2 B2 | the drawn part: power stage, shifters, drivers, S5's shifter, the rail and the precharge; the internal nodes are ports so that the benches can read them |
-| sense_bank | (not planned as a level) | VIN VOUT VREF EN VDD VSS SEL1 SEL23 SEL12 DER CMP1 CMP2 CMP3 CMPO VREFB IBPRE | reference buffer, divider, comparators and output monitor |
+| sense_bank | (not planned as a level) | VIN VOUT VREF EN VDD VSS SEL1 SEL23 SEL12 SEL107 DER CMP1 CMP2 CMP3 CMPO VREFB IBPRE | reference buffer, divider, comparators and output monitor |
