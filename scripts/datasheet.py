@@ -25,7 +25,7 @@ WINDOW = (1.35, 2.5)
 CORNERS = ["typical", "slow_cold", "slow_hot", "fast_hot"]
 RATIOS = {"3/2": 1.5, "1": 1.0, "2/3": 2.0 / 3.0, "1/2": 0.5}
 CONVERTER_INPUTS = {"3/2": "1.3", "1": "1.8", "2/3": "2.6", "1/2": "3.2"}
-WHOLE_CONVERTER = {"converter", "range", "crossing", "start", "sleep", "wake", "powerdown"}
+WHOLE_CONVERTER = {"converter", "range", "crossing", "start", "sleep", "wake", "wake_sleep", "powerdown"}
 CONFIG = os.path.join(ROOT, "signoff", "rolling_ratio.toml")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
@@ -241,6 +241,8 @@ def characteristics(rows):
         ("Peak efficiency over the holds, typical (stretch)", ["peak_efficiency", "peak_efficiency_holds"], "range", "at least 75 %"),
         ("Quiescent power, 3.3 V, no load, typical", ["quiescent_power"], "converter", "at most 180 uW"),
         ("Wake-up from EN to switching in the right ratio", ["wake_time"], "wake", "at most 5 us (stretch 2 us)"),
+        ("Wake-up after a long sleep, source held through it", ["wake_sleep_time", "wake_sleep_held_source_time"],
+         "wake_sleep", "at most 5 us (project rows)"),
         ("Reference settling from EN", ["reference_startup"], "wake", "at most 2 us"),
         ("Power-down input current, 3.3 V", ["powerdown_current"], "powerdown", "at most 500 nA"),
         ("Start from empty to the window", ["startup", "startup_slow"], "start", "at most 700 us (project row)"),
@@ -308,6 +310,11 @@ def write(report, run, out, png, config=CONFIG):
     judged = signoff_rows(read_table(os.path.join(report, "spec", "table.md")), spec_rows(config))
     model_folder = run_folder(report, "model", "typical", iload="0.0002", vin="1.8")
     model = run_figures(report, "model", model_folder)
+    fallen_folder = run_folder(report, "wake_sleep", "typical", after="30.0", iload="0.0002", trip="4.0")
+    fallen = run_figures(report, "wake_sleep", fallen_folder)
+    for name in ("wake_us", "right_ratio_us"):
+        if name not in fallen:
+            raise DatasheetError(f"the long-sleep run with a falling source printed no {name}")
     spreads, budget = budget_rows(report, rows)
     wake_plot(report, png)
     area = core_area()
@@ -370,6 +377,14 @@ def write(report, run, out, png, config=CONFIG):
     add("|---|---|---|---|---|---|---|")
     for label, specification, low, typical, high, unit, netlist in characteristics(rows):
         add(f"| {label} | {specification} | {low} | {typical} | {high} | {unit} | {netlist} |")
+    add("")
+    add("The right ratio is the one that the trips give for the pin loaded by that ratio. Inside a hysteresis band "
+        "either neighbour is right. The wake-up figures hold for a source that stays put through the sleep, also "
+        "where the unloaded pin rises across a trip while the tag sleeps. After a sleep in which the source crossed "
+        "a trip, VOUT can lie outside the window of the new ratio, and a precharge or a guard comes first, which "
+        f"takes longer. In {run}, with the source fallen across the 2.36 V trip to 2.30 V in a long sleep (typical, "
+        f"200 uA, extracted core), the converter first switched {fallen['wake_us']:.3f} us after EN and in ratio 1, "
+        f"the right ratio there, {fallen['right_ratio_us']:.3f} us after EN.")
     add("")
     add("## Sign-off rows")
     add("")
