@@ -167,7 +167,7 @@ With attempt 3 the converter at typical and 1.8 V gave 1.7966 V and 94.18 % as b
 
 The long-sleep wake at trip 1, where VOUT is 1.176 to 1.184 VIN, now also starts 3/2. It is right there, since 3/2 held the same source before the sleep with the pin at 1.568 V, inside the hysteresis band. That pin stays above the 1.56 V falling trip, so the samples change to ratio 1 at 78.5 us, 8.5 us after EN, and the guard then holds every switch open until VOUT is below VIN. VOUT fell at 2 mV/us in the guard, so at 200 uA that takes about 175 us, where before ratio 1 ran backwards from the first edge. Its rows stay met at every corner: one change, first switching at 4.517 to 4.531 us, VHI margin -29.6 to -34.3 mV (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical,slow_cold,slow_hot,fast_hot --at trip=1 --at iload=0.0002`, extracted core, run one corner at a time). The guard is of the length in which S5's inner gate can decay (the entry on S5 in a long guard above), and the run ends before ratio 1 resumes.
 
-**Crossing 3 puts VHI 50 to 64 mV under the higher rail.** With the rail rules above, crossings 1 and 2 give -30.2 to -39.0 mV at every corner, but crossing 3 (2/3 to 1/2 at the 3.0 V trip) gives -55.2 mV at typical, -51.4 at slow_hot, -63.7 at fast_hot and -49.5 mV at slow_cold, the same in run H and in the final clean-clone run of c1443ec (extracted core). Its cause has not been examined yet, so no fix has been tried, and the row `crossing_vhi_margin` stands in `signoff/pending`.
+**Crossing 3 puts VHI 50 to 64 mV under the higher rail.** With the rail rules above, crossings 1 and 2 give -30.2 to -39.0 mV at every corner, but crossing 3 (2/3 to 1/2 at the 3.0 V trip) gives -55.2 mV at typical, -51.4 at slow_hot, -63.7 at fast_hot and -49.5 mV at slow_cold, the same in run H and in the final clean-clone run of c1443ec (extracted core). Its cause has not been examined yet, so no fix has been tried, and the row `crossing_vhi_margin` stands in `signoff/pending`. The long-sleep wake at trip 3 run on for 260 us after the wake gives -53.7 mV of the same kind, when 1/2 resumes after its 185 us guard (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=3 --at iload=0.0002 --at after=260`, extracted core); its rows end 21 us after the wake and do not see it.
 
 **Rail and S5 faults in long starts and crossings.** Runs of the start and crossing benches that print the VHI margin from the first switching on, made with the logic before the wake search, showed four faults, each described above. The rail after the precharge, the first ratio 1 period after a guard and the change from ratio 1 to 3/2 are now handled by the logic's rail rules; the start's margin at typical and 1.8 V is still 1 mV short of its row. S5's inner gate decaying through a long guard is not fixed by the logic.
 
