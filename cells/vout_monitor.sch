@@ -113,14 +113,14 @@ C {lab_pin.sym} 1260 700 0 1 {name=l62 sig_type=std_logic lab=GO}
 C {lab_pin.sym} 1300 730 0 0 {name=l63 sig_type=std_logic lab=TOPO}
 C {lab_pin.sym} 1300 700 0 0 {name=l64 sig_type=std_logic lab=VOUT}
 T {string gate, as MPI; well on VOUT} 1220 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 700 0 0 {name=RI1 w=0.5e-6 l=4011.34u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 700 0 0 {name=RI1 w=0.5e-6 l=4007.70u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 670 0 0 {name=l65 sig_type=std_logic lab=TOPI}
 C {lab_pin.sym} 1640 730 0 0 {name=l66 sig_type=std_logic lab=K107}
 T {upper VIN string; 3 Mohm for each string keeps both under 5 uW at 3.3 V} 1580 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1640 4300 0 0 {name=RI107 w=0.5e-6 l=123.79u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1640 4300 0 0 {name=RI107 w=0.5e-6 l=127.43u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1640 4270 0 0 {name=l309 sig_type=std_logic lab=K107}
 C {lab_pin.sym} 1640 4330 0 0 {name=l310 sig_type=std_logic lab=K1}
-T {k = 1.07 tap at 0.321 VIN; 0.21 um under 7 % of the length below K1, for its own two contact ends} 1580 4350 0 0 0.2 0.2 {}
+T {k = 1.07 tap at 0.321 VIN; 7 % of the length below K1, less 0.21 um for its own two contact ends, plus 3.64 um for the offset of MWD107's drop} 1580 4350 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2000 700 0 0 {name=RI2 w=0.5e-6 l=590.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 670 0 0 {name=l67 sig_type=std_logic lab=K1}
 C {lab_pin.sym} 2000 730 0 0 {name=l68 sig_type=std_logic lab=K23}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1300 1330 0 0 {name=l93 sig_type=std_logic lab=SA12}
 C {lab_pin.sym} 1300 1300 0 0 {name=l94 sig_type=std_logic lab=VSS}
 T {VIN side, k = 1/2, as MA1} 1220 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4300 0 0 {name=MA107 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 4270 0 0 {name=l311 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 2020 4270 0 0 {name=l311 sig_type=std_logic lab=DA107}
 C {lab_pin.sym} 1980 4300 0 1 {name=l312 sig_type=std_logic lab=K107}
 C {lab_pin.sym} 2020 4330 0 0 {name=l313 sig_type=std_logic lab=SA107}
 C {lab_pin.sym} 2020 4300 0 0 {name=l314 sig_type=std_logic lab=VSS}
@@ -521,3 +521,9 @@ C {sg13g2_pr/cap_cpara.sym} 560 4600 0 0 {name=CW13 model=cparasitic C=10f spice
 C {lab_pin.sym} 560 4570 0 0 {name=l319 sig_type=std_logic lab=K107}
 C {lab_pin.sym} 560 4630 0 0 {name=l320 sig_type=std_logic lab=VSS}
 T {tap wiring} 500 4650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 4600 0 0 {name=MWD107 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 940 4570 0 0 {name=l321 sig_type=std_logic lab=CD}
+C {lab_pin.sym} 900 4600 0 1 {name=l322 sig_type=std_logic lab=SEL107}
+C {lab_pin.sym} 940 4630 0 0 {name=l323 sig_type=std_logic lab=DA107}
+C {lab_pin.sym} 940 4600 0 0 {name=l324 sig_type=std_logic lab=VSS}
+T {drain select; idle, it keeps the channel of MA107 off CD, which slowed the k = 2/3 to 1/2 step by 74 ns at slow_hot; 4u for a drop under 45 mV, wider leaks more while disabled} 860 4650 0 0 0.2 0.2 {}
