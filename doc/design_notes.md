@@ -30,6 +30,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **150 nA of VDD leakage in power-down** at fast and 85 C. Footer switches under the bias resistor and the tail removed it.
 
+**The k = 1.07 input device slowed the monitor.** The wake search's new threshold first had its input device MA107 (10u/2u, as MA1) on the tail's side alone. Idle, with its gate on K107 at up to 0.32 VIN, it conducted and its floating source sat near the pair's output node CD, so its whole channel loaded CD, and the settling after a selection step rose from 0.167 to 0.176, 0.189 to 0.238, 0.222 to 0.296 and 0.157 to 0.161 us at typical, slow_cold, slow_hot and fast_hot, against 0.3 us. A smaller device of the same W/L sat 29 to 38 mV off MA1 in VGS over the corners, because the shorter channel has a higher threshold, and no tap could centre that in per cent at both ends of its input band. A drain select MWD107 (4u/0.13u, on SEL107) now keeps the idle channel off CD, and the tap moved by 3.6 um of RI1 to cancel the select's 28 to 41 mV drop. Settling is 0.167, 0.189, 0.220 and 0.156 us, and the k = 1.07 error +0.31 to +0.43 % rising and -0.25 to -0.40 % falling over the corners, 3 sigma -0.48 to +1.32 % over 30 mismatch samples at typical (`signoff sim signoff/rolling_ratio.toml vout_monitor --corner C -j 1`, with `--samples 0` at each corner and without it at typical, schematic).
+
 **Still open: the CMP1 input device goes into triode when its tap is far above the trip** and draws charge from the string for about 1 us after EN. The outputs are still right within 0.8 us.
 
 ## Benches
