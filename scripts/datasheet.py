@@ -69,16 +69,24 @@ def run_figures(report, bench, folder):
 
 
 def run_folder(report, bench, corner, **at):
-    """The run folder of a bench at a corner and parameters, as signoff names it"""
-    wanted = [f"{name}_{value}" for name, value in sorted(at.items())]
+    """The run folder of a bench at a corner and parameters, as signoff names it
+
+    signoff writes each parameter as _NAME_VALUE, with the value as the row
+    gave it (4 from a row, 4.0 from the command line), so values are
+    compared as numbers.
+    """
     pattern = os.path.join(report, "spec", bench, f"{corner}*")
     for path in sorted(glob.glob(pattern)):
         name = os.path.basename(path)
-        parts = name[len(corner):]
-        if "sample" in parts:
+        rest = name[len(corner):]
+        if "sample" in rest or (rest and not rest.startswith("_")):
             continue
-        if all(f"_{item}" in parts for item in wanted) and name.startswith(corner + ("_" if at else "")):
-            return name
+        values = dict(re.findall(r"_([a-z][a-z0-9_]*?)_(-?[0-9][0-9.eE+-]*)(?=_|$)", rest))
+        try:
+            if all(key in values and float(values[key]) == float(value) for key, value in at.items()):
+                return name
+        except ValueError:
+            continue
     raise DatasheetError(f"no {bench} run at {corner} {at} in {report}")
 
 
@@ -310,7 +318,7 @@ def write(report, run, out, png, config=CONFIG):
     judged = signoff_rows(read_table(os.path.join(report, "spec", "table.md")), spec_rows(config))
     model_folder = run_folder(report, "model", "typical", iload="0.0002", vin="1.8")
     model = run_figures(report, "model", model_folder)
-    fallen_folder = run_folder(report, "wake_sleep", "typical", after="30.0", iload="0.0002", trip="4.0")
+    fallen_folder = run_folder(report, "wake_sleep", "typical", after="30", iload="0.0002", trip="4")
     fallen = run_figures(report, "wake_sleep", fallen_folder)
     for name in ("wake_us", "right_ratio_us"):
         if name not in fallen:

@@ -101,6 +101,41 @@ max = 700
 """
 
 
+class RunFolders(unittest.TestCase):
+    def setUp(self):
+        self.report = tempfile.mkdtemp()
+        for name in ["typical_after_30_iload_0.0002_trip_4", "typical_iload_0.0002_trip_4.5",
+                     "typical_iload_0.0002_trip_5.0", "slow_cold_iload_0.0002_trip_4",
+                     "typical_iload_0.0002_start_offset_0.1_vin_1.3", "typical_sample_3_vin_1.8", "typical_vin_1.8"]:
+            os.makedirs(os.path.join(self.report, "spec", "bench", name))
+
+    def find(self, corner, **at):
+        return datasheet.run_folder(self.report, "bench", corner, **at)
+
+    def test_values_as_numbers(self):
+        print("run folders: 4 and 4.0, 5 and 5.0 are the same value")
+        self.assertEqual(self.find("typical", after="30.0", iload="0.0002", trip="4"),
+                         "typical_after_30_iload_0.0002_trip_4")
+        self.assertEqual(self.find("typical", iload="0.0002", trip="5"), "typical_iload_0.0002_trip_5.0")
+
+    def test_no_prefix_match(self):
+        print("run folders: trip 4 is not trip 4.5, typical is not slow_cold")
+        self.assertEqual(self.find("typical", iload="0.0002", trip="4.5"), "typical_iload_0.0002_trip_4.5")
+        self.assertEqual(self.find("slow_cold", trip="4"), "slow_cold_iload_0.0002_trip_4")
+        with self.assertRaises(DatasheetError):
+            self.find("typical", iload="0.0002", trip="6")
+
+    def test_names_with_underscores_and_samples(self):
+        print("run folders: a parameter name with an underscore, mismatch samples left out")
+        self.assertEqual(self.find("typical", start_offset="0.1", vin="1.3"),
+                         "typical_iload_0.0002_start_offset_0.1_vin_1.3")
+        self.assertEqual(self.find("typical", vin="1.8"), "typical_vin_1.8")
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(DatasheetError):
+            self.find("typical", trip="four")
+
+
 class SignoffRows(unittest.TestCase):
     def write(self, text, suffix=".md"):
         handle = tempfile.NamedTemporaryFile("w", suffix=suffix, delete=False)
