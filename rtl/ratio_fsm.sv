@@ -177,8 +177,8 @@ module ratio_fsm (
   // above it) or precharges (VOUT below it).
   // A sample of ratio 1 with VOUT above VIN is compared with 1.07 VIN.
   // Above it the converter was left in 3/2, and 3/2 starts on the VOUT
-  // rail: ratio 1 would run backwards and hold the pin above its falling
-  // trip on VOUT, although the source cannot hold it there under load.
+  // rail: ratio 1 would run backwards and hold the pin on VOUT, above its
+  // falling trip, although the source may not hold it there under load.
   // Below it ratio 1 runs as it is, on the VOUT rail, because the monitor's
   // k = 1 error is larger than ratio 1's own drop.
   // The first is taken at the falling edge before the decision edge, the
