@@ -36,13 +36,36 @@ xdut vin_ip vout vdd 0 en clk vref rolling_ratio
 .ic v(vin)={vin} v(vin_ip)={vin} v(xdut.vhi)={vin} v(vout)=1.65
 + v(xdut.t1)=1.65 v(xdut.b1)=0 v(xdut.t2)=1.65 v(xdut.b2)=0
 
+* test set: 2 ohm clamps on the pin and the output for the first 3 us
+* Where the operating point fails, ngspice's transient fallback drops the
+* initial conditions, and at slow_cold it left the pin at 2.23 V and VOUT
+* at 0.23 V, so the window read the pin's recovery as leakage.
+vholding holding 0 pwl(0 1 3u 1 3.1u 0)
+bpin vin 0 i = v(holding)*(v(vin) - {vin})/2
+bout vout 0 i = v(holding)*(v(vout) - 1.65)/2
+.csparam pin_level = {vin}
+
 .control
 set num_threads=1
-save i(vsense) v(vin)
+save i(vsense) v(vin) v(vout)
 tran 10n 30u
 meas tran iin avg i(vsense) from=10u to=30u
 meas tran vin_pin avg v(vin) from=10u to=30u
+meas tran iin_early avg i(vsense) from=10u to=20u
+meas tran iin_late avg i(vsense) from=20u to=30u
 let iin_na = 1e9*iin
-print iin_na
+
+* Print the figure only with the pin at its level and the current settled
+let pin_error = abs(vin_pin - pin_level)
+let drift = abs(iin_early - iin_late)
+if pin_error > 5m
+  echo "powerdown: no figure, the pin is $&pin_error V from its level"
+else
+  if drift > 0.2*abs(iin_late) + 2n
+    echo "powerdown: no figure, the input current moved by $&drift A over the window"
+  else
+    print iin_na
+  end
+end
 .endc
 .end

@@ -33,7 +33,7 @@ crect vin 0 10n
 vvout vout 0 1.5
 vsel1 sel1 0 {vdd}
 vibpre ibpre 0 0.7
-xbank vin vout vref en vdd 0 sel1 0 0 0 cmp1 cmp2 cmp3 cmpo vrefb ibpre sense_bank
+xbank vin vout vref en vdd 0 sel1 0 0 0 0 cmp1 cmp2 cmp3 cmpo vrefb ibpre sense_bank
 
 .control
 set num_threads=1

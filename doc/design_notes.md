@@ -80,6 +80,10 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **A parameter product in a B-source read as one expression.** In the long-sleep deck `{1 - fixed}*{start0}` with fixed = 1 gave -0.57 V in place of 0, as if it read 1 - fixed*start0, and case 5 ran its source at 1.045 V. Each choice between two levels is now a parameter of its own.
 
+**The power-down bench read the pin's recovery as leakage.** In the clean-clone `.ci/run` of 74bdb76 the operating point at slow_cold failed through gmin and source stepping, ngspice's transient fallback dropped the initial conditions and left the pin at 2.23 V and VOUT at 0.23 V, and the window read 3938.7 nA against the 500 nA row (extracted core). The netlist differed from the last one that converged only by the output monitor's k = 1.07 devices, and copies of the run's deck showed the operating point at the edge of convergence: with MA107's drain on CD it converged (12.5 nA), with MA107 and MW107 left out it failed again. The deck now holds the pin and the output on their levels through 2 ohm clamps for the first 3 us, as the other whole-converter decks do, and prints nothing where the pin is more than 5 mV from its level or the input current moves by more than a fifth between the two halves of the window. It gives 14.6, 35.0, 26.3 and 101.5 nA at slow_cold, typical, slow_hot and fast_hot (`signoff sim signoff/rolling_ratio.toml powerdown --corner C --at vin=3.3`, extracted core).
+
+**The trip bench lost its sense bank.** The same clean-clone run stopped every trip run, and with them the model's, on "Too few parameters for subcircuit type sense_bank": the trip deck wires the bank by position and had not been given the new SEL107 node. It has it now, and the trip bench at typical gives the trips of before, 1.5993, 2.3987 and 2.9983 V (`signoff sim signoff/rolling_ratio.toml trip --corner typical --samples 0`, schematic).
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
