@@ -11,8 +11,10 @@
 .include $ROOT/spice/power_core.spice
 
 * A relative tolerance of 1e-3 in place of the configuration's 1e-4, as in
-* the converter bench, for the switching before the sleep.
-.options reltol=1e-3
+* the converter bench, for the switching before the sleep. A truncation
+* factor of 1 keeps the steps short into the isolated well's junction,
+* where case 1 at typical stopped on timestep too small at 43.2 us.
+.options reltol=1e-3 trtol=1
 
 * KLU solves the extracted core's matrix about 15 % faster, same figures
 .options klu

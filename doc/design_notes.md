@@ -82,6 +82,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **The power-down bench read the pin's recovery as leakage.** In the clean-clone `.ci/run` of 74bdb76 the operating point at slow_cold failed through gmin and source stepping, ngspice's transient fallback dropped the initial conditions and left the pin at 2.23 V and VOUT at 0.23 V, and the window read 3938.7 nA against the 500 nA row (extracted core). The netlist differed from the last one that converged only by the output monitor's k = 1.07 devices, and copies of the run's deck showed the operating point at the edge of convergence: with MA107's drain on CD it converged (12.5 nA), with MA107 and MW107 left out it failed again. The deck now holds the pin and the output on their levels through 2 ohm clamps for the first 3 us, as the other whole-converter decks do, and prints nothing where the pin is more than 5 mV from its level or the input current moves by more than a fifth between the two halves of the window. It gives 14.6, 35.0, 26.3 and 101.5 nA at slow_cold, typical, slow_hot and fast_hot (`signoff sim signoff/rolling_ratio.toml powerdown --corner C --at vin=3.3`, extracted core).
 
+**The sleep bench stopped in case 1 at typical.** In the clean-clone `.ci/run` of 7b272da, with the monitor's drain select in, case 1 at typical stopped on timestep too small at 43.2 us, in the sleep, at the junction of S5's isolated well (extracted core); the same case had run through with the monitor of the commit before. The deck now takes the truncation factor of 1 that the whole-converter decks use against such stalls, and all eight runs went through: case 1 VHI margin -3.6, -25.9, -6.6 and -0.02 mV, case 2 forward bias 42.4, 49.4, 52.4 and 42.6 mV at typical, slow_cold, slow_hot and fast_hot (`signoff sim signoff/rolling_ratio.toml sleep --corner C --at case=N`, extracted core).
+
 **The trip bench lost its sense bank.** The same clean-clone run stopped every trip run, and with them the model's, on "Too few parameters for subcircuit type sense_bank": the trip deck wires the bank by position and had not been given the new SEL107 node. It has it now, and the trip bench at typical gives the trips of before, 1.5993, 2.3987 and 2.9983 V (`signoff sim signoff/rolling_ratio.toml trip --corner typical --samples 0`, schematic).
 
 ## Corner crossings
