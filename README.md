@@ -46,7 +46,7 @@ While running, the logic changes ratio after two consecutive samples that agree.
 
 ## Results
 
-Every figure of the converter is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which names the run that made it at its top. `make datasheet` writes it from the last `signoff run` in `build/signoff/rolling_ratio`, so the datasheet and its figures always come from one run. Its section "Sign-off rows" lists every row of that run as `signoff` judged it, with its limit, its least and greatest value, the corner of its worst value and its netlist, and its other sections give the main figures, the output-voltage error budget and the model's parameters. This README gives no figure of its own from a sign-off run, so it cannot fall behind the datasheet. The datasheet in the repository was written from run D, before the section "Sign-off rows" existed; the next `make datasheet` adds it.
+Every figure of the converter is in the datasheet, [doc/datasheet.md](doc/datasheet.md), which names the run that made it at its top. `make datasheet` writes it from the last `signoff run` in `build/signoff/rolling_ratio`, so the datasheet and its figures always come from one run. Its section "Sign-off rows" lists every row of that run as `signoff` judged it, with its limit, its least and greatest value, the corner of its worst value and its netlist, and its other sections give the main figures, the output-voltage error budget and the model's parameters. This README gives no figure of its own from a sign-off run, so it cannot fall behind the datasheet. The datasheet in the repository was written from run I, the clean-clone CI run named under CPU time.
 
 Every figure comes from ngspice with the kit's models, except the model's agreement, which compares the model with the transistors, and the logic's rows, which come from Icarus and the stock flow. Two kinds of netlist are used:
 
@@ -168,26 +168,27 @@ Run U is `make start-full` (typical, 1.8 V) in the work tree on 2026-12-24, extr
 
 ## CPU time
 
-Run H is `.ci/run` on a clean clone of commit e344af4 on 2026-12-24, with the sample and rail rules of the logic, KLU in the whole-converter decks and the 100 ns step cap of the crossing deck, but not yet the wake_sleep deck's cap or the model bench's fix below. It took 408.1 CPU minutes (`/usr/bin/time` of the whole run, user and system) and 81 minutes of wall time on 8 cores, with two more ngspice runs of other work on the machine. That is far above the 220 CPU minutes that a 2-core machine would allow. About 60 of those minutes are the model bench at 1.3, 2.6 and 3.2 V, whose converter runs had no logic and ran into the bench's 20-minute limit: ngspice lower-cases the co-simulation path, and the clean clone's folder had capitals in its name. The model bench now links the logic into each run folder under a lower-case name.
+Run I is `.ci/run` on a clean clone of commit d2c4af2 on 2026-12-25, with nothing else running on the machine. It took 413.4 CPU minutes (`/usr/bin/time` of the whole run, user and system) and 57.8 minutes of wall time on 8 cores, of which `make test` took 56.0 minutes. That is far above the 220 CPU minutes that a 2-core machine would allow, and on 2 cores the run would need about 3.5 hours, past CI's 120 minutes.
 
-The table gives the sums over the run folders of run H, from each deck's start to its last file. They are wall times of runs that shared the cores, so they overstate the CPU time of a run on a quiet machine by up to about half: the converter at typical and 1.8 V took 2.6 CPU minutes alone (`make sim` in the work tree on 2026-12-24, extracted core, before KLU) and 5.4 minutes in run H. They are recorded as a benchmark, not held by a test.
+The table gives the sums over the run folders of the clean-clone run of commit 7b272da on 2026-12-25, the run before run I, whose decks differ from run I's only in the sleep deck's truncation factor (407.0 CPU minutes in all). Each sum runs from a deck's start to its last file, so it is a wall time of runs that shared the 8 cores. The table is recorded as a benchmark, not held by a test.
 
 | Bench | Runs | Time | Longest run |
 |---|---|---|---|
-| crossing | 15 | 106.8 min | 9.5 min (crossing 2, typical) |
-| converter | 17 | 92.0 min | 7.1 min |
-| wake_sleep | 14 | 69.8 min | 5.8 min |
-| range | 14 | 58.8 min | 5.9 min |
-| wake | 16 | 55.2 min | 4.0 min |
-| trip | 34 | 33.1 min | 1.3 min |
-| start | 3 | 20.3 min | 13.3 min (slow_cold, 1.2 V) |
-| vout_monitor | 34 | 20.3 min | 0.7 min |
-| sleep | 8 | 10.9 min | 1.5 min |
-| powerdown | 4 | 4.2 min | 1.2 min |
-| flow | 1 | 3.6 min | |
+| crossing | 15 | 97.2 min | 8.6 min (crossing 2, fast_hot) |
+| wake_sleep | 18 | 70.5 min | 6.1 min (trip 5, fast_hot) |
+| converter | 17 | 56.8 min | 4.2 min |
+| range | 14 | 44.1 min | 4.0 min |
+| wake | 16 | 32.4 min | 2.4 min |
+| trip | 34 | 28.2 min | 0.9 min |
+| vout_monitor | 34 | 21.2 min | 0.7 min |
+| start | 3 | 18.4 min | 11.8 min (slow_cold, 1.2 V) |
+| model | 5 | 15.9 min | 4.0 min |
+| sleep | 8 | 10.5 min | 1.5 min |
+| powerdown | 4 | 3.2 min | 1.0 min |
+| flow | 1 | 2.2 min | |
 | buffer_loop, s5_switch, precharge, switch_body, logic | 29 | under 0.3 min | |
 
-The slow_cold start is the one run over 10 minutes: 25,000 of its time points are the 85 us of switching from the end of the precharge to the window, which no stop rule can shorten, and it took 14.0 CPU minutes with the other cores busy. The wake_sleep deck's 100 ns cap through the sleep took a trip 2 run from 303 to 228 CPU seconds after run H (design notes, Benches). `make start-full` (start to ratio 1, typical, 1.8 V, not in CI) took 49.4 CPU minutes in run U.
+The slow_cold start is the one run over 10 minutes: 25,000 of its time points are the 85 us of switching from the end of the precharge to the window, which no stop rule can shorten. `make start-full` (start to ratio 1, typical, 1.8 V, not in CI) took 49.4 CPU minutes in run U.
 
 ## Planted faults
 
