@@ -42,7 +42,7 @@ The floating switch S5 between the two flying capacitors is what sets the design
 
 At EN the bias, buffer, divider, comparators and output monitor start at once, and the logic sees EN through a two-flop synchroniser. From the third falling clock edge after EN, when the comparators and the monitor have settled, the logic takes the registered comparator code as its sample and searches the first ratio with three monitor comparisons half a period apart. It starts in the ratio nearest to the sample whose window (0.8 k VIN to k VIN) holds VOUT, as far as its three comparisons reach. Where no neighbouring ratio qualifies, the sampled ratio precharges (VOUT below its window, as at a start from empty) or holds in a guard (VOUT above it). A sample of ratio 1 with VOUT above VIN is compared with 1.07 VIN. Above it, the sleep left the converter in 3/2, and 3/2 starts on the VOUT rail, because ratio 1 would run backwards and hold the pin at VOUT, above its falling trip, although the source may not hold it there under ratio 1's load. Below it, ratio 1 runs on the VOUT rail, because the monitor's k = 1 error is larger than ratio 1's own drop. A sample of ratio 1 with VOUT between 2/3 VIN and 0.8 VIN starts 2/3, which runs backwards until two samples change it to ratio 1 after a precharge. Both gate-drive rail switches stay open through the search, with the passive selector holding VHI, until a comparison of VOUT against VIN has been registered. Every run starts in phase B, which returns the flying capacitors' charge to VOUT. Switching starts 4.0 to 4.5 us after EN, depending on the phase of EN against the clock, and the datasheet gives the worst case over the corners.
 
-While running, the logic changes ratio after two consecutive samples that agree. Samples taken before the first switching edge after a wake do not count, because they see the pin at its open-circuit level, and a change to a lower ratio counts samples only from 2.5 periods into the run. In ratio 1 the pin is tied to the output, and by then the divider and comparators have followed it under load. In 3/2, 2/3 and 1/2 the pin follows the load only with the source's time constant, 10 us with 1 kohm and 10 nF, so a wake just above a rising trip can change to the lower ratio through a guard. In the long-sleep wake at trip 3 (source 3.138 V, 2/3 settled before the sleep with the pin at 2.97 V, 200 uA, typical), 2/3 switched from 4.52 us after EN, the samples changed to 1/2 at 8.5 us, and every switch stayed open in the guard for 185.0 us, until VOUT fell under half the pin (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=3 --at iload=0.0002 --at after=260`, extracted core). A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. The gate-drive rail follows each comparison of VOUT against VIN, except in 3/2 while VOUT is below VIN and in the first period after a guard, where the pin can fall under VOUT before the next comparison; both rail switches are then open and the rail capacitor holds VHI. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
+While running, the logic changes ratio after two consecutive samples that agree. Samples taken before the first switching edge after a wake do not count, because they see the pin at its open-circuit level, and a change to a lower ratio counts samples only from 2.5 periods into the run. In ratio 1 the pin is tied to the output, and by then the divider and comparators have followed it under load. In 3/2, 2/3 and 1/2 the pin follows the load only with the source's time constant, 10 us with 1 kohm and 10 nF, so a wake just above a rising trip can change to the lower ratio through a guard. In the long-sleep wake at trip 3 (source 3.138 V, 2/3 settled before the sleep with the pin at 2.97 V, 200 uA, typical), 2/3 switched from 4.52 us after EN, the samples changed to 1/2 at 8.5 us, and every switch stayed open in the guard for 185.0 us, until VOUT fell under half the pin (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=3 --at iload=0.0002 --at after=260` in the work tree on 2026-12-25, before the output monitor got its drain select MWD107, extracted core). A change to a lower ratio holds every switch open until VOUT is below the new ratio times VIN. A change to a higher ratio whose output is below 0.8 times the new ratio times VIN precharges first, so the pin does not fall past the next trip. The gate-drive rail follows each comparison of VOUT against VIN, except in 3/2 while VOUT is below VIN and in the first period after a guard, where the pin can fall under VOUT before the next comparison; both rail switches are then open and the rail capacitor holds VHI. EN low opens every switch at once, and the sleep keeper in `vhi_switch` then holds a rail switch on the higher of VIN and VOUT and parks the top plates on VOUT.
 
 ## Results
 
