@@ -76,6 +76,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **The S5 rows ran 3/2 at inputs that 3/2 never sees.** The s5_switch bench took VIN from the corner, so at fast_hot it ran 3/2 at 3.3 V with VHI at 4.8 V, past the hv devices' rating, and at typical at 1.8 V. The rows now name their input, 1.2 V and 1.55 V (just below the 1.6 V rising trip, the top of 3/2), and the deck runs nothing outside 1.2 to 1.6 V. With the rows first at 1.2 and 1.6 V, over the four corners the drive is 1.170 to 1.825 V, the on-resistance 9.1 to 21.5 ohm, the off level -0.408 to -0.006 V and the residual after B1 rises at most 0.090 mV (`signoff sim signoff/rolling_ratio.toml s5_switch --corner typical,slow_cold,slow_hot,fast_hot --at vin=1.2,1.6`, schematic). The planted fault `small_coupling_cap` still fails `s5_drive` at all eight points.
 
+**The datasheet writer missed a run folder, and a run name ran a command.** `scripts/datasheet.py` found run folders by text, but `signoff` writes a parameter as the row gives it, `trip_4` from a row and `trip_4.0` from the command line, so the lookup of the falling-source long-sleep run found nothing in the folders of the clean-clone run of 74bdb76. The writer now compares each parameter's value as a number. Then `make datasheet` with a run name in backticks ran that name as a shell command inside the clone, because the recipe put `$(RUN)` inside a double-quoted shell string; it started `.ci/run` again and emptied the report of run I before it was killed. The name now reaches the writer through the environment and is passed on as text (`make datasheet RUN='...'` with backticks, on the report of the clean-clone run of 7b272da). The committed datasheet is therefore the one that run I's own `make datasheet` wrote, with its run name filled in.
+
 **The sleeping load still drew from the output.** The long-sleep and sleep decks put the load behind a switch that opened with EN, but the current source kept its current through the switch's 1e12 ohm off resistance, half of it from VOUT against the 1e12 ohm shunt at its node. In case 5 of the long-sleep bench VOUT fell from 1.823 to 1.765 V in the 58.7 us sleep, about 100 uA (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=5 --at iload=0.0002`, extracted core, logic of 4b89e14). Both decks now draw the load as a current that follows EN, and VOUT then held 1.823 V through the same sleep. The sleep bench then gave a VHI margin of -3.6 and -25.7 mV in case 1 and a forward bias of 42.0 and 49.3 mV in case 2 at typical and slow_cold (`signoff sim signoff/rolling_ratio.toml sleep --corner typical --at case=1`, the same with case 2 and at slow_cold, extracted core), against -1.3, -20.9, 42.9 and 50.1 mV with the drawing load. With VOUT held through the sleep, the long-sleep wake at trip 2 draws less from the pin in ratio 1, the pin stays above the 2.36 V falling trip, and the samples change once to 2/3 at 78.5 us, 8.5 us after EN, where the drawing load gave no change; the row allows one (`signoff sim signoff/rolling_ratio.toml wake_sleep --corner typical --at trip=2 --at iload=0.0002`, extracted core).
 
 **A parameter product in a B-source read as one expression.** In the long-sleep deck `{1 - fixed}*{start0}` with fixed = 1 gave -0.57 V in place of 0, as if it read 1 - fixed*start0, and case 5 ran its source at 1.045 V. Each choice between two levels is now a parameter of its own.
