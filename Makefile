@@ -95,13 +95,20 @@ crossings: build
 	@echo "block benches at the corner crossings"
 	@scripts/crossings.sh 3
 
-## test  runs the unit tests, signoff run on every configuration, then signoff/pending
+## test  runs the unit tests, signoff run on every configuration, then signoff/pending and what did not pass
 test: build
 	@echo "== unit tests of the project's measurements"
 	@python3 tests/run_unit.py
 	@echo "== signoff run on every configuration"
-	@status=0; for config in signoff/*.toml; do \
+	@status=0; mkdir -p $(BUILD)/test; rm -f $(BUILD)/test/*.txt; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "-- $$config"; signoff run $$config || status=1; \
+	  echo "-- $$config"; \
+	  signoff run $$config 2>&1 | tee $(BUILD)/test/$$(basename $$config .toml).txt; \
+	  [ "$${PIPESTATUS[0]}" = 0 ] || status=1; \
 	done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== what signoff printed of each check that did not pass, and its verdicts"; \
+	grep -h -E '^(FAIL|ERROR|OPEN) |^ +[a-z]+ [^ ]|^SIGNOFF ' $(BUILD)/test/*.txt \
+	  | grep -v -E '^ +note:' | cut -c1-300; \
+	exit $$status

@@ -65,7 +65,7 @@ Two commands cover the daily work:
 
 ```
 make sim                  # whole converter at typical, 1.8 V, 200 uA: output voltage, ratio, efficiency
-make test                 # unit tests, signoff run on every configuration, then signoff/pending
+make test                 # unit tests, signoff run on every configuration, signoff/pending, what failed
 ```
 
 `make sim` exits 0 once it has printed its three figures, and fails when any is missing, whatever the cause. `signoff sim` also lists the converter bench's rows at other operating points (the quiescent power at no load, for example) as not measured; the command leaves those out. CI runs `make sim` at its defaults after `make test`, so this first command is proven on every landing.
@@ -90,7 +90,7 @@ make test                 # unit tests, signoff run on every configuration, then
 | `make flow` | runs the stock OpenROAD flow on `ratio_fsm` at the slow and fast corners with a 5 % derate and prints slack and routing violations |
 | `make wake-gates VIN=1.8` | runs the wake bench at typical with the routed `ratio_fsm` as standard cells at transistor level |
 | `make datasheet` | writes `doc/datasheet.md` and `doc/wake_typ.png` from the last sign-off run in `build/signoff`, running `make test` first if there is none |
-| `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the unit tests, `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` and, again at the end, signoff's lines for each check that did not pass and each verdict, so that the tail of a CI log names them |
 | `make help`, `make clean` | list the targets, remove `build/` |
 
 CORNER is `typ`, `slow` or `fast`. With `slow`, a TEMP above 27 C runs the slow_hot corner and anything else slow_cold. VIN must lie within 1.2 to 3.3 V, ILOAD must not be negative and TEMP must lie within -20 to 85 C; any other value stops the command before it writes anything. JOBS sets the cores of `make sweep` and defaults to `nproc`.
@@ -169,6 +169,8 @@ Run U is `make start-full` (typical, 1.8 V) in the work tree on 2026-12-24, extr
 ## CPU time
 
 Run I is `.ci/run` on a clean clone of commit d2c4af2 on 2026-12-25, with nothing else running on the machine. It took 413.4 CPU minutes (`/usr/bin/time` of the whole run, user and system) and 57.8 minutes of wall time on 8 cores, of which `make test` took 56.0 minutes. That is far above the 220 CPU minutes that a 2-core machine would allow, and on 2 cores the run would need about 3.5 hours, past CI's 120 minutes.
+
+Run J is `signoff run signoff/rolling_ratio.toml` on a clean clone of commit 7a7dd53 on 2026-12-25, on a machine about 1.8 times slower than run I's, with the configuration's `abstol` and `vntol` raised by a tenth (1.1 pA and 1.1 uV) to see whether any deck stops on a small change of its path. None stopped: the verdict was OPEN on the same two pending rows, and the figures matched run I's (start_vhi_margin -52.9839 against -52.9824 mV, the powerdown current at fast_hot 101.513 against 101.51 nA). It took 98.0 minutes of wall time and 743.6 CPU minutes on 8 cores. Its longest runs were the slow_cold start (22.8 minutes of wall time), crossing 2 at fast_hot (16.6) and the held-source wake at typical (11.2); the time limits in `signoff/rolling_ratio.toml` are at least twice these. A probe of the power-down bench at slow_cold with eight such changes of the tolerances gave 14.633 to 14.641 nA in seven, each after ngspice's transient fallback, and 12.441 nA in the eighth (`vntol` 0.8 uV), whose operating point converged by gmin stepping.
 
 The table gives the sums over the run folders of the clean-clone run of commit 7b272da on 2026-12-25, the run before run I, whose decks differ from run I's only in the sleep deck's truncation factor (407.0 CPU minutes in all). Each sum runs from a deck's start to its last file, so it is a wall time of runs that shared the 8 cores. The table is recorded as a benchmark, not held by a test.
 

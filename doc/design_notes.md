@@ -88,6 +88,8 @@ The figures in this section come from the sensing blocks' own benches run on the
 
 **The trip bench lost its sense bank.** The same clean-clone run stopped every trip run, and with them the model's, on "Too few parameters for subcircuit type sense_bank": the trip deck wires the bank by position and had not been given the new SEL107 node. It has it now, and the trip bench at typical gives the trips of before, 1.5993, 2.3987 and 2.9983 V (`signoff sim signoff/rolling_ratio.toml trip --corner typical --samples 0`, schematic).
 
+**CI failed on a row that its log did not show.** The CI run of 7a7dd53 ended with `failed: spec` in the `rolling_ratio` sign-off, but the part of its log that could be read began after the spec check's lines, so the row is not known. Run I (d2c4af2, the same decks) and run J (7a7dd53 with its absolute tolerances raised by a tenth, on a machine 1.8 times slower) both ended OPEN on the two pending rows alone, and eight tolerance changes of the power-down bench at slow_cold all gave a figure (README, CPU time). The cause is still open. `make test` now prints signoff's lines for each check that did not pass once more at its end, after `signoff/pending`, and the time limits of the long benches are at least twice run J's longest runs, where crossing 2 at fast_hot had come within 3.4 minutes of its 20.
+
 ## Corner crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the specification's ranges that are not sign-off corners: ff at 1.32 V and -20 C (fast_cold), ff at 1.08 V and 85 C (fast_hot_low_supply), sf and fs at 1.2 V and 27 C, ss transistors at 1.08 V and -20 C with bcs passives, and ff transistors at 1.32 V and 85 C with wcs passives. The run below is `make crossings` in the work tree on 2026-12-23, schematic blocks and, for `core_switch`, the extracted core; the trip bench was then run again at the six crossings after the fix named in its line.
