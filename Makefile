@@ -109,6 +109,5 @@ test: build
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== what signoff printed of each check that did not pass, and its verdicts"; \
-	grep -h -E '^(FAIL|ERROR|OPEN) |^ +[a-z]+ [^ ]|^SIGNOFF ' $(BUILD)/test/*.txt \
-	  | grep -v -E '^ +note:' | cut -c1-300; \
+	grep -h -E '^(FAIL|ERROR|OPEN) |^ +[a-z]+ |^SIGNOFF ' $(BUILD)/test/*.txt | cut -c1-300; \
 	exit $$status

@@ -170,9 +170,9 @@ Run U is `make start-full` (typical, 1.8 V) in the work tree on 2026-12-24, extr
 
 Run I is `.ci/run` on a clean clone of commit d2c4af2 on 2026-12-25, with nothing else running on the machine. It took 413.4 CPU minutes (`/usr/bin/time` of the whole run, user and system) and 57.8 minutes of wall time on 8 cores, of which `make test` took 56.0 minutes. That is far above the 220 CPU minutes that a 2-core machine would allow, and on 2 cores the run would need about 3.5 hours, past CI's 120 minutes.
 
-Run J is `signoff run signoff/rolling_ratio.toml` on a clean clone of commit 7a7dd53 on 2026-12-25, on a machine about 1.8 times slower than run I's, with the configuration's `abstol` and `vntol` raised by a tenth (1.1 pA and 1.1 uV) to see whether any deck stops on a small change of its path. None stopped: the verdict was OPEN on the same two pending rows, and the figures matched run I's (start_vhi_margin -52.9839 against -52.9824 mV, the powerdown current at fast_hot 101.513 against 101.51 nA). It took 98.0 minutes of wall time and 743.6 CPU minutes on 8 cores. Its longest runs were the slow_cold start (22.8 minutes of wall time), crossing 2 at fast_hot (16.6) and the held-source wake at typical (11.2); the time limits in `signoff/rolling_ratio.toml` are at least twice these. A probe of the power-down bench at slow_cold with eight such changes of the tolerances gave 14.633 to 14.641 nA in seven, each after ngspice's transient fallback, and 12.441 nA in the eighth (`vntol` 0.8 uV), whose operating point converged by gmin stepping.
+Run J is `signoff run signoff/rolling_ratio.toml` on a clean clone of commit 7a7dd53 on 2026-12-25, on a machine about 1.8 times slower than run I's, with the configuration's `abstol` and `vntol` raised by a tenth (1.1 pA and 1.1 uV) to see whether any deck stops on a small change of its path. None stopped: the verdict was OPEN on the same two pending rows, and the figures matched run I's (extracted core with the sensing blocks and the logic as schematics; start_vhi_margin -52.9839 against -52.9824 mV, the powerdown current at fast_hot 101.513 against 101.51 nA). It took 98.0 minutes of wall time and 743.6 CPU minutes on 8 cores. Its longest runs were the slow_cold start (22.8 minutes of wall time), crossing 2 at fast_hot (16.6) and the held-source wake at typical (11.2); the time limits in `signoff/rolling_ratio.toml` are at least twice these. A probe of the power-down bench at slow_cold with eight such changes of the tolerances (`signoff sim` with a copy of the configuration in the work tree of 7a7dd53, extracted core) gave 14.633 to 14.641 nA in seven, each after ngspice's transient fallback, and 12.441 nA in the eighth (`vntol` 0.8 uV), whose operating point converged by gmin stepping.
 
-Run K is `.ci/run` on a clean clone of commit fa17296 (the time limits and the end of `make test` above) on 2026-12-25, on run J's machine with nothing else running. It exited 0: rolling_ratio OPEN on the two pending rows with run I's figures (start_vhi_margin -52.9824 mV, crossing_vhi_margin -63.6694 mV at fast_hot), power_core OPEN on MIM.gR alone, all planted faults caught, and `make sim` printed 1.7966 V, ratio 1 and 94.183 %. It took 107.6 minutes of wall time, of which `make test` took 104.3, and 777.0 CPU minutes, so on that machine CI's 120 minutes leave about 12 to spare.
+Run K is `.ci/run` on a clean clone of commit fa17296 (the time limits and the end of `make test` above) on 2026-12-25, on run J's machine with nothing else running. It exited 0: rolling_ratio OPEN on the two pending rows with run I's figures (extracted core; start_vhi_margin -52.9824 mV, crossing_vhi_margin -63.6694 mV at fast_hot), power_core OPEN on MIM.gR alone, all planted faults caught, and `make sim` printed 1.7966 V, ratio 1 and 94.183 %. It took 107.6 minutes of wall time, of which `make test` took 104.3, and 777.0 CPU minutes, so on that machine CI's 120 minutes leave about 12 to spare.
 
 The table gives the sums over the run folders of the clean-clone run of commit 7b272da on 2026-12-25, the run before run I, whose decks differ from run I's only in the sleep deck's truncation factor (407.0 CPU minutes in all). Each sum runs from a deck's start to its last file, so it is a wall time of runs that shared the 8 cores. The table is recorded as a benchmark, not held by a test.
 
